@@ -1,0 +1,5 @@
+use super::IbisFile;
+
+pub fn write(_file: &IbisFile) -> String {
+    String::new()
+}
