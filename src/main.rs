@@ -1,3 +1,79 @@
-fn main() {
-    println!("Hello, world!");
+use std::path::PathBuf;
+use std::process::ExitCode;
+
+use clap::{Parser, Subcommand};
+
+use plivet::build::{self, Project};
+use plivet::playback;
+
+#[derive(Parser)]
+#[command(name = "plivet", about = "IBIS models of the IHP sg13g2 IO pads from ngspice runs")]
+struct Arguments {
+    /// Project root (holds corners.toml, cells.toml and decks/)
+    #[arg(long, default_value = ".")]
+    root: PathBuf,
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Simulate every cell at every corner and write build/ibis/sg13g2_io.ibs
+    Build,
+    /// Play a written model back against the transistor pad and print its figures
+    Playback {
+        #[arg(long)]
+        cell: String,
+        #[arg(long)]
+        corner: String,
+        /// The IBIS file to read back (default: build/ibis/sg13g2_io.ibs)
+        #[arg(long)]
+        ibis: Option<PathBuf>,
+    },
+    /// Sweep the pad with the kit's diode cards and with the fix, and print the largest difference
+    DiodeFix,
+}
+
+fn main() -> ExitCode {
+    let arguments = Arguments::parse();
+    let root = match arguments.root.canonicalize() {
+        Ok(root) => root,
+        Err(error) => return fail(&format!("{}: {error}", arguments.root.display())),
+    };
+    let project = match Project::open(&root) {
+        Ok(project) => project,
+        Err(error) => return fail(&error),
+    };
+
+    match arguments.command {
+        Command::Build => match build::build(&project) {
+            Ok(summary) => {
+                print!("{}", summary.text);
+                if summary.failed { ExitCode::FAILURE } else { ExitCode::SUCCESS }
+            }
+            Err(error) => fail(&error),
+        },
+        Command::Playback { cell, corner, ibis } => {
+            let ibis = ibis.unwrap_or_else(|| project.ibis_path());
+            match playback::playback(&project, &cell, &corner, &ibis) {
+                Ok(figures) => {
+                    print!("{figures}");
+                    ExitCode::SUCCESS
+                }
+                Err(error) => fail(&error),
+            }
+        }
+        Command::DiodeFix => match plivet::measure::diode_fix_difference(&project) {
+            Ok(report) => {
+                print!("{report}");
+                ExitCode::SUCCESS
+            }
+            Err(error) => fail(&error),
+        },
+    }
+}
+
+fn fail(message: &str) -> ExitCode {
+    eprintln!("plivet: {message}");
+    ExitCode::FAILURE
 }

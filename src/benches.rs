@@ -1,0 +1,276 @@
+use std::path::{Path, PathBuf};
+
+use crate::kit::{off_view_name, Cell, Corner, Kit};
+use crate::runner::{Job, Output};
+use crate::tables::{Edge, Sweep};
+
+/// The same options in every deck; iteration limits are counts.
+pub const OPTIONS: &str = "reltol=1e-4 abstol=1e-13 vntol=1e-7 gmin=1e-15 itl1=400 itl2=400 itl4=60";
+
+pub const SWEEP_ROWS: usize = 1141;
+pub const FIRST_WINDOW_NS: f64 = 20.0;
+pub const WINDOW_DOUBLINGS: u32 = 3;
+pub const R_FIXTURE: f64 = 50.0;
+
+// TEMPLATES
+
+pub fn render(template: &str, values: &[(&str, String)]) -> Result<String, String> {
+    let mut text = template.to_string();
+    for (key, value) in values {
+        text = text.replace(&format!("{{{{{key}}}}}"), value);
+    }
+    if let Some(start) = text.find("{{") {
+        let rest = &text[start..];
+        let end = rest.find("}}").map(|end| end + 2).unwrap_or(rest.len());
+        return Err(format!("deck template leaves {} unset", &rest[..end]));
+    }
+    Ok(text)
+}
+
+pub fn template(root: &Path, name: &str) -> Result<String, String> {
+    let path = root.join("decks").join(name);
+    std::fs::read_to_string(&path).map_err(|error| format!("{}: {error}", path.display()))
+}
+
+// DRIVER STATES
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum State {
+    Low,
+    High,
+    Off,
+}
+
+impl State {
+    pub const ALL: [State; 3] = [State::Low, State::High, State::Off];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            State::Low => "low",
+            State::High => "high",
+            State::Off => "off",
+        }
+    }
+}
+
+/// The deck lines that hold the cell's inputs in a state, and the subcircuit to place.
+pub fn state_inputs(cell: &Cell, corner: &Corner, state: State) -> Result<(String, String), String> {
+    let c2p = match state {
+        State::High => corner.vdd,
+        State::Low | State::Off => 0.0,
+    };
+    match (cell.driver_off.as_str(), state) {
+        ("view", State::Off) => Ok((format!("vc2p c2p 0 {c2p}"), off_view_name(&cell.name))),
+        ("view", _) => Ok((format!("vc2p c2p 0 {c2p}"), cell.name.clone())),
+        (other, _) => Err(format!("{}: driver_off = \"{other}\" has no bench yet", cell.name)),
+    }
+}
+
+pub fn ports(cell: &Cell) -> &'static str {
+    match cell.model_type.as_str() {
+        "Output" => "vss vdd iovss iovdd c2p pad",
+        _ => "",
+    }
+}
+
+// BENCH CONTEXT
+
+pub struct Context<'a> {
+    pub root: &'a Path,
+    pub kit: &'a Kit,
+    pub cell: &'a Cell,
+    pub corner: &'a Corner,
+    pub netlist: PathBuf,
+}
+
+impl Context<'_> {
+    fn common(&self) -> Vec<(&'static str, String)> {
+        vec![
+            ("cell", self.cell.name.clone()),
+            ("corner", self.corner.name.clone()),
+            ("diode_fix", self.root.join("spice/diode_fix.lib").display().to_string()),
+            ("models", self.kit.corner_libraries(self.corner)),
+            ("netlist", self.netlist.display().to_string()),
+            ("temp", format!("{}", self.corner.temp)),
+            ("options", OPTIONS.to_string()),
+            ("vdd", format!("{}", self.corner.vdd)),
+            ("iovdd", format!("{}", self.corner.iovdd)),
+            ("ports", ports(self.cell).to_string()),
+        ]
+    }
+
+    fn name(&self, bench: &str) -> String {
+        format!("{}/{}/{bench}", self.cell.name, self.corner.name)
+    }
+
+    pub fn dc_job(&self, state: State) -> Result<Job, String> {
+        let (inputs, subckt) = state_inputs(self.cell, self.corner, state)?;
+        let bench = format!("dc_{}", state.name());
+        let mut values = self.common();
+        values.extend([("bench", bench.clone()), ("inputs", inputs), ("subckt", subckt)]);
+        Ok(Job {
+            name: self.name(&bench),
+            deck: render(&template(self.root, "dc.sp")?, &values)?,
+            outputs: vec![Output { file: "dc.txt".into(), min_rows: SWEEP_ROWS }],
+        })
+    }
+
+    pub fn vt_job(&self, edge: EdgeBench, window_ns: f64) -> Result<Job, String> {
+        let (before, after) = if edge.rising { (0.0, self.corner.vdd) } else { (self.corner.vdd, 0.0) };
+        let (_, subckt) = state_inputs(self.cell, self.corner, State::Low)?;
+        let v_fixture = if edge.to_vcc { self.corner.iovdd } else { 0.0 };
+        let mut values = self.common();
+        values.extend([
+            ("bench", edge.name().to_string()),
+            ("edge", if edge.rising { "rises" } else { "falls" }.to_string()),
+            ("rail", if edge.to_vcc { "iovdd" } else { "iovss" }.to_string()),
+            ("r_fixture", format!("{R_FIXTURE}")),
+            ("v_fixture", format!("{v_fixture}")),
+            ("window", format!("{window_ns}n")),
+            ("c2p_before", format!("{before}")),
+            ("c2p_after", format!("{after}")),
+            ("inputs", String::new()),
+            ("subckt", subckt),
+        ]);
+        Ok(Job {
+            name: format!("{}/{window_ns}ns", self.name(edge.name())),
+            deck: render(&template(self.root, "vt.sp")?, &values)?,
+            outputs: vec![
+                Output { file: "settled.txt".into(), min_rows: 1 },
+                Output { file: "vt.txt".into(), min_rows: (window_ns * 1e3 / 5.0) as usize },
+            ],
+        })
+    }
+
+    pub fn ccomp_job(&self) -> Result<Job, String> {
+        let (inputs, subckt) = state_inputs(self.cell, self.corner, State::Off)?;
+        let mut values = self.common();
+        values.extend([("inputs", inputs), ("subckt", subckt)]);
+        Ok(Job {
+            name: self.name("ccomp"),
+            deck: render(&template(self.root, "ccomp.sp")?, &values)?,
+            outputs: vec![Output { file: "ccomp.txt".into(), min_rows: 1000 }],
+        })
+    }
+
+    pub fn ccomp_ac_job(&self) -> Result<Job, String> {
+        let (inputs, subckt) = state_inputs(self.cell, self.corner, State::Off)?;
+        let mut values = self.common();
+        values.extend([("inputs", inputs), ("subckt", subckt), ("bias", format!("{}", self.corner.iovdd / 2.0))]);
+        Ok(Job {
+            name: self.name("ccomp_ac"),
+            deck: render(&template(self.root, "ccomp_ac.sp")?, &values)?,
+            outputs: vec![Output { file: "ac.txt".into(), min_rows: 1 }],
+        })
+    }
+}
+
+// V-T BENCHES
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct EdgeBench {
+    pub rising: bool,
+    pub to_vcc: bool,
+}
+
+impl EdgeBench {
+    pub const ALL: [EdgeBench; 4] = [
+        EdgeBench { rising: true, to_vcc: false },
+        EdgeBench { rising: true, to_vcc: true },
+        EdgeBench { rising: false, to_vcc: false },
+        EdgeBench { rising: false, to_vcc: true },
+    ];
+
+    pub fn name(self) -> &'static str {
+        match (self.rising, self.to_vcc) {
+            (true, false) => "rise_gnd",
+            (true, true) => "rise_vcc",
+            (false, false) => "fall_gnd",
+            (false, true) => "fall_vcc",
+        }
+    }
+}
+
+// OUTPUT READING
+
+/// Columns of a wrdata file, which repeats the scale before each vector.
+pub fn read_columns(path: &Path, vectors: usize) -> Result<Vec<Vec<f64>>, String> {
+    let text = std::fs::read_to_string(path).map_err(|error| format!("{}: {error}", path.display()))?;
+    let mut columns = vec![Vec::new(); vectors + 1];
+    for (number, line) in text.lines().enumerate().filter(|(_, line)| !line.trim().is_empty()) {
+        let fields: Result<Vec<f64>, _> = line.split_whitespace().map(str::parse::<f64>).collect();
+        let fields = fields.map_err(|_| format!("{}:{}: not a row of numbers", path.display(), number + 1))?;
+        if fields.len() != 2 * vectors {
+            return Err(format!("{}:{}: expected {} fields, found {}", path.display(), number + 1, 2 * vectors, fields.len()));
+        }
+        columns[0].push(fields[0]);
+        for vector in 0..vectors {
+            columns[vector + 1].push(fields[2 * vector + 1]);
+        }
+    }
+    if columns[0].is_empty() {
+        return Err(format!("{}: no rows", path.display()));
+    }
+    Ok(columns)
+}
+
+/// ngspice gives a source's current flowing from its + node through it, so the
+/// pad pin takes -i(vpad) and each rail returns i(v<rail>).
+pub fn read_sweep(dir: &Path) -> Result<Sweep, String> {
+    let columns = read_columns(&dir.join("dc.txt"), 3)?;
+    let sweep = Sweep {
+        pad: columns[0].clone(),
+        pad_current: columns[1].iter().map(|current| -current).collect(),
+        iovss: columns[2].clone(),
+        iovdd: columns[3].clone(),
+    };
+    let first = sweep.pad[0];
+    let last = sweep.pad[sweep.pad.len() - 1];
+    if sweep.pad.len() != SWEEP_ROWS || (first + 4.2).abs() > 1e-6 || (last - 7.2).abs() > 1e-6 {
+        return Err(format!("{}: the sweep does not run from -4.2 V to 7.2 V in 10 mV steps", dir.display()));
+    }
+    Ok(sweep)
+}
+
+pub fn read_edge(dir: &Path) -> Result<Edge, String> {
+    let settled = read_columns(&dir.join("settled.txt"), 1)?;
+    let wave = read_columns(&dir.join("vt.txt"), 1)?;
+    Ok(Edge { time: wave[0].clone(), pad: wave[1].clone(), settled: settled[1][0] })
+}
+
+/// Time, pad voltage and the current into the pad of the C_comp ramp.
+pub fn read_ccomp(dir: &Path) -> Result<(Vec<f64>, Vec<f64>, Vec<f64>), String> {
+    let columns = read_columns(&dir.join("ccomp.txt"), 2)?;
+    let current = columns[2].iter().map(|current| -current).collect();
+    Ok((columns[0].clone(), columns[1].clone(), current))
+}
+
+/// C_comp from the admittance at 100 MHz.
+pub fn read_ccomp_ac(dir: &Path) -> Result<f64, String> {
+    let columns = read_columns(&dir.join("ac.txt"), 2)?;
+    Ok(columns[1][0] / (2.0 * std::f64::consts::PI * 100e6))
+}
+
+// TESTS
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn render_fills_and_refuses_leftovers() {
+        assert_eq!(render("a {{x}} b", &[("x", "1".into())]).unwrap(), "a 1 b");
+        let error = render("a {{x}} {{y}}", &[("x", "1".into())]).unwrap_err();
+        assert!(error.contains("{{y}}"), "{error}");
+    }
+
+    #[test]
+    fn every_template_has_a_title_line() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        for entry in std::fs::read_dir(root.join("decks")).unwrap() {
+            let text = std::fs::read_to_string(entry.unwrap().path()).unwrap();
+            assert!(text.starts_with("* plivet "), "{}", text.lines().next().unwrap_or(""));
+            assert!(text.contains("set num_threads=1"));
+        }
+    }
+}

@@ -1,0 +1,399 @@
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+
+use rayon::prelude::*;
+
+use crate::benches::{self, Context, EdgeBench, State, FIRST_WINDOW_NS, R_FIXTURE, WINDOW_DOUBLINGS};
+use crate::ibis::{self, IbisFile, Model, Pin, Ramp, VtTable};
+use crate::kit::{self, Cell, Corner, Kit, Netlist};
+use crate::runner::{Job, JobResult, Runner, Settings};
+use crate::tables::{self, Edge, Kind, Split, StateSweeps, IV_ROW_LIMIT, VT_ROW_LIMIT};
+
+pub const IBIS_FILE: &str = "sg13g2_io.ibs";
+
+pub struct Project {
+    pub root: PathBuf,
+    pub build: PathBuf,
+    pub kit: Kit,
+    pub corners: Vec<Corner>,
+    pub cells: Vec<Cell>,
+}
+
+impl Project {
+    /// Reads the kit, corners and cells; nothing is written.
+    pub fn open(root: &Path) -> Result<Project, String> {
+        let kit = Kit::locate()?;
+        let corners = kit::load_corners(&root.join("corners.toml"))?;
+        let cells = kit::load_cells(&root.join("cells.toml"))?;
+        Ok(Project { root: root.to_path_buf(), build: root.join("build"), kit, corners, cells })
+    }
+
+    pub fn netlist_path(&self, cell: &Cell) -> PathBuf {
+        self.build.join("netlists").join(format!("{}.spi", cell.name))
+    }
+
+    pub fn ibis_path(&self) -> PathBuf {
+        self.build.join("ibis").join(IBIS_FILE)
+    }
+
+    pub fn runner(&self) -> Result<Runner, String> {
+        Runner::new(Settings {
+            root: self.root.clone(),
+            build: self.build.clone(),
+            pdk_root: self.kit.pdk_root.clone(),
+            pdk: kit::PDK.to_string(),
+            ngspice: None,
+            threads: None,
+            spiceinit: None,
+        })
+    }
+
+    /// Writes build/netlists/CELL.spi for every cell, after every cell's text is made.
+    pub fn write_netlists(&self) -> Result<(), String> {
+        let netlist = Netlist::read(&self.kit.io_netlist)?;
+        let mut texts = Vec::new();
+        for cell in &self.cells {
+            texts.push((self.netlist_path(cell), kit::cell_netlist(&netlist, cell, &self.kit.io_netlist)?));
+        }
+        std::fs::create_dir_all(self.build.join("netlists")).map_err(|error| error.to_string())?;
+        for (path, text) in texts {
+            std::fs::write(&path, text).map_err(|error| format!("{}: {error}", path.display()))?;
+        }
+        Ok(())
+    }
+
+    pub fn context<'a>(&'a self, cell: &'a Cell, corner: &'a Corner) -> Context<'a> {
+        Context { root: &self.root, kit: &self.kit, cell, corner, netlist: self.netlist_path(cell) }
+    }
+}
+
+// CHARACTERISATION
+
+/// Everything the benches gave for one cell at one corner.
+pub struct CornerData {
+    pub sweeps: StateSweeps,
+    pub edges: Vec<Edge>, // in EdgeBench::ALL order, on the cell's common windows
+    pub c_comp: f64,
+}
+
+pub struct Failure {
+    pub cell: String,
+    pub message: String,
+}
+
+fn run(runner: &Runner, job: Result<Job, String>) -> Result<JobResult, String> {
+    let job = job?;
+    runner.run(&job).map_err(|error| error.to_string())
+}
+
+/// Runs a V-t bench, doubling its window until the pad settles.
+fn settle(runner: &Runner, context: &Context, edge: EdgeBench) -> Result<f64, String> {
+    let mut window = FIRST_WINDOW_NS;
+    for doubling in 0..=WINDOW_DOUBLINGS {
+        let result = run(runner, context.vt_job(edge, window))?;
+        if benches::read_edge(&result.dir)?.is_settled() {
+            return Ok(window);
+        }
+        if doubling < WINDOW_DOUBLINGS {
+            window *= 2.0;
+        }
+    }
+    Err(format!(
+        "{}/{}/{}: the pad has not settled within 0.1% of its swing after {window} ns",
+        context.cell.name,
+        context.corner.name,
+        edge.name()
+    ))
+}
+
+pub fn characterise(project: &Project, runner: &Runner) -> (Vec<(Cell, Vec<CornerData>)>, Vec<Failure>) {
+    let mut done = Vec::new();
+    let mut failures = Vec::new();
+    for cell in &project.cells {
+        match characterise_cell(project, runner, cell) {
+            Ok(data) => done.push((cell.clone(), data)),
+            Err(messages) => failures.extend(messages.into_iter().map(|message| Failure { cell: cell.name.clone(), message })),
+        }
+    }
+    (done, failures)
+}
+
+fn characterise_cell(project: &Project, runner: &Runner, cell: &Cell) -> Result<Vec<CornerData>, Vec<String>> {
+    let contexts: Vec<Context> = project.corners.iter().map(|corner| project.context(cell, corner)).collect();
+
+    // DC, C_COMP AND SETTLING WINDOWS
+    let mut tasks: Vec<(usize, Option<EdgeBench>, Option<State>)> = Vec::new();
+    for corner in 0..contexts.len() {
+        tasks.extend(State::ALL.iter().map(|&state| (corner, None, Some(state))));
+        tasks.push((corner, None, None));
+        tasks.extend(EdgeBench::ALL.iter().map(|&edge| (corner, Some(edge), None)));
+    }
+    let results: Vec<Result<(Option<JobResult>, f64), String>> = runner.pool().install(|| {
+        tasks
+            .par_iter()
+            .map(|&(corner, edge, state)| {
+                let context = &contexts[corner];
+                match (edge, state) {
+                    (Some(edge), _) => settle(runner, context, edge).map(|window| (None, window)),
+                    (None, Some(state)) => run(runner, context.dc_job(state)).map(|result| (Some(result), 0.0)),
+                    (None, None) => run(runner, context.ccomp_job()).map(|result| (Some(result), 0.0)),
+                }
+            })
+            .collect()
+    });
+    let errors: Vec<String> = results.iter().filter_map(|result| result.as_ref().err().cloned()).collect();
+    if !errors.is_empty() {
+        return Err(errors);
+    }
+    let results: Vec<(Option<JobResult>, f64)> = results.into_iter().map(Result::unwrap).collect();
+
+    // COMMON WINDOWS
+    // Each V-t table shares one time column, so every corner runs at the longest window any needs.
+    let windows: Vec<f64> = EdgeBench::ALL
+        .iter()
+        .map(|&edge| {
+            tasks
+                .iter()
+                .zip(&results)
+                .filter(|((_, bench, _), _)| *bench == Some(edge))
+                .map(|(_, (_, window))| *window)
+                .fold(0.0, f64::max)
+        })
+        .collect();
+    let edge_jobs: Vec<(usize, usize)> = (0..contexts.len()).flat_map(|corner| (0..4).map(move |edge| (corner, edge))).collect();
+    let edges: Vec<Result<Edge, String>> = runner.pool().install(|| {
+        edge_jobs
+            .par_iter()
+            .map(|&(corner, edge)| {
+                let result = run(runner, contexts[corner].vt_job(EdgeBench::ALL[edge], windows[edge]))?;
+                benches::read_edge(&result.dir)
+            })
+            .collect()
+    });
+
+    // READING
+    let mut data = Vec::new();
+    let mut errors = Vec::new();
+    for corner in 0..contexts.len() {
+        let pick = |wanted: Option<State>| {
+            tasks
+                .iter()
+                .zip(&results)
+                .find(|((index, bench, state), _)| *index == corner && bench.is_none() && *state == wanted)
+                .and_then(|(_, (result, _))| result.as_ref())
+                .map(|result| result.dir.clone())
+                .expect("every corner has its DC and C_comp runs")
+        };
+        let read = || -> Result<CornerData, String> {
+            let sweeps = StateSweeps {
+                low: benches::read_sweep(&pick(Some(State::Low)))?,
+                high: benches::read_sweep(&pick(Some(State::High)))?,
+                off: benches::read_sweep(&pick(Some(State::Off)))?,
+            };
+            let (time, pad, current) = benches::read_ccomp(&pick(None))?;
+            let c_comp = tables::c_comp(&time, &pad, &current, &sweeps.off)?;
+            let mut corner_edges = Vec::new();
+            for edge in 0..4 {
+                let position = edge_jobs.iter().position(|&job| job == (corner, edge)).expect("edge job");
+                corner_edges.push(edges[position].clone()?);
+            }
+            Ok(CornerData { sweeps, edges: corner_edges, c_comp })
+        };
+        match read() {
+            Ok(corner_data) => data.push(corner_data),
+            Err(error) => errors.push(format!("{}/{}: {error}", cell.name, contexts[corner].corner.name)),
+        }
+    }
+    if errors.is_empty() { Ok(data) } else { Err(errors) }
+}
+
+// MODEL
+
+pub fn model(cell: &Cell, corners: &[Corner], data: &[CornerData]) -> Result<Model, Vec<String>> {
+    let column = |value: &dyn Fn(&Corner) -> f64| [value(&corners[0]), value(&corners[1]), value(&corners[2])];
+    let vcc = column(&|corner| corner.iovdd);
+    let mut misses = Vec::new();
+
+    // I-V TABLES
+    let splits: Result<Vec<Split>, String> = data.iter().map(|corner| tables::split(&corner.sweeps)).collect();
+    let splits: [Split; 3] = splits.map_err(|error| vec![error])?.try_into().map_err(|_| vec!["three corners".to_string()])?;
+    let mut iv = Vec::new();
+    for kind in Kind::ALL {
+        let (voltage, columns) = tables::dense_iv(kind, &splits, vcc).map_err(|error| vec![error])?;
+        match tables::reduce_iv(kind, &voltage, &columns, IV_ROW_LIMIT) {
+            Ok(table) => iv.push(Some(table)),
+            Err(miss) => {
+                misses.push(format!("{}: {miss}", cell.name));
+                iv.push(None);
+            }
+        }
+    }
+
+    // V-T TABLES
+    let mut waveforms: Vec<VtTable> = Vec::new();
+    for (position, edge) in EdgeBench::ALL.iter().enumerate() {
+        let three: [Edge; 3] = [data[0].edges[position].clone(), data[1].edges[position].clone(), data[2].edges[position].clone()];
+        let v_fixture = if edge.to_vcc { vcc } else { [0.0; 3] };
+        match tables::reduce_vt(&three, R_FIXTURE, v_fixture, VT_ROW_LIMIT) {
+            Ok(table) => waveforms.push(table),
+            Err(miss) => misses.push(format!("{}: {} {miss}", cell.name, edge.name())),
+        }
+    }
+
+    // RAMP
+    // Both edges are measured into 50 ohm to ground.
+    let ramp_of = |position: usize| {
+        let three = [data[0].edges[position].clone(), data[1].edges[position].clone(), data[2].edges[position].clone()];
+        tables::ramp_edge(&three).ok_or(format!("{}: {} has no 20% or 80% crossing", cell.name, EdgeBench::ALL[position].name()))
+    };
+    let ramp = match (ramp_of(0), ramp_of(2)) {
+        (Ok(rising), Ok(falling)) => Some(Ramp { rising, falling, r_load: R_FIXTURE }),
+        (rising, falling) => {
+            misses.extend(rising.err());
+            misses.extend(falling.err());
+            None
+        }
+    };
+
+    if !misses.is_empty() {
+        return Err(misses);
+    }
+    let mut iv = iv.into_iter();
+    let mut waveforms = waveforms.into_iter();
+    Ok(Model {
+        name: cell.name.clone(),
+        model_type: cell.model_type.clone(),
+        polarity: Some("Non-Inverting".to_string()),
+        c_comp: [data[0].c_comp, data[1].c_comp, data[2].c_comp],
+        temperature_range: column(&|corner| corner.temp),
+        voltage_range: vcc,
+        pulldown: iv.next().flatten(),
+        pullup: iv.next().flatten(),
+        gnd_clamp: iv.next().flatten(),
+        power_clamp: iv.next().flatten(),
+        ramp,
+        rising: vec![waveforms.next().expect("rise_gnd"), waveforms.next().expect("rise_vcc")],
+        falling: vec![waveforms.next().expect("fall_gnd"), waveforms.next().expect("fall_vcc")],
+    })
+}
+
+pub fn ibis_file(project: &Project, models: Vec<Model>) -> IbisFile {
+    let pins = project
+        .cells
+        .iter()
+        .filter(|cell| models.iter().any(|model| model.name == cell.name))
+        .map(|cell| Pin { name: cell.pin.clone(), signal: cell.signal.clone(), model: cell.name.clone() })
+        .collect();
+    IbisFile {
+        ibis_ver: "4.2".to_string(),
+        file_name: IBIS_FILE.to_string(),
+        file_rev: "0.1".to_string(),
+        source: "plivet: ngspice 45 runs of the IHP ihp-sg13g2 IO cells (sg13g2_io.spi) and the kit's models".to_string(),
+        notes: "Die models: the package is not modelled, so R_pkg, L_pkg and C_pkg are zero.\n\
+                The kit's forward diode models are reverse-direction fits, and the clamp tables carry that limit.\n\
+                [Ramp] and the first rising and falling waveforms are into 50 ohm to ground."
+            .to_string(),
+        disclaimer: "Generated by plivet from simulation only; no table was measured on silicon.".to_string(),
+        component: "sg13g2_io".to_string(),
+        manufacturer: "IHP open PDK ihp-sg13g2".to_string(),
+        package: [[Some(0.0), None, None], [Some(0.0), None, None], [Some(0.0), None, None]],
+        pins,
+        models,
+    }
+}
+
+// BUILD
+
+pub struct Summary {
+    pub text: String,
+    pub failed: bool,
+}
+
+pub fn build(project: &Project) -> Result<Summary, String> {
+    project.write_netlists()?;
+    let runner = project.runner()?;
+    let started = std::time::Instant::now();
+    let cpu_before = children_cpu_seconds();
+
+    let (characterised, failures) = characterise(project, &runner);
+    let mut text = String::new();
+    let mut failed = false;
+    for failure in &failures {
+        let _ = writeln!(text, "FAILED {}: {}", failure.cell, failure.message);
+        failed = true;
+    }
+
+    let mut models = Vec::new();
+    for (cell, data) in &characterised {
+        match model(cell, &project.corners, data) {
+            Ok(model) => {
+                let _ = writeln!(text, "{}", describe(&model));
+                models.push(model);
+            }
+            Err(misses) => {
+                for miss in misses {
+                    let _ = writeln!(text, "MISS {miss}; the model is not written");
+                }
+                failed = true;
+            }
+        }
+    }
+
+    // WRITE AND READ BACK
+    let path = project.ibis_path();
+    if models.is_empty() {
+        let _ = std::fs::remove_file(&path);
+        let _ = writeln!(text, "no model was written");
+        failed = true;
+    } else {
+        let file = ibis_file(project, models);
+        let written = ibis::write(&file);
+        let read = ibis::parse(&written).map_err(|error| format!("the written file does not parse back: line {}: {}", error.line, error.message))?;
+        if read.models.len() != file.models.len() {
+            return Err("the written file reads back with a different set of models".to_string());
+        }
+        std::fs::create_dir_all(path.parent().expect("build/ibis")).map_err(|error| error.to_string())?;
+        std::fs::write(&path, written).map_err(|error| format!("{}: {error}", path.display()))?;
+        let _ = writeln!(text, "wrote {}", path.display());
+    }
+
+    let (fresh, cached) = runner.progress();
+    let _ = writeln!(
+        text,
+        "runs: {fresh} fresh, {cached} cached; wall {:.1} s; ngspice CPU {:.1} s",
+        started.elapsed().as_secs_f64(),
+        children_cpu_seconds() - cpu_before
+    );
+    Ok(Summary { text, failed })
+}
+
+fn describe(model: &Model) -> String {
+    let rows = |table: &Option<ibis::IvTable>| table.as_ref().map(|table| table.voltage.len()).unwrap_or(0);
+    let waves: Vec<String> = model.rising.iter().chain(&model.falling).map(|table| table.time.len().to_string()).collect();
+    format!(
+        "{}: C_comp {:.3} {:.3} {:.3} pF; I-V rows pulldown {} pullup {} gnd_clamp {} power_clamp {}; V-t rows {}",
+        model.name,
+        model.c_comp[0] * 1e12,
+        model.c_comp[1] * 1e12,
+        model.c_comp[2] * 1e12,
+        rows(&model.pulldown),
+        rows(&model.pullup),
+        rows(&model.gnd_clamp),
+        rows(&model.power_clamp),
+        waves.join(" ")
+    )
+}
+
+/// CPU time of the waited-for child processes (ngspice), from /proc/self/stat.
+pub fn children_cpu_seconds() -> f64 {
+    let Ok(stat) = std::fs::read_to_string("/proc/self/stat") else {
+        return f64::NAN;
+    };
+    let Some(after_name) = stat.rfind(')').map(|position| &stat[position + 2..]) else {
+        return f64::NAN;
+    };
+    let fields: Vec<&str> = after_name.split_whitespace().collect();
+    // cutime and cstime are fields 16 and 17 of the whole line, in clock ticks of 1/100 s
+    let ticks = |index: usize| fields.get(index).and_then(|field| field.parse::<f64>().ok()).unwrap_or(f64::NAN);
+    (ticks(13) + ticks(14)) / 100.0
+}

@@ -1,0 +1,237 @@
+use std::fs;
+use std::path::{Path, PathBuf};
+
+use plivet::runner::{Job, Output, Runner, Settings, check_log};
+
+// HELPERS
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR"))
+        .join("runner")
+        .join(name);
+    let _ = fs::remove_dir_all(&folder);
+    fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+fn write(path: &Path, contents: &str) {
+    fs::create_dir_all(path.parent().unwrap()).unwrap();
+    fs::write(path, contents).unwrap();
+}
+
+fn flip_byte(path: &Path) {
+    let mut bytes = fs::read(path).unwrap();
+    bytes[0] ^= 1;
+    fs::write(path, bytes).unwrap();
+}
+
+/// A kit with a .spiceinit loading one small fake osdi, and a fake ngspice, so keys need no install.
+fn fake_kit(folder: &Path) -> Settings {
+    let pdk_root = folder.join("pdk");
+    write(
+        &folder.join("spiceinit"),
+        "* fake kit\nosdi  '$PDK_ROOT/$PDK/libs.tech/ngspice/osdi/psp103.osdi'\n",
+    );
+    write(
+        &pdk_root.join("ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"),
+        "fake osdi",
+    );
+    write(&folder.join("bin/ngspice"), "fake ngspice");
+    Settings {
+        root: folder.join("root"),
+        build: folder.join("build"),
+        pdk_root,
+        pdk: "ihp-sg13g2".to_string(),
+        ngspice: Some(folder.join("bin/ngspice")),
+        threads: Some(1),
+        spiceinit: Some(folder.join("spiceinit")),
+    }
+}
+
+fn job(name: &str, deck: String, output: &str, min_rows: usize) -> Job {
+    Job {
+        name: name.to_string(),
+        deck,
+        outputs: vec![Output {
+            file: output.to_string(),
+            min_rows,
+        }],
+    }
+}
+
+fn real_settings(folder: &Path) -> Settings {
+    let pdk_root = std::env::var_os("PDK_ROOT").map_or(PathBuf::from("/opt/pdk"), PathBuf::from);
+    Settings {
+        root: folder.to_path_buf(),
+        build: folder.join("build"),
+        pdk_root,
+        pdk: "ihp-sg13g2".to_string(),
+        ngspice: None,
+        threads: Some(2),
+        spiceinit: None,
+    }
+}
+
+// CACHE KEY
+
+#[test]
+fn key_is_the_same_under_two_roots() {
+    let folder = scratch("two_roots");
+    let mut keys = Vec::new();
+    for name in ["first", "second"] {
+        let mut settings = fake_kit(&folder);
+        settings.root = folder.join(name);
+        write(
+            &settings.root.join("spice/pad.lib"),
+            ".subckt pad a\n.ends\n",
+        );
+        let deck = format!(".include {}/spice/pad.lib\n.end\n", settings.root.display());
+        let runner = Runner::new(settings).unwrap();
+        keys.push(runner.key(&job("pad", deck, "out.txt", 1)).unwrap());
+    }
+    assert_eq!(keys[0], keys[1]);
+    assert_eq!(keys[0].len(), 64);
+
+    let settings = fake_kit(&folder);
+    let root = folder.join("second");
+    let runner = Runner::new(Settings {
+        root: root.clone(),
+        ..settings
+    })
+    .unwrap();
+    let deck = format!(".include {}/spice/pad.lib\n.End\n", root.display());
+    assert_ne!(
+        runner.key(&job("pad", deck, "out.txt", 1)).unwrap(),
+        keys[0]
+    );
+}
+
+#[test]
+fn key_follows_the_osdi_binaries() {
+    let folder = scratch("osdi");
+    let settings = fake_kit(&folder);
+    let osdi = settings
+        .pdk_root
+        .join("ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi");
+    let divider = job("divider", "r1 a 0 1k\n.end\n".to_string(), "out.txt", 1);
+
+    let before = Runner::new(settings.clone())
+        .unwrap()
+        .key(&divider)
+        .unwrap();
+    flip_byte(&osdi);
+    let after = Runner::new(settings.clone())
+        .unwrap()
+        .key(&divider)
+        .unwrap();
+    assert_ne!(before, after);
+
+    fs::remove_file(&osdi).unwrap();
+    let error = Runner::new(settings).err().unwrap();
+    assert!(error.contains("psp103.osdi"), "{error}");
+}
+
+#[test]
+fn key_follows_nested_includes() {
+    let folder = scratch("nested");
+    let settings = fake_kit(&folder);
+    let models = folder.join("models");
+    write(
+        &models.join("corner.lib"),
+        ".LIB mos_tt\n  .include \"inner/mod.lib\"\n.ENDL mos_tt\n",
+    );
+    write(&models.join("inner/mod.lib"), ".INC params.lib\n");
+    write(&models.join("inner/params.lib"), ".param w=1u\n");
+    let deck = format!(".lib '{}/corner.lib' mos_tt\n.end\n", models.display());
+    let pad = job("pad", deck, "out.txt", 1);
+    let runner = Runner::new(settings).unwrap();
+
+    let before = runner.key(&pad).unwrap();
+    flip_byte(&models.join("inner/params.lib"));
+    assert_ne!(runner.key(&pad).unwrap(), before);
+
+    fs::remove_file(models.join("inner/params.lib")).unwrap();
+    let error = runner.key(&pad).unwrap_err();
+    assert!(error.contains("params.lib"), "{error}");
+}
+
+#[test]
+fn key_reads_the_kit_libraries() {
+    let folder = scratch("kit");
+    let settings = real_settings(&folder);
+    let kit = settings.pdk_root.join("ihp-sg13g2");
+    let deck = format!(
+        ".lib {0}/cornerMOSlv.lib mos_tt\n.lib {0}/cornerMOShv.lib mos_ss\n.lib {0}/cornerRES.lib res_wcs\n\
+         .lib \"{0}/cornerDIO.lib\" dio_tt\n.include {1}/sg13g2_io.spi\n.end\n",
+        kit.join("libs.tech/ngspice/models").display(),
+        kit.join("libs.ref/sg13g2_io/spice").display()
+    );
+    let runner = Runner::new(settings).unwrap();
+    runner.key(&job("kit", deck, "out.txt", 1)).unwrap();
+}
+
+// LOG RULE
+
+#[test]
+fn check_log_flags_failed_runs() {
+    let cases = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/runner");
+    let read = |name: &str| fs::read_to_string(cases.join(name)).unwrap();
+
+    let timestep = check_log(&read("timestep_too_small.log")).unwrap_err();
+    assert!(
+        timestep.starts_with("doAnalyses: TRAN:  Timestep too small"),
+        "{timestep}"
+    );
+
+    let subckt = check_log(&read("unknown_subckt.log")).unwrap_err();
+    assert_eq!(subckt, "Error: unknown subckt: x1 a b nosuch");
+
+    assert_eq!(
+        check_log("Warning: gmin\n  ERROR: singular matrix\n"),
+        Err("ERROR: singular matrix".to_string())
+    );
+    assert_eq!(
+        check_log("Note: gmin stepping\n  Error in model pmos, level 103\n"),
+        Err("Error in model pmos, level 103".to_string())
+    );
+    assert_eq!(check_log(&read("clean_pad_dc.log")), Ok(()));
+}
+
+// NGSPICE RUNS
+
+#[test]
+fn divider_runs_once_then_hits_the_cache() {
+    let folder = scratch("divider");
+    let runner = Runner::new(real_settings(&folder)).unwrap();
+    let deck = "* divider\nv1 in 0 1\nr1 in mid 1k\nr2 mid 0 1k\n.control\ndc v1 0 1 0.25\nwrdata divider.txt v(mid)\n.endc\n.end\n";
+    let divider = job("divider/typ/dc", deck.to_string(), "divider.txt", 5);
+
+    let first = runner.run(&divider).unwrap();
+    assert!(!first.cached);
+    let rows = fs::read_to_string(first.dir.join("divider.txt")).unwrap();
+    assert_eq!(rows.lines().count(), 5);
+    assert!(first.dir.join("deck.sp").is_file() && first.dir.join("ngspice.log").is_file());
+
+    let second = runner.run(&divider).unwrap();
+    assert!(second.cached);
+    assert_eq!(second.dir, first.dir);
+    assert_eq!(runner.progress(), (1, 1));
+
+    let silent = job("divider/typ/silent", deck.to_string(), "never.txt", 1);
+    let short = job("divider/typ/short", deck.to_string(), "divider.txt", 6);
+    let results = runner.run_all(&[silent, divider, short]);
+    let error = results[0].as_ref().unwrap_err();
+    assert_eq!(
+        error.to_string(),
+        "divider/typ/silent: missing output never.txt"
+    );
+    assert!(folder.join("build/failed/divider_typ_silent.log").is_file());
+    assert!(results[1].as_ref().unwrap().cached);
+    assert!(
+        results[2]
+            .as_ref()
+            .unwrap_err()
+            .first_error
+            .contains("5 rows")
+    );
+}

@@ -1,0 +1,55 @@
+# plivet
+
+Plivet writes IBIS models for the IHP sg13g2 IO pads from its own ngspice runs of the kit's netlists, and plays each written model back against the transistor pad. The model file is `build/ibis/sg13g2_io.ibs`, with typ, min and max columns.
+
+## Commands
+
+On a fresh machine with the kit under `$PDK_ROOT` (`ihp-sg13g2`) and ngspice 45 on the path:
+
+| what | command |
+| --- | --- |
+| build the models | `cargo run --release -- build` |
+| pass the tests | `cargo test --release` |
+
+`plivet playback --cell CELL --corner CORNER` runs under `signoff`, which gives it the kit's header and netlist. `plivet diode-fix` measures the diode workaround (see `doc/diode_fix.rst`).
+
+## Tools the project needs
+
+| tool | for |
+| --- | --- |
+| Rust (cargo) | the `plivet` binary |
+| ngspice 45 | every simulation, with `PDK=ihp-sg13g2` and the kit's `.spiceinit` beside each deck |
+| the ihp-sg13g2 kit | the IO netlist `sg13g2_io.spi` and the ngspice models, used where they lie under `$PDK_ROOT` |
+| `signoff` | the project's sign-off: `signoff run signoff/plivet.toml` |
+| `patch` | the planted faults that signoff applies to a copy |
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/plivet.toml` is signed off. `SIGNOFF OPEN` means that what failed stands in `signoff/pending`, and that list also holds every part of the plan not built yet.
+
+## Crates
+
+| crate | for |
+| --- | --- |
+| clap | the command line |
+| rayon | the pool that runs one ngspice process per core |
+| nom | the IBIS parser that reads every written file back |
+| nalgebra | the switching-coefficient solve of the timing playback (listed in `signoff/pending`, not built yet) |
+| sha2 | the cache key of each run |
+| serde, toml | `corners.toml` and `cells.toml` |
+
+## Layout
+
+| path | contents |
+| --- | --- |
+| `src/main.rs` | commands build, playback and diode-fix |
+| `src/kit.rs` | kit paths, corners, netlist closure, driver-off view |
+| `src/benches.rs`, `decks/` | bench definitions and SPICE deck templates |
+| `src/runner.rs` | pool, cache, ngspice process and log checks |
+| `src/tables.rs` | rail split, rail-relative tabulation, point placement, [Ramp] and C_comp |
+| `src/ibis/` | model types, writer and nom parser |
+| `src/playback.rs` | behavioural I-V deck and comparison |
+| `src/build.rs` | the flow from kit to written file |
+| `spice/diode_fix.lib` | the kit's darea and dparea cards without nbv |
+| `cells.toml`, `corners.toml` | the cell and corner tables |
+| `signoff/` | configuration, locked limits, pending list |
+| `tests/` | Rust tests, `cases/`, `fixtures/`, `faults/` |
+| `doc/` | method notes, `design_review.rst`, measurements |
