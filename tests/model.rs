@@ -1,0 +1,271 @@
+// Tests on the built model of every cell in cells.toml. They run ngspice through
+// the project's cache, so a build beforehand makes them quick.
+
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::sync::OnceLock;
+
+use plivet::benches::{self, State};
+use plivet::build::{self, CornerData, Project};
+use plivet::ibis::{self, IbisFile};
+use plivet::kit::Cell;
+use plivet::tables::{self, Kind, Split};
+
+struct Built {
+    project: Project,
+    cells: Vec<(Cell, Vec<CornerData>)>,
+    file: IbisFile,
+}
+
+fn root() -> &'static Path {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn built() -> &'static Built {
+    static BUILT: OnceLock<Built> = OnceLock::new();
+    BUILT.get_or_init(|| {
+        let project = Project::open(root()).expect("project");
+        let summary = build::build(&project).expect("build");
+        assert!(!summary.failed, "{}", summary.text);
+        let runner = project.runner().expect("runner");
+        let (cells, failures) = build::characterise(&project, &runner);
+        assert!(failures.is_empty());
+        let text = std::fs::read_to_string(project.ibis_path()).expect("written file");
+        let file = ibis::parse(&text).expect("written file parses");
+        Built { project, cells, file }
+    })
+}
+
+fn splits(data: &[CornerData]) -> [Split; 3] {
+    let splits: Vec<Split> = data.iter().map(|corner| tables::split(&corner.sweeps).unwrap()).collect();
+    splits.try_into().unwrap()
+}
+
+fn table(model: &ibis::Model, kind: Kind) -> &ibis::IvTable {
+    match kind {
+        Kind::Pulldown => model.pulldown.as_ref(),
+        Kind::Pullup => model.pullup.as_ref(),
+        Kind::GndClamp => model.gnd_clamp.as_ref(),
+        Kind::PowerClamp => model.power_clamp.as_ref(),
+    }
+    .expect("every I-V table is written")
+}
+
+// SIMULATED POINTS AND SUMS
+
+#[test]
+fn every_row_of_every_column_is_a_simulated_point() {
+    let built = built();
+    for (cell, data) in &built.cells {
+        let model = built.file.model(&cell.name).unwrap();
+        let splits = splits(data);
+        for kind in Kind::ALL {
+            let written = table(model, kind);
+            for column in 0..3 {
+                let vcc = built.project.corners[column].iovdd;
+                let swept = match kind {
+                    Kind::Pulldown => &splits[column].pulldown,
+                    Kind::Pullup => &splits[column].pullup,
+                    Kind::GndClamp => &splits[column].gnd_clamp,
+                    Kind::PowerClamp => &splits[column].power_clamp,
+                };
+                for (row, &voltage) in written.voltage.iter().enumerate() {
+                    let pad = kind.pad_voltage(voltage, vcc);
+                    let index = tables::swept_index(&splits[column].pad, pad)
+                        .unwrap_or_else(|| panic!("{} {kind:?} column {column}: {pad} V was not swept", cell.name));
+                    let value = written.current[column][row];
+                    assert!((value - swept[index]).abs() <= 1e-9 * swept[index].abs() + 1e-18, "{kind:?} {column} {voltage}");
+                }
+            }
+        }
+    }
+}
+
+#[test]
+fn tables_of_each_state_sum_to_the_pad_current() {
+    let built = built();
+    for (_, data) in &built.cells {
+        for (corner, split) in data.iter().zip(splits(data)) {
+            let clamps: Vec<f64> = split.gnd_clamp.iter().zip(&split.power_clamp).map(|(a, b)| a + b).collect();
+            for (state, sweep, driver) in [
+                ("low", &corner.sweeps.low, Some(&split.pulldown)),
+                ("high", &corner.sweeps.high, Some(&split.pullup)),
+                ("off", &corner.sweeps.off, None),
+            ] {
+                for k in 0..sweep.pad.len() {
+                    let model = clamps[k] + driver.map(|values| values[k]).unwrap_or(0.0);
+                    let difference = (model - sweep.pad_current[k]).abs();
+                    assert!(difference < 1e-6, "{state} at {} V: tables {model:e} A, pad {:e} A", sweep.pad[k], sweep.pad_current[k]);
+                }
+            }
+        }
+    }
+}
+
+// V-T TABLES AND RAMP
+
+#[test]
+fn waveforms_start_and_end_at_their_dc_levels() {
+    let built = built();
+    for (cell, data) in &built.cells {
+        let model = built.file.model(&cell.name).unwrap();
+        let written: Vec<&ibis::VtTable> = model.rising.iter().chain(&model.falling).collect();
+        for (position, table) in written.iter().enumerate() {
+            for column in 0..3 {
+                let edge = &data[column].edges[position];
+                let last = table.voltage[column].len() - 1;
+                assert!((table.voltage[column][0] - edge.start()).abs() < 1e-9);
+                assert!((table.voltage[column][last] - edge.settled).abs() <= 1e-3 * edge.swing(), "{} edge {position}", cell.name);
+            }
+        }
+    }
+}
+
+/// The hand calculation: the 20% and 80% points of the written waveform into
+/// 50 ohm to ground. Rising and falling slopes differ by about 10% at typ, so
+/// 2% catches a swapped edge as well as a factor of 2.
+#[test]
+fn ramp_agrees_with_the_waveform_points() {
+    let built = built();
+    for model in &built.file.models {
+        let ramp = model.ramp.as_ref().unwrap();
+        for (edge, table) in [(&ramp.rising, &model.rising[0]), (&ramp.falling, &model.falling[0])] {
+            assert_eq!(table.v_fixture, [0.0; 3]);
+            for column in 0..3 {
+                let wave = &table.voltage[column];
+                let (start, end) = (wave[0], wave[wave.len() - 1]);
+                let at20 = tables::crossing(&table.time, wave, start + 0.2 * (end - start)).unwrap();
+                let at80 = tables::crossing(&table.time, wave, start + 0.8 * (end - start)).unwrap();
+                let hand = 0.6 * (end - start).abs() / (at80 - at20);
+                let written = edge.dv[column] / edge.dt[column];
+                let error = (written - hand).abs() / hand;
+                assert!(error < 0.02, "{} column {column}: ramp {written:e} V/s, waveform points {hand:e} V/s", model.name);
+            }
+        }
+    }
+}
+
+// C_COMP
+
+/// The second simulation: the admittance of the pad with the driver off at
+/// Vcc/2 and 100 MHz. Charge over swing averages the junction capacitance over
+/// 0 V to Vcc, so the two agree within 20%, which catches a factor of 2.
+#[test]
+fn c_comp_agrees_with_the_admittance() {
+    let built = built();
+    let runner = built.project.runner().unwrap();
+    for (cell, _) in &built.cells {
+        let model = built.file.model(&cell.name).unwrap();
+        for (column, corner) in built.project.corners.iter().enumerate() {
+            let context = built.project.context(cell, corner);
+            let result = runner.run(&context.ccomp_ac_job().unwrap()).unwrap();
+            let admittance = benches::read_ccomp_ac(&result.dir).unwrap();
+            let ratio = model.c_comp[column] / admittance;
+            println!("{} {}: C_comp {:.4e} F, admittance {:.4e} F, ratio {ratio:.3}", cell.name, corner.name, model.c_comp[column], admittance);
+            assert!((0.8..1.2).contains(&ratio), "{} {}: ratio {ratio}", cell.name, corner.name);
+        }
+    }
+}
+
+// MISSING AND GARBLED INPUTS
+
+fn scratch_root(name: &str) -> PathBuf {
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    for file in ["corners.toml", "cells.toml"] {
+        std::fs::copy(root().join(file), folder.join(file)).unwrap();
+    }
+    folder
+}
+
+fn plivet(root: &Path) -> Command {
+    let mut command = Command::new(env!("CARGO_BIN_EXE_plivet"));
+    command.arg("--root").arg(root);
+    command
+}
+
+fn fails_and_writes_nothing(root: &Path, mut command: Command, says: &str) {
+    let output = command.output().unwrap();
+    let error = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success(), "{error}");
+    assert!(error.contains(says), "{error}");
+    assert!(!root.join("build").exists(), "a failed start wrote {}", root.join("build").display());
+}
+
+#[test]
+fn a_garbled_corner_file_fails() {
+    let root = scratch_root("garbled_corners");
+    let text = std::fs::read_to_string(root.join("corners.toml")).unwrap();
+    std::fs::write(root.join("corners.toml"), text.replacen("vdd = 1.20", "vdd = 1.20.0", 1)).unwrap();
+    let mut command = plivet(&root);
+    command.arg("build");
+    fails_and_writes_nothing(&root, command, "corners.toml");
+}
+
+#[test]
+fn an_unknown_cell_fails() {
+    let root = scratch_root("unknown_cell");
+    let text = std::fs::read_to_string(root.join("cells.toml")).unwrap();
+    std::fs::write(root.join("cells.toml"), text.replace("sg13g2_IOPadOut4mA", "sg13g2_IOPadNokit")).unwrap();
+    let mut command = plivet(&root);
+    command.arg("build");
+    fails_and_writes_nothing(&root, command, "sg13g2_IOPadNokit");
+}
+
+#[test]
+fn a_missing_kit_fails() {
+    let root = scratch_root("missing_kit");
+    let mut command = plivet(&root);
+    command.arg("build").env_remove("PDK_ROOT");
+    fails_and_writes_nothing(&root, command, "PDK_ROOT");
+
+    let mut command = plivet(&root);
+    command.arg("build").env("PDK_ROOT", root.join("nokit"));
+    fails_and_writes_nothing(&root, command, "is missing");
+}
+
+#[test]
+fn a_garbled_ibis_file_fails_playback() {
+    let root = scratch_root("garbled_ibis");
+    let written = std::fs::read_to_string(built().project.ibis_path()).unwrap();
+    let garbled = written.replacen("[Pulldown]\n| Voltage         I(typ)            I(min)            I(max)\n", "[Pulldown]\n-3.6 1.0x 2.0 3.0\n", 1);
+    assert_ne!(garbled, written);
+    let path = root.join("garbled.ibs");
+    std::fs::write(&path, garbled).unwrap();
+    for ibis_path in [path, root.join("absent.ibs")] {
+        let mut command = plivet(&root);
+        command
+            .args(["playback", "--cell", "sg13g2_IOPadOut4mA", "--corner", "typ", "--ibis"])
+            .arg(&ibis_path)
+            .env("SIGNOFF_VDD", "1.2")
+            .env("SIGNOFF_IOVDD", "3.3");
+        fails_and_writes_nothing(&root, command, &ibis_path.display().to_string());
+    }
+}
+
+#[test]
+fn playback_needs_signoff_files() {
+    let root = scratch_root("no_signoff");
+    let mut command = plivet(&root);
+    command
+        .args(["playback", "--cell", "sg13g2_IOPadOut4mA", "--corner", "typ", "--ibis"])
+        .arg(built().project.ibis_path())
+        .env("SIGNOFF_VDD", "1.2")
+        .env("SIGNOFF_IOVDD", "3.3")
+        .env_remove("SIGNOFF_HEADER")
+        .env_remove("SIGNOFF_NETLIST")
+        .env("SIGNOFF_DIR", root.join("work"));
+    let output = command.output().unwrap();
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("SIGNOFF_HEADER"));
+}
+
+#[test]
+fn driver_states_place_the_right_subcircuits() {
+    let built = built();
+    let (cell, _) = &built.cells[0];
+    let corner = &built.project.corners[0];
+    assert_eq!(benches::state_inputs(cell, corner, State::Off).unwrap().1, format!("{}_off", cell.name));
+    assert_eq!(benches::state_inputs(cell, corner, State::High).unwrap().0, format!("vc2p c2p 0 {}", corner.vdd));
+}
