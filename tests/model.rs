@@ -149,7 +149,7 @@ fn ramp_agrees_with_the_waveform_points() {
 
 /// The second simulation: the admittance of the pad with the driver off at
 /// Vcc/2 and 100 MHz. Charge over swing averages the junction capacitance over
-/// 0 V to Vcc, so the two agree within 20%, which catches a factor of 2.
+/// 0 V to Vcc, so the two agree within 10%, which catches a factor of 2.
 #[test]
 fn c_comp_agrees_with_the_admittance() {
     let built = built();
@@ -162,7 +162,7 @@ fn c_comp_agrees_with_the_admittance() {
             let admittance = benches::read_ccomp_ac(&result.dir).unwrap();
             let ratio = model.c_comp[column] / admittance;
             println!("{} {}: C_comp {:.4e} F, admittance {:.4e} F, ratio {ratio:.3}", cell.name, corner.name, model.c_comp[column], admittance);
-            assert!((0.8..1.2).contains(&ratio), "{} {}: ratio {ratio}", cell.name, corner.name);
+            assert!((0.9..1.1).contains(&ratio), "{} {}: ratio {ratio}", cell.name, corner.name);
         }
     }
 }
@@ -229,7 +229,7 @@ fn a_missing_kit_fails() {
 fn a_garbled_ibis_file_fails_playback() {
     let root = scratch_root("garbled_ibis");
     let written = std::fs::read_to_string(built().project.ibis_path()).unwrap();
-    let garbled = written.replacen("[Pulldown]\n| Voltage         I(typ)            I(min)            I(max)\n", "[Pulldown]\n-3.6 1.0x 2.0 3.0\n", 1);
+    let garbled = written.replacen("[Pulldown]\n| Voltage         I(typ)            I(min)            I(max)\n", "[Pulldown]\n-3.6 1.0.5 2.0 3.0\n", 1);
     assert_ne!(garbled, written);
     let path = root.join("garbled.ibs");
     std::fs::write(&path, garbled).unwrap();
@@ -268,4 +268,26 @@ fn driver_states_place_the_right_subcircuits() {
     let corner = &built.project.corners[0];
     assert_eq!(benches::state_inputs(cell, corner, State::Off).unwrap().1, format!("{}_off", cell.name));
     assert_eq!(benches::state_inputs(cell, corner, State::High).unwrap().0, format!("vc2p c2p 0 {}", corner.vdd));
+}
+
+// DIODE FIX
+
+fn card_parameters(card: &str) -> Vec<String> {
+    let inside = &card[card.find('(').unwrap() + 1..card.rfind(')').unwrap()];
+    let joined = inside.replace(" = ", "=").replace("= ", "=").replace(" =", "=");
+    joined.split_whitespace().map(|token| token.to_ascii_lowercase()).collect()
+}
+
+#[test]
+fn diode_fix_is_the_kit_cards_less_nbv() {
+    let kit = plivet::kit::Kit::locate().unwrap();
+    let diodes = std::fs::read_to_string(kit.models.join("diodes.lib")).unwrap();
+    let fix = std::fs::read_to_string(root().join("spice/diode_fix.lib")).unwrap();
+    for name in ["darea", "dparea"] {
+        let find = |text: &str| text.lines().find(|line| line.starts_with(&format!(".MODEL {name} "))).map(card_parameters).unwrap();
+        let kit_card: Vec<String> = find(&diodes).into_iter().filter(|token| !token.starts_with("nbv=")).collect();
+        let fix_card = find(&fix);
+        assert!(find(&diodes).iter().any(|token| token.starts_with("nbv=")), "the kit's {name} has no nbv");
+        assert_eq!(fix_card, kit_card, "{name}");
+    }
 }
