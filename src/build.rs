@@ -6,6 +6,7 @@ use rayon::prelude::*;
 use crate::benches::{self, Context, EdgeBench, State, FIRST_WINDOW_NS, R_FIXTURE, WINDOW_DOUBLINGS};
 use crate::ibis::{self, IbisFile, Model, Pin, Ramp, VtTable};
 use crate::kit::{self, Cell, Corner, Kit, Netlist};
+use crate::playback;
 use crate::runner::{Job, JobResult, Runner, Settings};
 use crate::tables::{self, Edge, Kind, Split, StateSweeps, IV_ROW_LIMIT, VT_ROW_LIMIT};
 
@@ -34,6 +35,10 @@ impl Project {
 
     pub fn ibis_path(&self) -> PathBuf {
         self.build.join("ibis").join(IBIS_FILE)
+    }
+
+    pub fn candidate_path(&self) -> PathBuf {
+        self.build.join("ibis/candidate").join(IBIS_FILE)
     }
 
     pub fn runner(&self) -> Result<Runner, String> {
@@ -311,6 +316,9 @@ pub struct Summary {
 
 pub fn build(project: &Project) -> Result<Summary, String> {
     project.write_netlists()?;
+    for stale in [project.ibis_path(), project.candidate_path()] {
+        let _ = std::fs::remove_file(stale);
+    }
     let runner = project.runner()?;
     let started = std::time::Instant::now();
     let cpu_before = children_cpu_seconds();
@@ -339,22 +347,59 @@ pub fn build(project: &Project) -> Result<Summary, String> {
         }
     }
 
-    // WRITE AND READ BACK
-    let path = project.ibis_path();
+    // CANDIDATE FILE
+    // Every model goes into the candidate file, which playback reads back. Only
+    // the cells that pass at every corner reach the delivered file.
+    let delivered = project.ibis_path();
     if models.is_empty() {
-        let _ = std::fs::remove_file(&path);
         let _ = writeln!(text, "no model was written");
+        return Ok(Summary { text, failed: true });
+    }
+    let candidate = project.candidate_path();
+    write_ibis(&candidate, &ibis_file(project, models.clone()))?;
+    let _ = writeln!(text, "wrote {}", candidate.display());
+
+    // PLAYBACK OF THE CANDIDATE
+    let mut passing = Vec::new();
+    for model in models {
+        let cell = project.cells.iter().find(|cell| cell.name == model.name).expect("a model is a cell's");
+        let mut results = Vec::new();
+        for corner in &project.corners {
+            let folder = project.build.join("playback").join(&cell.name).join(&corner.name);
+            let figures = playback::ReferenceFiles::own(project, corner, &folder.join("reference"))
+                .and_then(|files| playback::playback(project, &runner, cell, corner, &candidate, &files, &folder));
+            match figures {
+                Ok(figures) => {
+                    let _ = writeln!(text, "playback {} {}: iv_err_pct {:.4}", cell.name, corner.name, figures.iv_err_pct);
+                    results.push((corner.name.clone(), figures.iv_err_pct));
+                }
+                Err(error) => {
+                    let _ = writeln!(text, "FAILED playback {} {}: {error}", cell.name, corner.name);
+                    results.push((corner.name.clone(), f64::INFINITY));
+                }
+            }
+        }
+        match worst_corner(&results) {
+            Some((corner, percent)) if !passes(*percent) => {
+                let _ = writeln!(
+                    text,
+                    "MISS {} at {corner}: iv_err_pct {percent:.4} against {}; left out of {IBIS_FILE}",
+                    cell.name,
+                    playback::IV_BOUND_PCT
+                );
+                failed = true;
+            }
+            _ => passing.push(model),
+        }
+    }
+
+    // DELIVERED FILE
+    if passing.is_empty() {
+        let _ = writeln!(text, "no model passed playback; {} is not written", delivered.display());
         failed = true;
     } else {
-        let file = ibis_file(project, models);
-        let written = ibis::write(&file);
-        let read = ibis::parse(&written).map_err(|error| format!("the written file does not parse back: line {}: {}", error.line, error.message))?;
-        if read.models.len() != file.models.len() {
-            return Err("the written file reads back with a different set of models".to_string());
-        }
-        std::fs::create_dir_all(path.parent().expect("build/ibis")).map_err(|error| error.to_string())?;
-        std::fs::write(&path, written).map_err(|error| format!("{}: {error}", path.display()))?;
-        let _ = writeln!(text, "wrote {}", path.display());
+        write_ibis(&delivered, &ibis_file(project, passing))?;
+        let _ = writeln!(text, "wrote {}", delivered.display());
     }
 
     let (fresh, cached) = runner.progress();
@@ -365,6 +410,32 @@ pub fn build(project: &Project) -> Result<Summary, String> {
         children_cpu_seconds() - cpu_before
     );
     Ok(Summary { text, failed })
+}
+
+/// A cell passes playback where its worst iv_err_pct is within the bound; a
+/// figure that could not be made does not pass.
+pub fn passes(iv_err_pct: f64) -> bool {
+    iv_err_pct.is_finite() && iv_err_pct <= playback::IV_BOUND_PCT
+}
+
+/// The corner with the largest figure; a figure that is not a number counts as the largest.
+pub fn worst_corner(results: &[(String, f64)]) -> Option<&(String, f64)> {
+    let key = |percent: f64| if percent.is_nan() { f64::INFINITY } else { percent };
+    results.iter().fold(None, |worst: Option<&(String, f64)>, result| match worst {
+        Some(found) if key(found.1) >= key(result.1) => Some(found),
+        _ => Some(result),
+    })
+}
+
+/// Writes a file and reads it back with the parser before it is kept.
+fn write_ibis(path: &Path, file: &IbisFile) -> Result<(), String> {
+    let written = ibis::write(file);
+    let read = ibis::parse(&written).map_err(|error| format!("{} does not parse back: line {}: {}", path.display(), error.line, error.message))?;
+    if read.models.len() != file.models.len() {
+        return Err(format!("{} reads back with a different set of models", path.display()));
+    }
+    std::fs::create_dir_all(path.parent().expect("a folder")).map_err(|error| error.to_string())?;
+    std::fs::write(path, written).map_err(|error| format!("{}: {error}", path.display()))
 }
 
 fn describe(model: &Model) -> String {
@@ -396,4 +467,30 @@ pub fn children_cpu_seconds() -> f64 {
     // cutime and cstime are fields 16 and 17 of the whole line, in clock ticks of 1/100 s
     let ticks = |index: usize| fields.get(index).and_then(|field| field.parse::<f64>().ok()).unwrap_or(f64::NAN);
     (ticks(13) + ticks(14)) / 100.0
+}
+
+// TESTS
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn the_bound_is_inclusive_and_a_missing_figure_fails() {
+        assert!(passes(5.0));
+        assert!(!passes(5.0001));
+        assert!(!passes(f64::NAN));
+        assert!(!passes(f64::INFINITY));
+    }
+
+    #[test]
+    fn worst_corner_in_either_order() {
+        let first = vec![("typ".to_string(), 6.3), ("min".to_string(), 5.3)];
+        let second = vec![("typ".to_string(), 5.3), ("min".to_string(), 6.3)];
+        assert_eq!(worst_corner(&first).unwrap().0, "typ");
+        assert_eq!(worst_corner(&second).unwrap().0, "min");
+        let failed = vec![("typ".to_string(), 1.0), ("max".to_string(), f64::NAN)];
+        assert_eq!(worst_corner(&failed).unwrap().0, "max");
+        assert!(worst_corner(&[]).is_none());
+    }
 }

@@ -55,7 +55,17 @@ fn main() -> ExitCode {
         },
         Command::Playback { cell, corner, ibis } => {
             let ibis = ibis.unwrap_or_else(|| project.ibis_path());
-            match playback::playback(&project, &cell, &corner, &ibis) {
+            let run = || -> Result<String, String> {
+                let (cell, corner) = playback::find(&project, &cell, &corner)?;
+                let files = playback::ReferenceFiles::from_signoff(corner)?;
+                let work = match std::env::var_os("SIGNOFF_DIR") {
+                    Some(dir) if !dir.is_empty() => PathBuf::from(dir),
+                    _ => project.build.join("playback").join(&cell.name).join(&corner.name),
+                };
+                let runner = project.runner()?;
+                Ok(playback::playback(&project, &runner, cell, corner, &ibis, &files, &work)?.text())
+            };
+            match run() {
                 Ok(figures) => {
                     print!("{figures}");
                     ExitCode::SUCCESS

@@ -5,9 +5,12 @@ use crate::benches::{self, render, template, State, OPTIONS};
 use crate::build::Project;
 use crate::ibis::{self, IvTable, Model};
 use crate::kit::{self, Cell, Corner, Netlist};
-use crate::runner::{Job, Output};
+use crate::runner::{Job, Output, Runner};
 
 pub const FLOOR_AMPERES: f64 = 1e-3;
+
+/// The specification's bound on iv_err_pct, as the out4ma_iv row of signoff/plivet.toml.
+pub const IV_BOUND_PCT: f64 = 5.0;
 
 // BEHAVIOURAL MODEL
 
@@ -84,10 +87,42 @@ pub fn at_pad(pad: &[f64], current: &[f64], voltage: f64) -> Result<f64, String>
         .ok_or(format!("the sweep did not reach {voltage} V"))
 }
 
-// PLAYBACK
+// REFERENCE
 
-struct Reference {
-    setup: String,
+/// The kit's models and netlist that the transistor pad is simulated with.
+#[derive(Clone, Debug)]
+pub struct ReferenceFiles {
+    pub header: PathBuf,
+    pub netlist: PathBuf,
+}
+
+impl ReferenceFiles {
+    /// The files signoff hands a command bench, with its supplies checked against corners.toml.
+    pub fn from_signoff(corner: &Corner) -> Result<ReferenceFiles, String> {
+        check_supply("SIGNOFF_VDD", corner.vdd)?;
+        check_supply("SIGNOFF_IOVDD", corner.iovdd)?;
+        Ok(ReferenceFiles { header: signoff_file("SIGNOFF_HEADER")?, netlist: signoff_file("SIGNOFF_NETLIST")? })
+    }
+
+    /// A header and netlist of the same form, for the build's own playback of the candidate file.
+    pub fn own(project: &Project, corner: &Corner, folder: &Path) -> Result<ReferenceFiles, String> {
+        std::fs::create_dir_all(folder).map_err(|error| format!("{}: {error}", folder.display()))?;
+        let header = folder.join("header.spice");
+        let netlist = folder.join("cells.spice");
+        let header_text = format!(
+            "* {} corner of corners.toml\n{}.temp {}\n.param vdd={}\n.param iovdd={}\n",
+            corner.name,
+            project.kit.corner_libraries(corner),
+            corner.temp,
+            corner.vdd,
+            corner.iovdd
+        );
+        let netlist_text = format!("* the kit's IO cells\n.include \"{}\"\n", project.kit.io_netlist.display());
+        for (path, text) in [(&header, header_text), (&netlist, netlist_text)] {
+            std::fs::write(path, text).map_err(|error| format!("{}: {error}", path.display()))?;
+        }
+        Ok(ReferenceFiles { header, netlist })
+    }
 }
 
 fn signoff_file(variable: &str) -> Result<PathBuf, String> {
@@ -95,6 +130,15 @@ fn signoff_file(variable: &str) -> Result<PathBuf, String> {
         .filter(|value| !value.is_empty())
         .map(PathBuf::from)
         .ok_or(format!("{variable} is not set; playback runs under signoff, which gives the kit's header and netlist"))
+}
+
+fn check_supply(variable: &str, expected: f64) -> Result<(), String> {
+    let value = std::env::var(variable).map_err(|_| format!("{variable} is not set"))?;
+    let given: f64 = value.trim().parse().map_err(|_| format!("{variable} = {value} is not a number"))?;
+    if (given - expected).abs() > 1e-6 {
+        return Err(format!("{variable} = {given} differs from corners.toml ({expected})"));
+    }
+    Ok(())
 }
 
 /// Subcircuits of a netlist file, following its .include lines.
@@ -119,38 +163,56 @@ fn read_netlist(path: &Path, depth: usize) -> Result<String, String> {
     Ok(whole)
 }
 
-fn reference(project: &Project, cell: &Cell, work: &Path) -> Result<Reference, String> {
-    let header = signoff_file("SIGNOFF_HEADER")?;
-    let netlist_path = signoff_file("SIGNOFF_NETLIST")?;
-    let netlist = Netlist::parse(&read_netlist(&netlist_path, 0)?)?;
-    let subckt = netlist.get(&cell.name).ok_or(format!("cell {} is not in {}", cell.name, netlist_path.display()))?;
+/// The setup lines of the transistor deck: the diode fix ahead of the header,
+/// the netlist, and the driver-off view derived from that netlist.
+fn reference_setup(project: &Project, cell: &Cell, files: &ReferenceFiles, work: &Path) -> Result<String, String> {
+    let netlist = Netlist::parse(&read_netlist(&files.netlist, 0)?)?;
+    let subckt = netlist.get(&cell.name).ok_or(format!("cell {} is not in {}", cell.name, files.netlist.display()))?;
 
     let mut setup = format!(
         ".include \"{}\"\n.include \"{}\"\n.global sub!\n.include \"{}\"\n",
         project.root.join("spice/diode_fix.lib").display(),
-        header.display(),
-        netlist_path.display()
+        files.header.display(),
+        files.netlist.display()
     );
     if cell.driver_off == "view" {
         let view = kit::driver_off_view(subckt)?;
         let path = work.join("driver_off_view.spi");
-        let text = format!("* {} driver-off view, derived by plivet from {}\n{}", cell.name, netlist_path.display(), view.text());
+        let text = format!("* {} driver-off view, derived by plivet from {}\n{}", cell.name, files.netlist.display(), view.text());
         std::fs::write(&path, text).map_err(|error| format!("{}: {error}", path.display()))?;
         let _ = writeln!(setup, ".include \"{}\"", path.display());
     }
-    Ok(Reference { setup })
+    Ok(setup)
 }
 
-fn check_supply(variable: &str, expected: f64) -> Result<(), String> {
-    match std::env::var(variable) {
-        Ok(value) => {
-            let given: f64 = value.trim().parse().map_err(|_| format!("{variable} = {value} is not a number"))?;
-            if (given - expected).abs() > 1e-6 {
-                return Err(format!("{variable} = {given} differs from corners.toml ({expected})"));
-            }
-            Ok(())
+// PLAYBACK
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Figures {
+    pub errors: Vec<IvError>,
+    pub iv_err_pct: f64,
+    pub sink_ma: f64,
+    pub source_ma: f64,
+}
+
+impl Figures {
+    pub fn text(&self) -> String {
+        let mut text = String::new();
+        for error in &self.errors {
+            let _ = writeln!(
+                text,
+                "# {} worst at pad {:.2} V: model {:.4e} A, pad {:.4e} A ({:.3}%)",
+                error.state.name(),
+                error.pad,
+                error.model,
+                error.reference,
+                error.percent
+            );
         }
-        Err(_) => Err(format!("{variable} is not set")),
+        let _ = writeln!(text, "iv_err_pct = {:.4}", self.iv_err_pct);
+        let _ = writeln!(text, "sink_ma = {:.4}", self.sink_ma);
+        let _ = writeln!(text, "source_ma = {:.4}", self.source_ma);
+        text
     }
 }
 
@@ -162,16 +224,29 @@ fn sweep_job(root: &Path, values: &[(&str, String)], name: String) -> Result<Job
     })
 }
 
-pub fn playback(project: &Project, cell_name: &str, corner_name: &str, ibis_path: &Path) -> Result<String, String> {
+pub fn find<'a>(project: &'a Project, cell_name: &str, corner_name: &str) -> Result<(&'a Cell, &'a Corner), String> {
     let cell = project.cells.iter().find(|cell| cell.name == cell_name).ok_or(format!("cell {cell_name} is not in cells.toml"))?;
-    let corner: &Corner = project
+    let corner = project
         .corners
         .iter()
         .find(|corner| corner.name == corner_name)
         .ok_or(format!("corner {corner_name} is not in corners.toml"))?;
+    Ok((cell, corner))
+}
+
+/// Plays the model of `cell` in `ibis_path` back against the transistor pad at one corner.
+pub fn playback(
+    project: &Project,
+    runner: &Runner,
+    cell: &Cell,
+    corner: &Corner,
+    ibis_path: &Path,
+    files: &ReferenceFiles,
+    work: &Path,
+) -> Result<Figures, String> {
+    let cell_name = cell.name.as_str();
+    let corner_name = corner.name.as_str();
     let column = ibis::column_index(&corner.column).ok_or(format!("corner {corner_name} has no IBIS column"))?;
-    check_supply("SIGNOFF_VDD", corner.vdd)?;
-    check_supply("SIGNOFF_IOVDD", corner.iovdd)?;
 
     // READ THE WRITTEN FILE BACK
     let text = std::fs::read_to_string(ibis_path).map_err(|error| format!("{}: {error}", ibis_path.display()))?;
@@ -183,12 +258,8 @@ pub fn playback(project: &Project, cell_name: &str, corner_name: &str, ibis_path
     }
 
     // DECKS
-    let work = match std::env::var_os("SIGNOFF_DIR") {
-        Some(dir) if !dir.is_empty() => PathBuf::from(dir),
-        _ => project.build.join("playback").join(cell_name).join(corner_name),
-    };
-    std::fs::create_dir_all(&work).map_err(|error| format!("{}: {error}", work.display()))?;
-    let reference = reference(project, cell, &work)?;
+    std::fs::create_dir_all(work).map_err(|error| format!("{}: {error}", work.display()))?;
+    let reference = reference_setup(project, cell, files, work)?;
     let (from, to) = (-vcc, 2.0 * vcc);
     let mut jobs = Vec::new();
     for state in State::ALL {
@@ -219,11 +290,10 @@ pub fn playback(project: &Project, cell_name: &str, corner_name: &str, ibis_path
         )?);
         jobs.push(sweep_job(
             &project.root,
-            &common("of the transistor pad", reference.setup.clone(), subckt),
+            &common("of the transistor pad", reference.clone(), subckt),
             format!("{cell_name}/{corner_name}/playback_pad_{}", state.name()),
         )?);
     }
-    let runner = project.runner()?;
     let results = runner.run_all(&jobs);
 
     // COMPARISON
@@ -243,28 +313,12 @@ pub fn playback(project: &Project, cell_name: &str, corner_name: &str, ibis_path
         }
         errors.push(iv_error(*state, pad, model_current, reference_current)?);
     }
-    let worst = worst_of(&errors).expect("three states");
+    let iv_err_pct = worst_of(&errors).expect("three states").percent;
     let (low_pad, low_current) = &sweeps[0];
     let (high_pad, high_current) = &sweeps[2];
-    let sink = at_pad(low_pad, low_current, vcc)?;
-    let source = -at_pad(high_pad, high_current, 0.0)?;
-
-    let mut figures = String::new();
-    for error in &errors {
-        let _ = writeln!(
-            figures,
-            "# {} worst at pad {:.2} V: model {:.4e} A, pad {:.4e} A ({:.3}%)",
-            error.state.name(),
-            error.pad,
-            error.model,
-            error.reference,
-            error.percent
-        );
-    }
-    let _ = writeln!(figures, "iv_err_pct = {:.4}", worst.percent);
-    let _ = writeln!(figures, "sink_ma = {:.4}", sink * 1e3);
-    let _ = writeln!(figures, "source_ma = {:.4}", source * 1e3);
-    Ok(figures)
+    let sink_ma = 1e3 * at_pad(low_pad, low_current, vcc)?;
+    let source_ma = -1e3 * at_pad(high_pad, high_current, 0.0)?;
+    Ok(Figures { errors, iv_err_pct, sink_ma, source_ma })
 }
 
 // TESTS

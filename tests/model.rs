@@ -291,3 +291,30 @@ fn diode_fix_is_the_kit_cards_less_nbv() {
         assert_eq!(fix_card, kit_card, "{name}");
     }
 }
+
+// FAILED RUNS
+
+#[test]
+fn a_failed_run_names_its_deck_and_first_error_and_writes_no_model() {
+    let root = scratch_root("failed_run");
+    for folder in ["decks", "spice"] {
+        std::fs::create_dir_all(root.join(folder)).unwrap();
+        for entry in std::fs::read_dir(self::root().join(folder)).unwrap() {
+            let path = entry.unwrap().path();
+            let text = std::fs::read_to_string(&path).unwrap();
+            let broken = text.replace(".control\n", "xbroken pad nosuchcell\n.control\n");
+            std::fs::write(root.join(folder).join(path.file_name().unwrap()), broken).unwrap();
+        }
+    }
+    let output = plivet(&root).arg("build").output().unwrap();
+    let printed = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    assert!(!output.status.success(), "{printed}");
+    assert!(printed.contains("FAILED sg13g2_IOPadOut4mA: sg13g2_IOPadOut4mA/typ/dc_low: "), "{printed}");
+    assert!(printed.to_lowercase().contains("nosuchcell"), "{printed}");
+    assert!(!root.join("build/ibis/sg13g2_io.ibs").exists());
+    assert!(!root.join("build/ibis/candidate/sg13g2_io.ibs").exists());
+    assert!(!root.join("build/cache").read_dir().map(|mut entries| entries.any(|entry| {
+        let name = entry.unwrap().file_name();
+        !name.to_string_lossy().starts_with(".tmp")
+    })).unwrap_or(false), "a failed run was cached");
+}
