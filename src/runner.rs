@@ -318,7 +318,8 @@ impl Runner {
             .join(format!("{}.log", job.name.replace('/', "_")));
         if let Err(message) = verdict {
             let saved = fs::create_dir_all(failed_log.parent().unwrap())
-                .and_then(|()| fs::write(&failed_log, &log));
+                .and_then(|()| fs::write(&failed_log, &log))
+                .and_then(|()| fs::write(failed_log.with_extension("sp"), &job.deck));
             if let Err(error) = saved {
                 eprintln!("cannot save {}: {error}", failed_log.display());
             }
@@ -348,6 +349,7 @@ impl Runner {
         }
 
         let _ = fs::remove_file(&failed_log);
+        let _ = fs::remove_file(failed_log.with_extension("sp"));
         Ok(())
     }
 

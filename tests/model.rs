@@ -239,7 +239,9 @@ fn a_garbled_ibis_file_fails_playback() {
             .args(["playback", "--cell", "sg13g2_IOPadOut4mA", "--corner", "typ", "--ibis"])
             .arg(&ibis_path)
             .env("SIGNOFF_VDD", "1.2")
-            .env("SIGNOFF_IOVDD", "3.3");
+            .env("SIGNOFF_IOVDD", "3.3")
+            .env("SIGNOFF_HEADER", root.join("header.spice"))
+            .env("SIGNOFF_NETLIST", root.join("cells.spice"));
         fails_and_writes_nothing(&root, command, &ibis_path.display().to_string());
     }
 }
@@ -311,10 +313,41 @@ fn a_failed_run_names_its_deck_and_first_error_and_writes_no_model() {
     assert!(!output.status.success(), "{printed}");
     assert!(printed.contains("FAILED sg13g2_IOPadOut4mA: sg13g2_IOPadOut4mA/typ/dc_low: "), "{printed}");
     assert!(printed.to_lowercase().contains("nosuchcell"), "{printed}");
+    let saved = std::fs::read_to_string(root.join("build/failed/sg13g2_IOPadOut4mA_typ_dc_low.sp")).unwrap();
+    assert!(saved.starts_with("* plivet DC bench dc_low"), "{saved}");
     assert!(!root.join("build/ibis/sg13g2_io.ibs").exists());
     assert!(!root.join("build/ibis/candidate/sg13g2_io.ibs").exists());
     assert!(!root.join("build/cache").read_dir().map(|mut entries| entries.any(|entry| {
         let name = entry.unwrap().file_name();
         !name.to_string_lossy().starts_with(".tmp")
     })).unwrap_or(false), "a failed run was cached");
+}
+
+// PLAYBACK FIGURES
+
+/// sink_ma and source_ma come from the behavioural deck of the written tables;
+/// the second simulation is the transistor pad's DC sweep at the same bias.
+/// iv_err_pct is checked by hand from the worst point that playback prints.
+#[test]
+fn playback_figures_agree_with_the_transistor_sweeps() {
+    let built = built();
+    let runner = built.project.runner().unwrap();
+    for (cell, data) in &built.cells {
+        for (column, corner) in built.project.corners.iter().enumerate() {
+            let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("figures").join(&corner.name);
+            let files = plivet::playback::ReferenceFiles::own(&built.project, corner, &folder.join("reference")).unwrap();
+            let figures = plivet::playback::playback(&built.project, &runner, cell, corner, &built.project.ibis_path(), &files, &folder).unwrap();
+
+            let sweeps = &data[column].sweeps;
+            let sink = plivet::playback::at_pad(&sweeps.low.pad, &sweeps.low.pad_current, corner.iovdd).unwrap() * 1e3;
+            let source = -plivet::playback::at_pad(&sweeps.high.pad, &sweeps.high.pad_current, 0.0).unwrap() * 1e3;
+            assert!(sink > 1.0 && source > 1.0, "{} {}: sink {sink} mA, source {source} mA", cell.name, corner.name);
+            assert!((figures.sink_ma - sink).abs() < 0.01 * sink + 0.01, "{}: sink {} against {sink}", corner.name, figures.sink_ma);
+            assert!((figures.source_ma - source).abs() < 0.01 * source + 0.01, "{}: source {} against {source}", corner.name, figures.source_ma);
+
+            let worst = figures.errors.iter().max_by(|a, b| a.percent.total_cmp(&b.percent)).unwrap();
+            let hand = 100.0 * (worst.model - worst.reference).abs() / worst.reference.abs().max(1e-3);
+            assert!((hand - figures.iv_err_pct).abs() < 1e-9, "{}: {hand} against {}", corner.name, figures.iv_err_pct);
+        }
+    }
 }
