@@ -252,23 +252,33 @@ impl std::fmt::Display for Miss {
     }
 }
 
-pub fn reduce_iv(kind: Kind, voltage: &[f64], columns: &[Vec<f64>; 3], limit: usize) -> Result<IvTable, Miss> {
+/// Places the rows of three columns on one axis and returns the axis and the
+/// columns at those rows, or the miss of a table that needs more than `limit`.
+fn reduce(
+    table: &str,
+    axis: &[f64],
+    columns: &[Vec<f64>],
+    tolerance: &dyn Fn(usize, f64) -> f64,
+    limit: usize,
+) -> Result<(Vec<f64>, [Vec<f64>; 3]), Miss> {
     let views: Vec<&[f64]> = columns.iter().map(Vec::as_slice).collect();
-    let placement = place(voltage, &views, &iv_tolerance, limit);
+    let placement = place(axis, &views, tolerance, limit);
     if placement.miss {
         return Err(Miss {
-            table: kind.keyword().to_string(),
+            table: table.to_string(),
             column: crate::ibis::COLUMNS[placement.worst.column].to_string(),
-            at: voltage[placement.worst.index],
+            at: axis[placement.worst.index],
             ratio: placement.worst.ratio,
             rows: placement.rows.len(),
         });
     }
-    let pick = |values: &Vec<f64>| placement.rows.iter().map(|&row| values[row]).collect::<Vec<f64>>();
-    Ok(IvTable {
-        voltage: placement.rows.iter().map(|&row| voltage[row]).collect(),
-        current: [pick(&columns[0]), pick(&columns[1]), pick(&columns[2])],
-    })
+    let pick = |values: &[f64]| placement.rows.iter().map(|&row| values[row]).collect::<Vec<f64>>();
+    Ok((pick(axis), [pick(&columns[0]), pick(&columns[1]), pick(&columns[2])]))
+}
+
+pub fn reduce_iv(kind: Kind, voltage: &[f64], columns: &[Vec<f64>; 3], limit: usize) -> Result<IvTable, Miss> {
+    let (voltage, current) = reduce(kind.keyword(), voltage, columns, &iv_tolerance, limit)?;
+    Ok(IvTable { voltage, current })
 }
 
 // V-T TABLES
@@ -317,25 +327,9 @@ pub fn reduce_vt(edges: &[Edge; 3], r_fixture: f64, v_fixture: [f64; 3], limit: 
         .map(|edge| time.iter().map(|&t| interpolate(&edge.time, &edge.pad, t).expect("grid inside the window")).collect())
         .collect();
     let swings: Vec<f64> = edges.iter().map(Edge::swing).collect();
-    let views: Vec<&[f64]> = columns.iter().map(Vec::as_slice).collect();
     let tolerance = |column: usize, _value: f64| VT_SWING_TOLERANCE * swings[column];
-    let placement = place(&time, &views, &tolerance, limit);
-    if placement.miss {
-        return Err(Miss {
-            table: "waveform".to_string(),
-            column: crate::ibis::COLUMNS[placement.worst.column].to_string(),
-            at: time[placement.worst.index],
-            ratio: placement.worst.ratio,
-            rows: placement.rows.len(),
-        });
-    }
-    let pick = |values: &Vec<f64>| placement.rows.iter().map(|&row| values[row]).collect::<Vec<f64>>();
-    Ok(VtTable {
-        r_fixture,
-        v_fixture,
-        time: placement.rows.iter().map(|&row| time[row]).collect(),
-        voltage: [pick(&columns[0]), pick(&columns[1]), pick(&columns[2])],
-    })
+    let (time, voltage) = reduce("waveform", &time, &columns, &tolerance, limit)?;
+    Ok(VtTable { r_fixture, v_fixture, time, voltage })
 }
 
 // RAMP
