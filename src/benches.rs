@@ -265,6 +265,28 @@ mod tests {
     }
 
     #[test]
+    fn garbled_or_missing_outputs_fail() {
+        let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("target/tmp/garbled_outputs");
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("dc.txt");
+        for (text, says) in [
+            ("", "no rows"),
+            ("0 1 0 2\n0 x 0 2\n", "not a row of numbers"),
+            ("0 1 0 2 0\n", "expected 4 fields"),
+        ] {
+            std::fs::write(&path, text).unwrap();
+            let error = read_columns(&path, 2).unwrap_err();
+            assert!(error.contains(says), "{error}");
+        }
+        assert!(read_columns(&folder.join("absent.txt"), 2).is_err());
+
+        // a sweep one step short of 7.2 V
+        let short: String = (0..1140).map(|k| format!("{v} 1 {v} 2 {v} 3\n", v = -4.2 + k as f64 * 0.01)).collect();
+        std::fs::write(&path, short).unwrap();
+        assert!(read_sweep(&folder).unwrap_err().contains("-4.2 V to 7.2 V"));
+    }
+
+    #[test]
     fn every_template_has_a_title_line() {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         for entry in std::fs::read_dir(root.join("decks")).unwrap() {

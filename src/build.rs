@@ -93,22 +93,27 @@ fn run(runner: &Runner, job: Result<Job, String>) -> Result<JobResult, String> {
 
 /// Runs a V-t bench, doubling its window until the pad settles.
 fn settle(runner: &Runner, context: &Context, edge: EdgeBench) -> Result<f64, String> {
-    let mut window = FIRST_WINDOW_NS;
-    for doubling in 0..=WINDOW_DOUBLINGS {
+    let settled = |window: f64| -> Result<bool, String> {
         let result = run(runner, context.vt_job(edge, window))?;
-        if benches::read_edge(&result.dir)?.is_settled() {
+        Ok(benches::read_edge(&result.dir)?.is_settled())
+    };
+    settling_window(FIRST_WINDOW_NS, WINDOW_DOUBLINGS, settled).map_err(|error| {
+        format!("{}/{}/{}: {error}", context.cell.name, context.corner.name, edge.name())
+    })
+}
+
+/// The first window, doubled at most `doublings` times, at which `settled` holds.
+pub fn settling_window(first: f64, doublings: u32, mut settled: impl FnMut(f64) -> Result<bool, String>) -> Result<f64, String> {
+    let mut window = first;
+    for doubling in 0..=doublings {
+        if settled(window)? {
             return Ok(window);
         }
-        if doubling < WINDOW_DOUBLINGS {
+        if doubling < doublings {
             window *= 2.0;
         }
     }
-    Err(format!(
-        "{}/{}/{}: the pad has not settled within 0.1% of its swing after {window} ns",
-        context.cell.name,
-        context.corner.name,
-        edge.name()
-    ))
+    Err(format!("the pad has not settled within 0.1% of its swing after {window} ns"))
 }
 
 pub fn characterise(project: &Project, runner: &Runner) -> (Vec<(Cell, Vec<CornerData>)>, Vec<Failure>) {
@@ -481,6 +486,27 @@ mod tests {
         assert!(!passes(5.0001));
         assert!(!passes(f64::NAN));
         assert!(!passes(f64::INFINITY));
+    }
+
+    #[test]
+    fn the_window_doubles_at_most_three_times() {
+        let mut tried = Vec::new();
+        let window = settling_window(20.0, 3, |window| {
+            tried.push(window);
+            Ok(window >= 160.0)
+        });
+        assert_eq!(window, Ok(160.0));
+        assert_eq!(tried, [20.0, 40.0, 80.0, 160.0]);
+
+        let mut count = 0;
+        let never = settling_window(20.0, 3, |_| {
+            count += 1;
+            Ok(false)
+        });
+        assert!(never.unwrap_err().contains("160 ns"));
+        assert_eq!(count, 4);
+
+        assert!(settling_window(20.0, 3, |_| Err("run failed".to_string())).is_err());
     }
 
     #[test]

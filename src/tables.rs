@@ -496,6 +496,22 @@ mod tests {
     }
 
     #[test]
+    fn settling_is_judged_at_a_thousandth_of_the_swing() {
+        let edge = |last: f64| Edge { time: vec![0.0, 1e-9], pad: vec![0.0, last], settled: 3.0 };
+        assert!(edge(3.0 - 0.999e-3 * 3.0).is_settled());
+        assert!(!edge(3.0 - 1.001e-3 * 3.0).is_settled());
+        assert!(!edge(3.0 + 1.001e-3 * 3.0).is_settled());
+        assert!(!edge(f64::NAN).is_settled());
+    }
+
+    #[test]
+    fn iv_tolerance_is_one_percent_or_ten_microamperes() {
+        assert!((iv_tolerance(0, 2e-3) - 20e-6).abs() < 1e-18);
+        assert!((iv_tolerance(0, -2e-3) - 20e-6).abs() < 1e-18);
+        assert!((iv_tolerance(0, 0.5e-3) - 10e-6).abs() < 1e-18);
+    }
+
+    #[test]
     fn ramp_takes_the_20_and_80_percent_points() {
         let time = [0.0, 1e-9, 2e-9];
         let pad = [0.0, 1.0, 1.0];
