@@ -59,7 +59,7 @@ rule it must keep is written.
      - medium
      - The project root is a fixed token in the key.
      - ``key_is_the_same_under_two_roots`` (tests/runner.rs); the five
-       ``[[fault]]`` entries took 36 s of the sign-off run (see
+       ``[[fault]]`` entries took 118 s of a CI run on 2 cores (see
        ``doc/measurements.rst``)
    * - C1
      - The plan let the waveform bound be doubled for the class that misses, so a

@@ -25,3 +25,11 @@ Commands::
     farm-bench -n 5 --pin 0,1 -- target/release/plivet build
 
 These are measurements, not timed tests.
+
+Whole CI run
+------------
+
+``.ci/run`` on a clean clone with an empty HOME, pinned to cores 0 and 1 with
+``taskset -c 0,1``, took 3 min 59 s of wall time on 2026-12-19: fetching and
+compiling the crates, a cold build of 20 s, the tests, and ``signoff run``
+whole, of which the five ``[[fault]]`` entries took 118 s. The limit is 60 min.
