@@ -41,6 +41,10 @@ impl Project {
         self.build.join("ibis/candidate").join(IBIS_FILE)
     }
 
+    pub fn playback_folder(&self, cell: &Cell, corner: &Corner) -> PathBuf {
+        self.build.join("playback").join(&cell.name).join(&corner.name)
+    }
+
     pub fn runner(&self) -> Result<Runner, String> {
         Runner::new(Settings {
             root: self.root.clone(),
@@ -130,83 +134,69 @@ pub fn characterise(project: &Project, runner: &Runner) -> (Vec<(Cell, Vec<Corne
 
 fn characterise_cell(project: &Project, runner: &Runner, cell: &Cell) -> Result<Vec<CornerData>, Vec<String>> {
     let contexts: Vec<Context> = project.corners.iter().map(|corner| project.context(cell, corner)).collect();
+    let edge_count = EdgeBench::ALL.len();
 
     // DC, C_COMP AND SETTLING WINDOWS
-    let mut tasks: Vec<(usize, Option<EdgeBench>, Option<State>)> = Vec::new();
-    for corner in 0..contexts.len() {
-        tasks.extend(State::ALL.iter().map(|&state| (corner, None, Some(state))));
-        tasks.push((corner, None, None));
-        tasks.extend(EdgeBench::ALL.iter().map(|&edge| (corner, Some(edge), None)));
-    }
-    let results: Vec<Result<(Option<JobResult>, f64), String>> = runner.pool().install(|| {
-        tasks
-            .par_iter()
-            .map(|&(corner, edge, state)| {
-                let context = &contexts[corner];
-                match (edge, state) {
-                    (Some(edge), _) => settle(runner, context, edge).map(|window| (None, window)),
-                    (None, Some(state)) => run(runner, context.dc_job(state)).map(|result| (Some(result), 0.0)),
-                    (None, None) => run(runner, context.ccomp_job()).map(|result| (Some(result), 0.0)),
-                }
-            })
-            .collect()
+    // Jobs are laid out corner by corner: the three DC states and C_comp, then the four edges.
+    let benches: Vec<(usize, Option<State>)> = (0..contexts.len())
+        .flat_map(|corner| State::ALL.iter().map(move |&state| (corner, Some(state))).chain([(corner, None)]))
+        .collect();
+    let edges_of: Vec<(usize, usize)> = (0..contexts.len()).flat_map(|corner| (0..edge_count).map(move |edge| (corner, edge))).collect();
+    let (results, windows): (Vec<Result<JobResult, String>>, Vec<Result<f64, String>>) = runner.pool().install(|| {
+        rayon::join(
+            || {
+                benches
+                    .par_iter()
+                    .map(|&(corner, state)| match state {
+                        Some(state) => run(runner, contexts[corner].dc_job(state)),
+                        None => run(runner, contexts[corner].ccomp_job()),
+                    })
+                    .collect()
+            },
+            || edges_of.par_iter().map(|&(corner, edge)| settle(runner, &contexts[corner], EdgeBench::ALL[edge])).collect(),
+        )
     });
-    let errors: Vec<String> = results.iter().filter_map(|result| result.as_ref().err().cloned()).collect();
+    let errors: Vec<String> = results
+        .iter()
+        .filter_map(|result| result.as_ref().err().cloned())
+        .chain(windows.iter().filter_map(|window| window.as_ref().err().cloned()))
+        .collect();
     if !errors.is_empty() {
         return Err(errors);
     }
-    let results: Vec<(Option<JobResult>, f64)> = results.into_iter().map(Result::unwrap).collect();
+    let folders: Vec<PathBuf> = results.into_iter().map(|result| result.expect("checked").dir).collect();
+    let windows: Vec<f64> = windows.into_iter().map(|window| window.expect("checked")).collect();
 
     // COMMON WINDOWS
     // Each V-t table shares one time column, so every corner runs at the longest window any needs.
-    let windows: Vec<f64> = EdgeBench::ALL
-        .iter()
-        .map(|&edge| {
-            tasks
-                .iter()
-                .zip(&results)
-                .filter(|((_, bench, _), _)| *bench == Some(edge))
-                .map(|(_, (_, window))| *window)
-                .fold(0.0, f64::max)
-        })
+    let common: Vec<f64> = (0..edge_count)
+        .map(|edge| (0..contexts.len()).map(|corner| windows[corner * edge_count + edge]).fold(0.0, f64::max))
         .collect();
-    let edge_jobs: Vec<(usize, usize)> = (0..contexts.len()).flat_map(|corner| (0..4).map(move |edge| (corner, edge))).collect();
     let edges: Vec<Result<Edge, String>> = runner.pool().install(|| {
-        edge_jobs
+        edges_of
             .par_iter()
             .map(|&(corner, edge)| {
-                let result = run(runner, contexts[corner].vt_job(EdgeBench::ALL[edge], windows[edge]))?;
+                let result = run(runner, contexts[corner].vt_job(EdgeBench::ALL[edge], common[edge]))?;
                 benches::read_edge(&result.dir)
             })
             .collect()
     });
 
     // READING
+    let per_corner = State::ALL.len() + 1;
     let mut data = Vec::new();
     let mut errors = Vec::new();
     for corner in 0..contexts.len() {
-        let pick = |wanted: Option<State>| {
-            tasks
-                .iter()
-                .zip(&results)
-                .find(|((index, bench, state), _)| *index == corner && bench.is_none() && *state == wanted)
-                .and_then(|(_, (result, _))| result.as_ref())
-                .map(|result| result.dir.clone())
-                .expect("every corner has its DC and C_comp runs")
-        };
+        let folder = |index: usize| &folders[corner * per_corner + index];
         let read = || -> Result<CornerData, String> {
             let sweeps = StateSweeps {
-                low: benches::read_sweep(&pick(Some(State::Low)))?,
-                high: benches::read_sweep(&pick(Some(State::High)))?,
-                off: benches::read_sweep(&pick(Some(State::Off)))?,
+                low: benches::read_sweep(folder(0))?,
+                high: benches::read_sweep(folder(1))?,
+                off: benches::read_sweep(folder(2))?,
             };
-            let (time, pad, current) = benches::read_ccomp(&pick(None))?;
+            let (time, pad, current) = benches::read_ccomp(folder(3))?;
             let c_comp = tables::c_comp(&time, &pad, &current, &sweeps.off)?;
-            let mut corner_edges = Vec::new();
-            for edge in 0..4 {
-                let position = edge_jobs.iter().position(|&job| job == (corner, edge)).expect("edge job");
-                corner_edges.push(edges[position].clone()?);
-            }
+            let corner_edges: Vec<Edge> = edges[corner * edge_count..(corner + 1) * edge_count].iter().cloned().collect::<Result<_, _>>()?;
             Ok(CornerData { sweeps, edges: corner_edges, c_comp })
         };
         match read() {
@@ -218,6 +208,11 @@ fn characterise_cell(project: &Project, runner: &Runner, cell: &Cell) -> Result<
 }
 
 // MODEL
+
+/// One edge bench at the three corners, in column order.
+fn edge_columns(data: &[CornerData], position: usize) -> [Edge; 3] {
+    [data[0].edges[position].clone(), data[1].edges[position].clone(), data[2].edges[position].clone()]
+}
 
 pub fn model(cell: &Cell, corners: &[Corner], data: &[CornerData]) -> Result<Model, Vec<String>> {
     let column = |value: &dyn Fn(&Corner) -> f64| [value(&corners[0]), value(&corners[1]), value(&corners[2])];
@@ -242,9 +237,8 @@ pub fn model(cell: &Cell, corners: &[Corner], data: &[CornerData]) -> Result<Mod
     // V-T TABLES
     let mut waveforms: Vec<VtTable> = Vec::new();
     for (position, edge) in EdgeBench::ALL.iter().enumerate() {
-        let three: [Edge; 3] = [data[0].edges[position].clone(), data[1].edges[position].clone(), data[2].edges[position].clone()];
         let v_fixture = if edge.to_vcc { vcc } else { [0.0; 3] };
-        match tables::reduce_vt(&three, R_FIXTURE, v_fixture, VT_ROW_LIMIT) {
+        match tables::reduce_vt(&edge_columns(data, position), R_FIXTURE, v_fixture, VT_ROW_LIMIT) {
             Ok(table) => waveforms.push(table),
             Err(miss) => misses.push(format!("{}: {} {miss}", cell.name, edge.name())),
         }
@@ -253,8 +247,7 @@ pub fn model(cell: &Cell, corners: &[Corner], data: &[CornerData]) -> Result<Mod
     // RAMP
     // Both edges are measured into 50 ohm to ground.
     let ramp_of = |position: usize| {
-        let three = [data[0].edges[position].clone(), data[1].edges[position].clone(), data[2].edges[position].clone()];
-        tables::ramp_edge(&three).ok_or(format!("{}: {} has no 20% or 80% crossing", cell.name, EdgeBench::ALL[position].name()))
+        tables::ramp_edge(&edge_columns(data, position)).ok_or(format!("{}: {} has no 20% or 80% crossing", cell.name, EdgeBench::ALL[position].name()))
     };
     let ramp = match (ramp_of(0), ramp_of(2)) {
         (Ok(rising), Ok(falling)) => Some(Ramp { rising, falling, r_load: R_FIXTURE }),
@@ -370,7 +363,7 @@ pub fn build(project: &Project) -> Result<Summary, String> {
         let cell = project.cells.iter().find(|cell| cell.name == model.name).expect("a model is a cell's");
         let mut results = Vec::new();
         for corner in &project.corners {
-            let folder = project.build.join("playback").join(&cell.name).join(&corner.name);
+            let folder = project.playback_folder(cell, corner);
             let figures = playback::ReferenceFiles::own(project, corner, &folder.join("reference"))
                 .and_then(|files| playback::playback(project, &runner, cell, corner, &candidate, &files, &folder));
             match figures {

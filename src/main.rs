@@ -60,7 +60,7 @@ fn main() -> ExitCode {
                 let files = playback::ReferenceFiles::from_signoff(corner)?;
                 let work = match std::env::var_os("SIGNOFF_DIR") {
                     Some(dir) if !dir.is_empty() => PathBuf::from(dir),
-                    _ => project.build.join("playback").join(&cell.name).join(&corner.name),
+                    _ => project.playback_folder(cell, corner),
                 };
                 let runner = project.runner()?;
                 Ok(playback::playback(&project, &runner, cell, corner, &ibis, &files, &work)?.text())

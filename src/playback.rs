@@ -28,11 +28,11 @@ pub fn b_source(name: &str, rail: &str, rail_relative: bool, table: &IvTable, co
     text
 }
 
-pub fn behavioural_subckt(model: &Model, column: usize, state: State, name: &str) -> Result<String, String> {
+pub fn behavioural_subckt(model: &Model, column: usize, state: State, name: &str, ports: &str) -> Result<String, String> {
     fn table<'a>(model: &Model, found: &'a Option<IvTable>, keyword: &str) -> Result<&'a IvTable, String> {
         found.as_ref().ok_or(format!("model {} has no [{keyword}] table", model.name))
     }
-    let mut text = format!(".subckt {name} vss vdd iovss iovdd c2p pad\n");
+    let mut text = format!(".subckt {name} {ports}\n");
     text.push_str(&b_source("gnd_clamp", "iovss", false, table(model, &model.gnd_clamp, "GND Clamp")?, column));
     text.push_str(&b_source("power_clamp", "iovdd", true, table(model, &model.power_clamp, "POWER Clamp")?, column));
     match state {
@@ -282,7 +282,7 @@ pub fn playback(
                 ("subckt", subckt),
             ]
         };
-        let model_setup = behavioural_subckt(model, column, state, &behavioural)?;
+        let model_setup = behavioural_subckt(model, column, state, &behavioural, benches::ports(cell))?;
         jobs.push(sweep_job(
             &project.root,
             &common("of the IBIS model", model_setup, behavioural),
