@@ -12,6 +12,18 @@ pub const FIRST_WINDOW_NS: f64 = 20.0;
 pub const WINDOW_DOUBLINGS: u32 = 3;
 pub const R_FIXTURE: f64 = 50.0;
 
+// The C_comp ramp runs from 0 V to Vcc in exactly the driver-off playback's
+// edge, and the charge is counted to the ramp's end.
+pub const RAMP_START: f64 = 100e-12;
+pub const DRIVER_OFF_EDGE: f64 = 1e-9;
+pub const CCOMP_STEP: f64 = 2e-12;
+
+pub const RECEIVER_STEP: f64 = 1e-3;
+
+pub fn ccomp_window_end() -> f64 {
+    RAMP_START + DRIVER_OFF_EDGE
+}
+
 // TEMPLATES
 
 pub fn render(template: &str, values: &[(&str, String)]) -> Result<String, String> {
@@ -53,6 +65,21 @@ impl State {
     }
 }
 
+impl State {
+    /// The states a cell's benches and playback cover: a cell without a driver has only its clamps.
+    pub fn of(cell: &Cell) -> &'static [State] {
+        if cell.has_driver() { &State::ALL } else { &[State::Off] }
+    }
+}
+
+fn c2p_source(level: f64) -> String {
+    format!("vc2p c2p 0 {level}")
+}
+
+fn enable_source(level: f64) -> String {
+    format!("vc2p_en c2p_en 0 {level}")
+}
+
 /// The deck lines that hold the cell's inputs in a state, and the subcircuit to place.
 pub fn state_inputs(cell: &Cell, corner: &Corner, state: State) -> Result<(String, String), String> {
     let c2p = match state {
@@ -60,17 +87,22 @@ pub fn state_inputs(cell: &Cell, corner: &Corner, state: State) -> Result<(Strin
         State::Low | State::Off => 0.0,
     };
     match (cell.driver_off.as_str(), state) {
-        ("view", State::Off) => Ok((format!("vc2p c2p 0 {c2p}"), off_view_name(&cell.name))),
-        ("view", _) => Ok((format!("vc2p c2p 0 {c2p}"), cell.name.clone())),
-        (other, _) => Err(format!("{}: driver_off = \"{other}\" has no bench yet", cell.name)),
+        ("view", State::Off) => Ok((c2p_source(c2p), off_view_name(&cell.name))),
+        ("view", _) => Ok((c2p_source(c2p), cell.name.clone())),
+        ("enable", State::Off) => Ok((format!("{}\n{}", c2p_source(c2p), enable_source(0.0)), cell.name.clone())),
+        ("enable", _) => Ok((format!("{}\n{}", c2p_source(c2p), enable_source(corner.vdd)), cell.name.clone())),
+        ("none", State::Off) => Ok((String::new(), cell.name.clone())),
+        (other, _) => Err(format!("{}: driver_off = \"{other}\" has no {} state", cell.name, state.name())),
     }
 }
 
-pub fn ports(cell: &Cell) -> &'static str {
-    match cell.model_type.as_str() {
-        "Output" => "vss vdd iovss iovdd c2p pad",
-        _ => "",
-    }
+/// The inputs besides c2p while an edge runs: the enable held on, where the cell has one.
+pub fn edge_inputs(cell: &Cell, corner: &Corner) -> String {
+    if cell.driver_off == "enable" { enable_source(corner.vdd) } else { String::new() }
+}
+
+pub fn ports(cell: &Cell) -> String {
+    cell.ports.join(" ")
 }
 
 // BENCH CONTEXT
@@ -95,7 +127,7 @@ impl Context<'_> {
             ("options", OPTIONS.to_string()),
             ("vdd", format!("{}", self.corner.vdd)),
             ("iovdd", format!("{}", self.corner.iovdd)),
-            ("ports", ports(self.cell).to_string()),
+            ("ports", ports(self.cell)),
         ]
     }
 
@@ -117,6 +149,9 @@ impl Context<'_> {
 
     pub fn vt_job(&self, edge: EdgeBench, window_ns: f64) -> Result<Job, String> {
         let (before, after) = if edge.rising { (0.0, self.corner.vdd) } else { (self.corner.vdd, 0.0) };
+        if !self.cell.has_driver() {
+            return Err(format!("{} has no driver, so it has no V-t bench", self.cell.name));
+        }
         let (_, subckt) = state_inputs(self.cell, self.corner, State::Low)?;
         let v_fixture = if edge.to_vcc { self.corner.iovdd } else { 0.0 };
         let mut values = self.common();
@@ -129,7 +164,7 @@ impl Context<'_> {
             ("window", format!("{window_ns}n")),
             ("c2p_before", format!("{before}")),
             ("c2p_after", format!("{after}")),
-            ("inputs", String::new()),
+            ("inputs", edge_inputs(self.cell, self.corner)),
             ("subckt", subckt),
         ]);
         Ok(Job {
@@ -145,11 +180,31 @@ impl Context<'_> {
     pub fn ccomp_job(&self) -> Result<Job, String> {
         let (inputs, subckt) = state_inputs(self.cell, self.corner, State::Off)?;
         let mut values = self.common();
-        values.extend([("inputs", inputs), ("subckt", subckt)]);
+        values.extend([
+            ("inputs", inputs),
+            ("subckt", subckt),
+            ("ramp_start", format!("{RAMP_START:e}")),
+            ("ramp_end", format!("{:e}", ccomp_window_end())),
+        ]);
         Ok(Job {
             name: self.name("ccomp"),
             deck: render(&template(self.root, "ccomp.sp")?, &values)?,
-            outputs: vec![Output { file: "ccomp.txt".into(), min_rows: 1000 }],
+            outputs: vec![Output { file: "ccomp.txt".into(), min_rows: (ccomp_window_end() / CCOMP_STEP) as usize }],
+        })
+    }
+
+    pub fn receiver_job(&self) -> Result<Job, String> {
+        if !self.cell.receiver {
+            return Err(format!("{} has no receiver", self.cell.name));
+        }
+        let (inputs, subckt) = state_inputs(self.cell, self.corner, State::Off)?;
+        let mut values = self.common();
+        values.extend([("inputs", inputs), ("subckt", subckt), ("step", format!("{RECEIVER_STEP:e}"))]);
+        let rows = (self.corner.iovdd / RECEIVER_STEP).floor() as usize;
+        Ok(Job {
+            name: self.name("receiver"),
+            deck: render(&template(self.root, "receiver.sp")?, &values)?,
+            outputs: vec![Output { file: "rising.txt".into(), min_rows: rows }, Output { file: "falling.txt".into(), min_rows: rows }],
         })
     }
 

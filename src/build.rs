@@ -4,11 +4,12 @@ use std::path::{Path, PathBuf};
 use rayon::prelude::*;
 
 use crate::benches::{self, Context, EdgeBench, State, FIRST_WINDOW_NS, R_FIXTURE, WINDOW_DOUBLINGS};
-use crate::ibis::{self, IbisFile, Model, Pin, Ramp, VtTable};
+use crate::ibis::{self, IbisFile, Model, Pin, Ramp};
 use crate::kit::{self, Cell, Corner, Kit, Netlist};
 use crate::playback;
 use crate::runner::{Job, JobResult, Runner, Settings};
-use crate::tables::{self, Edge, Kind, Split, StateSweeps, IV_ROW_LIMIT, VT_ROW_LIMIT};
+use crate::receiver::{self, CornerSwitching};
+use crate::tables::{self, Edge, Kind, Split, StateSweeps, Sweep, IV_ROW_LIMIT, VT_ROW_LIMIT};
 
 pub const IBIS_FILE: &str = "sg13g2_io.ibs";
 
@@ -25,7 +26,8 @@ impl Project {
     pub fn open(root: &Path) -> Result<Project, String> {
         let kit = Kit::locate()?;
         let corners = kit::load_corners(&root.join("corners.toml"))?;
-        let cells = kit::load_cells(&root.join("cells.toml"))?;
+        let mut cells = kit::load_cells(&root.join("cells.toml"))?;
+        kit::attach_ports(&mut cells, &Netlist::read(&kit.io_netlist)?, &kit.io_netlist)?;
         Ok(Project { root: root.to_path_buf(), build: root.join("build"), kit, corners, cells })
     }
 
@@ -81,8 +83,9 @@ impl Project {
 /// Everything the benches gave for one cell at one corner.
 pub struct CornerData {
     pub sweeps: StateSweeps,
-    pub edges: Vec<Edge>, // in EdgeBench::ALL order, on the cell's common windows
+    pub edges: Vec<Edge>, // in EdgeBench::ALL order, on the cell's common windows; none without a driver
     pub c_comp: f64,
+    pub receiver: Option<CornerSwitching>,
 }
 
 pub struct Failure {
@@ -132,28 +135,47 @@ pub fn characterise(project: &Project, runner: &Runner) -> (Vec<(Cell, Vec<Corne
     (done, failures)
 }
 
+/// The benches of one cell at one corner that need no settling window.
+#[derive(Clone, Copy, Debug, PartialEq)]
+enum Bench {
+    Dc(State),
+    Ccomp,
+    Receiver,
+}
+
+impl Bench {
+    fn of(cell: &Cell) -> Vec<Bench> {
+        let mut benches: Vec<Bench> = State::of(cell).iter().map(|&state| Bench::Dc(state)).collect();
+        benches.push(Bench::Ccomp);
+        if cell.receiver {
+            benches.push(Bench::Receiver);
+        }
+        benches
+    }
+
+    fn job(self, context: &Context) -> Result<Job, String> {
+        match self {
+            Bench::Dc(state) => context.dc_job(state),
+            Bench::Ccomp => context.ccomp_job(),
+            Bench::Receiver => context.receiver_job(),
+        }
+    }
+}
+
 fn characterise_cell(project: &Project, runner: &Runner, cell: &Cell) -> Result<Vec<CornerData>, Vec<String>> {
     let contexts: Vec<Context> = project.corners.iter().map(|corner| project.context(cell, corner)).collect();
-    let edge_count = EdgeBench::ALL.len();
+    let benches = Bench::of(cell);
+    let edge_benches: &[EdgeBench] = if cell.has_driver() { &EdgeBench::ALL } else { &[] };
+    let edge_count = edge_benches.len();
 
-    // DC, C_COMP AND SETTLING WINDOWS
-    // Jobs are laid out corner by corner: the three DC states and C_comp, then the four edges.
-    let benches: Vec<(usize, Option<State>)> = (0..contexts.len())
-        .flat_map(|corner| State::ALL.iter().map(move |&state| (corner, Some(state))).chain([(corner, None)]))
-        .collect();
+    // DC, C_COMP, RECEIVER AND SETTLING WINDOWS
+    // Jobs are laid out corner by corner, in the order of `benches` and of the edges.
+    let jobs: Vec<(usize, Bench)> = (0..contexts.len()).flat_map(|corner| benches.iter().map(move |&bench| (corner, bench))).collect();
     let edges_of: Vec<(usize, usize)> = (0..contexts.len()).flat_map(|corner| (0..edge_count).map(move |edge| (corner, edge))).collect();
     let (results, windows): (Vec<Result<JobResult, String>>, Vec<Result<f64, String>>) = runner.pool().install(|| {
         rayon::join(
-            || {
-                benches
-                    .par_iter()
-                    .map(|&(corner, state)| match state {
-                        Some(state) => run(runner, contexts[corner].dc_job(state)),
-                        None => run(runner, contexts[corner].ccomp_job()),
-                    })
-                    .collect()
-            },
-            || edges_of.par_iter().map(|&(corner, edge)| settle(runner, &contexts[corner], EdgeBench::ALL[edge])).collect(),
+            || jobs.par_iter().map(|&(corner, bench)| run(runner, bench.job(&contexts[corner]))).collect(),
+            || edges_of.par_iter().map(|&(corner, edge)| settle(runner, &contexts[corner], edge_benches[edge])).collect(),
         )
     });
     let errors: Vec<String> = results
@@ -176,32 +198,39 @@ fn characterise_cell(project: &Project, runner: &Runner, cell: &Cell) -> Result<
         edges_of
             .par_iter()
             .map(|&(corner, edge)| {
-                let result = run(runner, contexts[corner].vt_job(EdgeBench::ALL[edge], common[edge]))?;
+                let result = run(runner, contexts[corner].vt_job(edge_benches[edge], common[edge]))?;
                 benches::read_edge(&result.dir)
             })
             .collect()
     });
 
     // READING
-    let per_corner = State::ALL.len() + 1;
     let mut data = Vec::new();
     let mut errors = Vec::new();
-    for corner in 0..contexts.len() {
-        let folder = |index: usize| &folders[corner * per_corner + index];
+    for (corner, context) in contexts.iter().enumerate() {
+        let folder = |bench: Bench| -> &PathBuf {
+            let position = benches.iter().position(|&found| found == bench).expect("a bench of the cell");
+            &folders[corner * benches.len() + position]
+        };
+        let sweep = |state: State| -> Result<Option<Sweep>, String> {
+            if State::of(cell).contains(&state) { benches::read_sweep(folder(Bench::Dc(state))).map(Some) } else { Ok(None) }
+        };
         let read = || -> Result<CornerData, String> {
-            let sweeps = StateSweeps {
-                low: benches::read_sweep(folder(0))?,
-                high: benches::read_sweep(folder(1))?,
-                off: benches::read_sweep(folder(2))?,
+            let sweeps = StateSweeps { low: sweep(State::Low)?, high: sweep(State::High)?, off: benches::read_sweep(folder(Bench::Dc(State::Off)))? };
+            let (time, pad, current) = benches::read_ccomp(folder(Bench::Ccomp))?;
+            let c_comp = tables::c_comp(&time, &pad, &current, &sweeps.off, benches::ccomp_window_end())?;
+            let receiver = if cell.receiver {
+                let (rising, falling) = receiver::read_receiver(folder(Bench::Receiver), context.corner.iovdd)?;
+                Some(receiver::corner_switching(&context.corner.name, context.corner.vdd, &rising, &falling)?)
+            } else {
+                None
             };
-            let (time, pad, current) = benches::read_ccomp(folder(3))?;
-            let c_comp = tables::c_comp(&time, &pad, &current, &sweeps.off)?;
             let corner_edges: Vec<Edge> = edges[corner * edge_count..(corner + 1) * edge_count].iter().cloned().collect::<Result<_, _>>()?;
-            Ok(CornerData { sweeps, edges: corner_edges, c_comp })
+            Ok(CornerData { sweeps, edges: corner_edges, c_comp, receiver })
         };
         match read() {
             Ok(corner_data) => data.push(corner_data),
-            Err(error) => errors.push(format!("{}/{}: {error}", cell.name, contexts[corner].corner.name)),
+            Err(error) => errors.push(format!("{}/{}: {error}", cell.name, context.corner.name)),
         }
     }
     if errors.is_empty() { Ok(data) } else { Err(errors) }
@@ -224,6 +253,10 @@ pub fn model(cell: &Cell, corners: &[Corner], data: &[CornerData]) -> Result<Mod
     let splits: [Split; 3] = splits.map_err(|error| vec![error])?.try_into().map_err(|_| vec!["three corners".to_string()])?;
     let mut iv = Vec::new();
     for kind in Kind::ALL {
+        if !cell.has_driver() && matches!(kind, Kind::Pulldown | Kind::Pullup) {
+            iv.push(None);
+            continue;
+        }
         let (voltage, columns) = tables::dense_iv(kind, &splits, vcc).map_err(|error| vec![error])?;
         match tables::reduce_iv(kind, &voltage, &columns, IV_ROW_LIMIT) {
             Ok(table) => iv.push(Some(table)),
@@ -235,38 +268,52 @@ pub fn model(cell: &Cell, corners: &[Corner], data: &[CornerData]) -> Result<Mod
     }
 
     // V-T TABLES
-    let mut waveforms: Vec<VtTable> = Vec::new();
-    for (position, edge) in EdgeBench::ALL.iter().enumerate() {
+    let mut rising = Vec::new();
+    let mut falling = Vec::new();
+    let edge_benches: &[EdgeBench] = if cell.has_driver() { &EdgeBench::ALL } else { &[] };
+    for (position, edge) in edge_benches.iter().enumerate() {
         let v_fixture = if edge.to_vcc { vcc } else { [0.0; 3] };
         match tables::reduce_vt(&edge_columns(data, position), R_FIXTURE, v_fixture, VT_ROW_LIMIT) {
-            Ok(table) => waveforms.push(table),
+            Ok(table) if edge.rising => rising.push(table),
+            Ok(table) => falling.push(table),
             Err(miss) => misses.push(format!("{}: {} {miss}", cell.name, edge.name())),
         }
     }
 
     // RAMP
     // Both edges are measured into 50 ohm to ground.
-    let ramp_of = |position: usize| {
-        tables::ramp_edge(&edge_columns(data, position)).ok_or(format!("{}: {} has no 20% or 80% crossing", cell.name, EdgeBench::ALL[position].name()))
-    };
-    let ramp = match (ramp_of(0), ramp_of(2)) {
-        (Ok(rising), Ok(falling)) => Some(Ramp { rising, falling, r_load: R_FIXTURE }),
-        (rising, falling) => {
-            misses.extend(rising.err());
-            misses.extend(falling.err());
-            None
+    let mut ramp = None;
+    if cell.has_driver() {
+        let ramp_of = |position: usize| {
+            tables::ramp_edge(&edge_columns(data, position)).ok_or(format!("{}: {} has no 20% or 80% crossing", cell.name, EdgeBench::ALL[position].name()))
+        };
+        match (ramp_of(0), ramp_of(2)) {
+            (Ok(rising), Ok(falling)) => ramp = Some(Ramp { rising, falling, r_load: R_FIXTURE }),
+            (rising, falling) => {
+                misses.extend(rising.err());
+                misses.extend(falling.err());
+            }
         }
-    };
+    }
+
+    // RECEIVER
+    let mut thresholds = None;
+    if cell.receiver {
+        let points: Option<Vec<CornerSwitching>> = data.iter().map(|corner| corner.receiver.clone()).collect();
+        match points.ok_or("a corner has no receiver sweep".to_string()).and_then(|points| receiver::thresholds(&points)) {
+            Ok(found) => thresholds = Some(found),
+            Err(error) => misses.push(format!("{}: {error}", cell.name)),
+        }
+    }
 
     if !misses.is_empty() {
         return Err(misses);
     }
     let mut iv = iv.into_iter();
-    let mut waveforms = waveforms.into_iter();
     Ok(Model {
         name: cell.name.clone(),
         model_type: cell.model_type.clone(),
-        polarity: Some("Non-Inverting".to_string()),
+        polarity: cell.has_driver().then(|| "Non-Inverting".to_string()),
         c_comp: [data[0].c_comp, data[1].c_comp, data[2].c_comp],
         temperature_range: column(&|corner| corner.temp),
         voltage_range: vcc,
@@ -275,8 +322,10 @@ pub fn model(cell: &Cell, corners: &[Corner], data: &[CornerData]) -> Result<Mod
         gnd_clamp: iv.next().flatten(),
         power_clamp: iv.next().flatten(),
         ramp,
-        rising: vec![waveforms.next().expect("rise_gnd"), waveforms.next().expect("rise_vcc")],
-        falling: vec![waveforms.next().expect("fall_gnd"), waveforms.next().expect("fall_vcc")],
+        rising,
+        falling,
+        vinl: thresholds.as_ref().map(|found| found.vinl),
+        vinh: thresholds.as_ref().map(|found| found.vinh),
     })
 }
 
@@ -294,7 +343,7 @@ pub fn ibis_file(project: &Project, models: Vec<Model>) -> IbisFile {
         source: "plivet: ngspice 45 runs of the IHP ihp-sg13g2 IO cells (sg13g2_io.spi) and the kit's models".to_string(),
         notes: "Die models: the package is not modelled, so R_pkg, L_pkg and C_pkg are zero.\n\
                 The kit's forward diode models are reverse-direction fits, and the clamp tables carry that limit.\n\
-                [Ramp] and the first rising and falling waveforms are into 50 ohm to ground."
+                The ramp rates and the first rising and falling waveforms are into 50 ohm to ground."
             .to_string(),
         disclaimer: "Generated by plivet from simulation only; no table was measured on silicon.".to_string(),
         component: "sg13g2_io".to_string(),
@@ -358,37 +407,39 @@ pub fn build(project: &Project) -> Result<Summary, String> {
     let _ = writeln!(text, "wrote {}", candidate.display());
 
     // PLAYBACK OF THE CANDIDATE
+    let listed = listed_misses(&project.root.join("signoff/pending"))?;
     let mut passing = Vec::new();
     for model in models {
         let cell = project.cells.iter().find(|cell| cell.name == model.name).expect("a model is a cell's");
-        let mut results = Vec::new();
+        let mut missed = Vec::new();
         for corner in &project.corners {
             let folder = project.playback_folder(cell, corner);
             let figures = playback::ReferenceFiles::own(project, corner, &folder.join("reference"))
                 .and_then(|files| playback::playback(project, &runner, cell, corner, &candidate, &files, &folder));
             match figures {
                 Ok(figures) => {
-                    let _ = writeln!(text, "playback {} {}: iv_err_pct {:.4}", cell.name, corner.name, figures.iv_err_pct);
-                    results.push((corner.name.clone(), figures.iv_err_pct));
+                    let _ = writeln!(text, "playback {} {}: {}", cell.name, corner.name, one_line(&figures));
+                    missed.extend(playback::misses(cell, corner, &figures).into_iter().map(|miss| format!("{} {miss}", corner.name)));
                 }
                 Err(error) => {
                     let _ = writeln!(text, "FAILED playback {} {}: {error}", cell.name, corner.name);
-                    results.push((corner.name.clone(), f64::INFINITY));
+                    missed.push(format!("{} playback failed", corner.name));
                 }
             }
         }
-        match worst_corner(&results) {
-            Some((corner, percent)) if !passes(*percent) => {
-                let _ = writeln!(
-                    text,
-                    "MISS {} at {corner}: iv_err_pct {percent:.4} against {}; left out of {IBIS_FILE}",
-                    cell.name,
-                    playback::IV_BOUND_PCT
-                );
-                failed = true;
-            }
-            _ => passing.push(model),
+        if missed.is_empty() {
+            passing.push(model);
+            continue;
         }
+        let known = listed.contains(&cell.name);
+        let _ = writeln!(
+            text,
+            "MISS {}: {}; left out of {IBIS_FILE}{}",
+            cell.name,
+            missed.join(", "),
+            if known { " (listed in signoff/pending)" } else { "" }
+        );
+        failed |= !known;
     }
 
     // DELIVERED FILE
@@ -410,19 +461,29 @@ pub fn build(project: &Project) -> Result<Summary, String> {
     Ok(Summary { text, failed })
 }
 
-/// A cell passes playback where its worst iv_err_pct is within the bound; a
-/// figure that could not be made does not pass.
-pub fn passes(iv_err_pct: f64) -> bool {
-    iv_err_pct.is_finite() && iv_err_pct <= playback::IV_BOUND_PCT
+/// The cells that signoff/pending lists as left out, by rows keyed miss:CELL.
+pub fn listed_misses(path: &Path) -> Result<Vec<String>, String> {
+    let text = std::fs::read_to_string(path).map_err(|error| format!("{}: {error}", path.display()))?;
+    Ok(parse_listed_misses(&text))
 }
 
-/// The corner with the largest figure; a figure that is not a number counts as the largest.
-pub fn worst_corner(results: &[(String, f64)]) -> Option<&(String, f64)> {
-    let key = |percent: f64| if percent.is_nan() { f64::INFINITY } else { percent };
-    results.iter().fold(None, |worst: Option<&(String, f64)>, result| match worst {
-        Some(found) if key(found.1) >= key(result.1) => Some(found),
-        _ => Some(result),
-    })
+pub fn parse_listed_misses(text: &str) -> Vec<String> {
+    text.lines()
+        .filter_map(|line| line.split_whitespace().next())
+        .filter_map(|key| key.strip_prefix("miss:"))
+        .map(str::to_string)
+        .collect()
+}
+
+fn one_line(figures: &playback::Figures) -> String {
+    let mut line = format!("iv_err_pct {:.4}", figures.iv_err_pct);
+    if let (Some(sink), Some(source)) = (figures.sink_ma, figures.source_ma) {
+        let _ = write!(line, ", sink_ma {sink:.4}, source_ma {source:.4}");
+    }
+    if let Some(receiver) = &figures.receiver {
+        let _ = write!(line, ", p2c_at_vinl_pct {:.4}, p2c_at_vinh_pct {:.4}", receiver.p2c_at_vinl_pct, receiver.p2c_at_vinh_pct);
+    }
+    line
 }
 
 /// Writes a file and reads it back with the parser before it is kept.
@@ -474,11 +535,11 @@ mod tests {
     use super::*;
 
     #[test]
-    fn the_bound_is_inclusive_and_a_missing_figure_fails() {
-        assert!(passes(5.0));
-        assert!(!passes(5.0001));
-        assert!(!passes(f64::NAN));
-        assert!(!passes(f64::INFINITY));
+    fn only_miss_rows_list_a_cell() {
+        let text = "# miss:sg13g2_IOPadOut4mA in a comment\nmiss:sg13g2_IOPadTriOut16mA  min: iv_err_pct 6.2\nplan:cell:sg13g2_IOPadIn  not built\n\n";
+        assert_eq!(parse_listed_misses(text), ["sg13g2_IOPadTriOut16mA"]);
+        assert!(parse_listed_misses("").is_empty());
+        assert!(listed_misses(Path::new("nokit/pending")).is_err());
     }
 
     #[test]
@@ -500,16 +561,5 @@ mod tests {
         assert_eq!(count, 4);
 
         assert!(settling_window(20.0, 3, |_| Err("run failed".to_string())).is_err());
-    }
-
-    #[test]
-    fn worst_corner_in_either_order() {
-        let first = vec![("typ".to_string(), 6.3), ("min".to_string(), 5.3)];
-        let second = vec![("typ".to_string(), 5.3), ("min".to_string(), 6.3)];
-        assert_eq!(worst_corner(&first).unwrap().0, "typ");
-        assert_eq!(worst_corner(&second).unwrap().0, "min");
-        let failed = vec![("typ".to_string(), 1.0), ("max".to_string(), f64::NAN)];
-        assert_eq!(worst_corner(&failed).unwrap().0, "max");
-        assert!(worst_corner(&[]).is_none());
     }
 }

@@ -123,6 +123,54 @@ pub struct Cell {
     pub pin: String,
     pub signal: String,
     pub driver_off: String, // "view", "enable" or "none"
+    pub receiver: bool,
+    pub drive_ma: Option<f64>, // the kit's NOM sink and source current, for comparison only
+    #[serde(skip)]
+    pub ports: Vec<String>, // the kit's port order, read from its netlist
+}
+
+impl Cell {
+    pub fn has_driver(&self) -> bool {
+        self.driver_off != "none"
+    }
+}
+
+/// What each driver_off choice needs: Model_types, and whether the kit's cell has c2p and c2p_en.
+const DRIVER_OFF: [(&str, &[&str], bool, bool); 3] = [
+    ("view", &["Output"], true, false),
+    ("enable", &["3-state", "I/O"], true, true),
+    ("none", &["Input"], false, false),
+];
+
+/// Fills each cell's ports from the kit's subcircuit and checks that its
+/// Model_type, driver_off and receiver agree with them.
+pub fn attach_ports(cells: &mut [Cell], netlist: &Netlist, source: &Path) -> Result<(), String> {
+    for cell in cells.iter_mut() {
+        let subckt = netlist.get(&cell.name).ok_or(format!("cell {} is not in {}", cell.name, source.display()))?;
+        let has = |port: &str| subckt.ports.iter().any(|name| name == port);
+        let (_, model_types, c2p, c2p_en) = DRIVER_OFF
+            .iter()
+            .find(|(choice, ..)| *choice == cell.driver_off)
+            .ok_or(format!("{}: driver_off = \"{}\" is not one of view, enable, none", cell.name, cell.driver_off))?;
+        if !model_types.contains(&cell.model_type.as_str()) {
+            return Err(format!("{}: driver_off = \"{}\" needs Model_type {model_types:?}, not {}", cell.name, cell.driver_off, cell.model_type));
+        }
+        if has("c2p") != *c2p || has("c2p_en") != *c2p_en {
+            return Err(format!("{}: driver_off = \"{}\" does not fit the kit's ports {:?}", cell.name, cell.driver_off, subckt.ports));
+        }
+        let model_receives = matches!(cell.model_type.as_str(), "Input" | "I/O");
+        if cell.drive_ma.is_some() != cell.has_driver() {
+            return Err(format!("{}: drive_ma is given for a cell with a driver, and only for one", cell.name));
+        }
+        if cell.receiver != has("p2c") || cell.receiver != model_receives {
+            return Err(format!(
+                "{}: receiver = {} does not fit Model_type {} and the kit's ports {:?}",
+                cell.name, cell.receiver, cell.model_type, subckt.ports
+            ));
+        }
+        cell.ports = subckt.ports.clone();
+    }
+    Ok(())
 }
 
 #[derive(Deserialize)]
@@ -364,6 +412,9 @@ Xlu c2p ngate pgate shifter
             pin: "1".into(),
             signal: "pad".into(),
             driver_off: "view".into(),
+            receiver: false,
+            drive_ma: Some(4.0),
+            ports: Vec::new(),
         };
         let error = cell_netlist(&netlist, &cell, Path::new("kit.spi")).unwrap_err();
         assert!(error.contains("sg13g2_IOPadNokit"), "{error}");

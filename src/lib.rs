@@ -4,5 +4,6 @@ pub mod ibis;
 pub mod kit;
 pub mod measure;
 pub mod playback;
+pub mod receiver;
 pub mod runner;
 pub mod tables;

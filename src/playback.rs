@@ -9,8 +9,12 @@ use crate::runner::{Job, Output, Runner};
 
 pub const FLOOR_AMPERES: f64 = 1e-3;
 
-/// The specification's bound on iv_err_pct, as the out4ma_iv row of signoff/plivet.toml.
+// BOUNDS
+// The specification's, as the rows of signoff/plivet.toml and its locked limits.
 pub const IV_BOUND_PCT: f64 = 5.0;
+pub const P2C_AT_VINL_MAX_PCT: f64 = 10.0;
+pub const P2C_AT_VINH_MIN_PCT: f64 = 90.0;
+pub const DRIVE_TOLERANCE: f64 = 0.05; // of the kit's NOM current, at typ
 
 // BEHAVIOURAL MODEL
 
@@ -191,8 +195,18 @@ fn reference_setup(project: &Project, cell: &Cell, files: &ReferenceFiles, work:
 pub struct Figures {
     pub errors: Vec<IvError>,
     pub iv_err_pct: f64,
-    pub sink_ma: f64,
-    pub source_ma: f64,
+    pub sink_ma: Option<f64>,
+    pub source_ma: Option<f64>,
+    pub receiver: Option<ReceiverFigures>,
+}
+
+/// p2c of the transistor pad held at the file's thresholds, in percent of vdd.
+#[derive(Clone, Debug, PartialEq)]
+pub struct ReceiverFigures {
+    pub vinl: f64,
+    pub vinh: f64,
+    pub p2c_at_vinl_pct: f64,
+    pub p2c_at_vinh_pct: f64,
 }
 
 impl Figures {
@@ -210,8 +224,15 @@ impl Figures {
             );
         }
         let _ = writeln!(text, "iv_err_pct = {:.4}", self.iv_err_pct);
-        let _ = writeln!(text, "sink_ma = {:.4}", self.sink_ma);
-        let _ = writeln!(text, "source_ma = {:.4}", self.source_ma);
+        if let (Some(sink), Some(source)) = (self.sink_ma, self.source_ma) {
+            let _ = writeln!(text, "sink_ma = {sink:.4}");
+            let _ = writeln!(text, "source_ma = {source:.4}");
+        }
+        if let Some(receiver) = &self.receiver {
+            let _ = writeln!(text, "# the transistor pad held at Vinl {:.4} V and Vinh {:.4} V", receiver.vinl, receiver.vinh);
+            let _ = writeln!(text, "p2c_at_vinl_pct = {:.4}", receiver.p2c_at_vinl_pct);
+            let _ = writeln!(text, "p2c_at_vinh_pct = {:.4}", receiver.p2c_at_vinh_pct);
+        }
         text
     }
 }
@@ -261,8 +282,9 @@ pub fn playback(
     std::fs::create_dir_all(work).map_err(|error| format!("{}: {error}", work.display()))?;
     let reference = reference_setup(project, cell, files, work)?;
     let (from, to) = (-vcc, 2.0 * vcc);
+    let states = State::of(cell);
     let mut jobs = Vec::new();
-    for state in State::ALL {
+    for &state in states {
         let (inputs, subckt) = benches::state_inputs(cell, corner, state)?;
         let behavioural = format!("{cell_name}_ibis_{}", state.name());
         let common = |side: &str, setup: String, subckt: String| -> Vec<(&'static str, String)> {
@@ -278,11 +300,11 @@ pub fn playback(
                 ("vdd", format!("{}", corner.vdd)),
                 ("iovdd", format!("{vcc}")),
                 ("inputs", inputs.clone()),
-                ("ports", benches::ports(cell).to_string()),
+                ("ports", benches::ports(cell)),
                 ("subckt", subckt),
             ]
         };
-        let model_setup = behavioural_subckt(model, column, state, &behavioural, benches::ports(cell))?;
+        let model_setup = behavioural_subckt(model, column, state, &behavioural, &benches::ports(cell))?;
         jobs.push(sweep_job(
             &project.root,
             &common("of the IBIS model", model_setup, behavioural),
@@ -294,18 +316,50 @@ pub fn playback(
             format!("{cell_name}/{corner_name}/playback_pad_{}", state.name()),
         )?);
     }
+
+    // RECEIVER
+    // The transistor pad is held at the file's Vinl and Vinh with the driver off.
+    let thresholds = match (cell.receiver, model.vinl, model.vinh) {
+        (false, _, _) => None,
+        (true, Some(vinl), Some(vinh)) => Some((vinl, vinh)),
+        (true, _, _) => return Err(format!("[Model] {cell_name} has no Vinl or no Vinh")),
+    };
+    if let Some((vinl, vinh)) = thresholds {
+        let (inputs, subckt) = benches::state_inputs(cell, corner, State::Off)?;
+        for (threshold, pad) in [("Vinl", vinl), ("Vinh", vinh)] {
+            let values = [
+                ("cell", cell_name.to_string()),
+                ("corner", corner_name.to_string()),
+                ("threshold", threshold.to_string()),
+                ("pad", format!("{pad:e}")),
+                ("setup", reference.clone()),
+                ("options", OPTIONS.to_string()),
+                ("vdd", format!("{}", corner.vdd)),
+                ("iovdd", format!("{vcc}")),
+                ("inputs", inputs.clone()),
+                ("ports", benches::ports(cell)),
+                ("subckt", subckt.clone()),
+            ];
+            jobs.push(Job {
+                name: format!("{cell_name}/{corner_name}/playback_pad_{}", threshold.to_ascii_lowercase()),
+                deck: render(&template(&project.root, "playback_receiver.sp")?, &values)?,
+                outputs: vec![Output { file: "p2c.txt".into(), min_rows: 1 }],
+            });
+        }
+    }
     let results = runner.run_all(&jobs);
 
     // COMPARISON
+    let mut results = results.into_iter();
     let mut sweeps = Vec::new();
-    for result in results {
+    for result in results.by_ref().take(2 * states.len()) {
         let result = result.map_err(|error| error.to_string())?;
         let columns = benches::read_columns(&result.dir.join("iv.txt"), 1)?;
         let current: Vec<f64> = columns[1].iter().map(|current| -current).collect();
         sweeps.push((columns[0].clone(), current));
     }
     let mut errors = Vec::new();
-    for (position, state) in State::ALL.iter().enumerate() {
+    for (position, state) in states.iter().enumerate() {
         let (pad, model_current) = &sweeps[2 * position];
         let (reference_pad, reference_current) = &sweeps[2 * position + 1];
         if pad.len() != reference_pad.len() || pad.iter().zip(reference_pad).any(|(a, b)| (a - b).abs() > 1e-9) {
@@ -313,12 +367,70 @@ pub fn playback(
         }
         errors.push(iv_error(*state, pad, model_current, reference_current)?);
     }
-    let iv_err_pct = worst_of(&errors).expect("three states").percent;
-    let (low_pad, low_current) = &sweeps[0];
-    let (high_pad, high_current) = &sweeps[2];
-    let sink_ma = 1e3 * at_pad(low_pad, low_current, vcc)?;
-    let source_ma = -1e3 * at_pad(high_pad, high_current, 0.0)?;
-    Ok(Figures { errors, iv_err_pct, sink_ma, source_ma })
+    let iv_err_pct = worst_of(&errors).expect("one state at least").percent;
+
+    // DRIVE STRENGTH
+    // The model's current driving low with the pad at Vcc, and driving high with it at 0 V.
+    let model_sweep = |state: State| states.iter().position(|&found| found == state).map(|position| &sweeps[2 * position]);
+    let (sink_ma, source_ma) = match (model_sweep(State::Low), model_sweep(State::High)) {
+        (Some((low_pad, low_current)), Some((high_pad, high_current))) => {
+            (Some(1e3 * at_pad(low_pad, low_current, vcc)?), Some(-1e3 * at_pad(high_pad, high_current, 0.0)?))
+        }
+        _ => (None, None),
+    };
+
+    // P2C AT THE THRESHOLDS
+    let mut receiver = None;
+    if let Some((vinl, vinh)) = thresholds {
+        let mut p2c = Vec::new();
+        for (pad, result) in [vinl, vinh].into_iter().zip(results) {
+            let result = result.map_err(|error| error.to_string())?;
+            p2c.push(p2c_percent(&result.dir.join("p2c.txt"), pad, corner.vdd)?);
+        }
+        receiver = Some(ReceiverFigures { vinl, vinh, p2c_at_vinl_pct: p2c[0], p2c_at_vinh_pct: p2c[1] });
+    }
+    Ok(Figures { errors, iv_err_pct, sink_ma, source_ma, receiver })
+}
+
+/// Each gated figure that misses its bound at this corner, with its value. A
+/// figure that could not be made misses.
+pub fn misses(cell: &Cell, corner: &Corner, figures: &Figures) -> Vec<String> {
+    let mut found = Vec::new();
+    if !(figures.iv_err_pct <= IV_BOUND_PCT) {
+        found.push(format!("iv_err_pct {:.4} against at most {IV_BOUND_PCT}", figures.iv_err_pct));
+    }
+    if cell.receiver {
+        match &figures.receiver {
+            Some(receiver) => {
+                if !(receiver.p2c_at_vinl_pct <= P2C_AT_VINL_MAX_PCT) {
+                    found.push(format!("p2c_at_vinl_pct {:.4} against at most {P2C_AT_VINL_MAX_PCT}", receiver.p2c_at_vinl_pct));
+                }
+                if !(receiver.p2c_at_vinh_pct >= P2C_AT_VINH_MIN_PCT) {
+                    found.push(format!("p2c_at_vinh_pct {:.4} against at least {P2C_AT_VINH_MIN_PCT}", receiver.p2c_at_vinh_pct));
+                }
+            }
+            None => found.push("no receiver figures".to_string()),
+        }
+    }
+    if let (Some(kit), "typ") = (cell.drive_ma, corner.column.as_str()) {
+        for (name, value) in [("sink_ma", figures.sink_ma), ("source_ma", figures.source_ma)] {
+            match value {
+                Some(value) if (value - kit).abs() <= DRIVE_TOLERANCE * kit => {}
+                Some(value) => found.push(format!("{name} {value:.4} against the kit's {kit} within {}%", 100.0 * DRIVE_TOLERANCE)),
+                None => found.push(format!("no {name}")),
+            }
+        }
+    }
+    found
+}
+
+/// p2c in percent of vdd from a one-point sweep, checked to be at the pad voltage asked for.
+pub fn p2c_percent(path: &Path, pad: f64, vdd: f64) -> Result<f64, String> {
+    let columns = benches::read_columns(path, 1)?;
+    match (columns[0].as_slice(), columns[1].as_slice()) {
+        ([at], [p2c]) if (at - pad).abs() <= 1e-6 && p2c.is_finite() => Ok(100.0 * p2c / vdd),
+        _ => Err(format!("{}: expected p2c at {pad} V alone", path.display())),
+    }
 }
 
 // TESTS
@@ -361,6 +473,76 @@ mod tests {
     fn iv_error_refuses_garbled_sweeps() {
         assert!(iv_error(State::Off, &[0.0], &[], &[0.0]).is_err());
         assert!(iv_error(State::Off, &[0.0], &[f64::NAN], &[0.0]).is_err());
+    }
+
+    fn figures(iv_err_pct: f64, sink_ma: f64, source_ma: f64, p2c: (f64, f64)) -> Figures {
+        Figures {
+            errors: Vec::new(),
+            iv_err_pct,
+            sink_ma: Some(sink_ma),
+            source_ma: Some(source_ma),
+            receiver: Some(ReceiverFigures { vinl: 0.55, vinh: 0.64, p2c_at_vinl_pct: p2c.0, p2c_at_vinh_pct: p2c.1 }),
+        }
+    }
+
+    fn receiver_cell(receiver: bool, drive_ma: Option<f64>) -> Cell {
+        Cell {
+            name: "sg13g2_IOPadInOut30mA".into(),
+            model_type: "I/O".into(),
+            pin: "5".into(),
+            signal: "pad".into(),
+            driver_off: "enable".into(),
+            receiver,
+            drive_ma,
+            ports: Vec::new(),
+        }
+    }
+
+    fn corner(column: &str) -> Corner {
+        let corners = crate::kit::parse_corners(&std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/corners.toml")).unwrap()).unwrap();
+        corners.into_iter().find(|corner| corner.column == column).unwrap()
+    }
+
+    #[test]
+    fn misses_just_past_each_bound_and_not_just_inside() {
+        let (cell, typ) = (receiver_cell(true, Some(30.0)), corner("typ"));
+        assert!(misses(&cell, &typ, &figures(5.0, 30.0, 30.0, (10.0, 90.0))).is_empty());
+        for (case, says) in [
+            (figures(5.0001, 30.0, 30.0, (0.0, 100.0)), "iv_err_pct"),
+            (figures(f64::NAN, 30.0, 30.0, (0.0, 100.0)), "iv_err_pct"),
+            (figures(1.0, 30.0, 30.0, (10.0001, 100.0)), "p2c_at_vinl_pct"),
+            (figures(1.0, 30.0, 30.0, (0.0, 89.9999)), "p2c_at_vinh_pct"),
+            (figures(1.0, 31.51, 30.0, (0.0, 100.0)), "sink_ma"),
+            (figures(1.0, 30.0, 28.49, (0.0, 100.0)), "source_ma"),
+        ] {
+            let found = misses(&cell, &typ, &case);
+            assert_eq!(found.len(), 1, "{found:?}");
+            assert!(found[0].starts_with(says), "{found:?}");
+        }
+        assert!(misses(&cell, &typ, &figures(1.0, 31.49, 28.51, (9.99, 90.01))).is_empty());
+
+        // the kit's current is a typ figure; a receiver cell without its figures misses
+        assert!(misses(&cell, &corner("min"), &figures(1.0, 18.0, 18.0, (0.0, 100.0))).is_empty());
+        let mut without = figures(1.0, 30.0, 30.0, (0.0, 100.0));
+        without.receiver = None;
+        assert_eq!(misses(&cell, &typ, &without), ["no receiver figures"]);
+        without.sink_ma = None;
+        assert_eq!(misses(&receiver_cell(false, Some(30.0)), &typ, &without), ["no sink_ma"]);
+    }
+
+    #[test]
+    fn p2c_is_read_at_the_pad_voltage_asked_for() {
+        let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("target/tmp/p2c_percent");
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("p2c.txt");
+        std::fs::write(&path, " 5.5e-01  1.2e-01 \n").unwrap();
+        assert!((p2c_percent(&path, 0.55, 1.2).unwrap() - 10.0).abs() < 1e-9);
+        assert!(p2c_percent(&path, 0.64, 1.2).is_err());
+        std::fs::write(&path, " 5.5e-01  1.2e-01 \n 5.6e-01  1.2e-01 \n").unwrap();
+        assert!(p2c_percent(&path, 0.55, 1.2).is_err());
+        std::fs::write(&path, " 5.5e-01  nan \n").unwrap();
+        assert!(p2c_percent(&path, 0.55, 1.2).is_err());
+        assert!(p2c_percent(&folder.join("absent.txt"), 0.55, 1.2).is_err());
     }
 
     #[test]

@@ -20,26 +20,32 @@ pub struct Sweep {
     pub iovdd: Vec<f64>,
 }
 
+/// The DC sweeps of one corner. A cell without a driver has only the off sweep.
 #[derive(Clone, Debug, PartialEq)]
 pub struct StateSweeps {
-    pub low: Sweep,
-    pub high: Sweep,
+    pub low: Option<Sweep>,
+    pub high: Option<Sweep>,
     pub off: Sweep,
 }
 
-/// The four IBIS tables of one corner, on the swept pad voltages.
+/// The IBIS tables of one corner, on the swept pad voltages.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Split {
     pub pad: Vec<f64>,
     pub gnd_clamp: Vec<f64>,
     pub power_clamp: Vec<f64>,
-    pub pulldown: Vec<f64>,
-    pub pullup: Vec<f64>,
+    pub pulldown: Option<Vec<f64>>,
+    pub pullup: Option<Vec<f64>>,
 }
 
-/// Each table takes the current of its own rail, so no current is counted twice.
+/// Each clamp takes the current of its own rail with the driver off, so no
+/// current is counted twice. Each driver table takes the pin current of its
+/// state less both clamps, so a current the state returns through the other
+/// rail (the gate path of the driver, a microampere or two) is in no clamp and
+/// not lost.
 pub fn split(sweeps: &StateSweeps) -> Result<Split, String> {
     for (state, sweep) in [("low", &sweeps.low), ("high", &sweeps.high)] {
+        let Some(sweep) = sweep else { continue };
         if sweep.pad.len() != sweeps.off.pad.len()
             || sweep.pad.iter().zip(&sweeps.off.pad).any(|(a, b)| (a - b).abs() > 1e-9)
         {
@@ -48,8 +54,9 @@ pub fn split(sweeps: &StateSweeps) -> Result<Split, String> {
     }
     let gnd_clamp = sweeps.off.iovss.clone();
     let power_clamp = sweeps.off.iovdd.clone();
-    let pulldown = sweeps.low.iovss.iter().zip(&gnd_clamp).map(|(total, clamp)| total - clamp).collect();
-    let pullup = sweeps.high.iovdd.iter().zip(&power_clamp).map(|(total, clamp)| total - clamp).collect();
+    let clamps: Vec<f64> = gnd_clamp.iter().zip(&power_clamp).map(|(gnd, power)| gnd + power).collect();
+    let pulldown = sweeps.low.as_ref().map(|low| low.pad_current.iter().zip(&clamps).map(|(pin, clamp)| pin - clamp).collect());
+    let pullup = sweeps.high.as_ref().map(|high| high.pad_current.iter().zip(&clamps).map(|(pin, clamp)| pin - clamp).collect());
     Ok(Split { pad: sweeps.off.pad.clone(), gnd_clamp, power_clamp, pulldown, pullup })
 }
 
@@ -89,12 +96,13 @@ impl Kind {
         }
     }
 
-    fn values(self, split: &Split) -> &[f64] {
+    /// The table's currents, if the corner has the state it needs.
+    pub fn values(self, split: &Split) -> Option<&[f64]> {
         match self {
-            Kind::Pulldown => &split.pulldown,
-            Kind::Pullup => &split.pullup,
-            Kind::GndClamp => &split.gnd_clamp,
-            Kind::PowerClamp => &split.power_clamp,
+            Kind::Pulldown => split.pulldown.as_deref(),
+            Kind::Pullup => split.pullup.as_deref(),
+            Kind::GndClamp => Some(&split.gnd_clamp),
+            Kind::PowerClamp => Some(&split.power_clamp),
         }
     }
 
@@ -115,7 +123,7 @@ pub fn dense_iv(kind: Kind, splits: &[Split; 3], vcc: [f64; 3]) -> Result<(Vec<f
     let mut columns: [Vec<f64>; 3] = Default::default();
     for column in 0..3 {
         let split = &splits[column];
-        let values = kind.values(split);
+        let values = kind.values(split).ok_or(format!("[{}]: column {} has no sweep of its state", kind.keyword(), crate::ibis::COLUMNS[column]))?;
         for &table_voltage in &voltage {
             let pad = kind.pad_voltage(table_voltage, vcc[column]);
             let index = swept_index(&split.pad, pad).ok_or(format!(
@@ -353,18 +361,34 @@ pub fn ramp_edge(edges: &[Edge; 3]) -> Option<RampEdge> {
 
 // C_COMP
 
-/// Charge into the pad over the ramp and its settling, less the DC current the
-/// clamps draw at each point, divided by the swing.
-pub fn c_comp(time: &[f64], pad: &[f64], current: &[f64], off: &Sweep) -> Result<f64, String> {
-    let mut charge = 0.0;
-    for k in 1..time.len() {
-        let excess = |j: usize| -> Result<f64, String> {
-            let dc = interpolate(&off.pad, &off.pad_current, pad[j]).ok_or(format!("pad at {} V is outside the off sweep", pad[j]))?;
-            Ok(current[j] - dc)
-        };
-        charge += 0.5 * (excess(k - 1)? + excess(k)?) * (time[k] - time[k - 1]);
+/// Charge into the pad from the start of the record to `window_end`, less the
+/// DC current the clamps draw at each point, divided by the swing over that window.
+pub fn c_comp(time: &[f64], pad: &[f64], current: &[f64], off: &Sweep, window_end: f64) -> Result<f64, String> {
+    if time.len() < 2 || time.len() != pad.len() || time.len() != current.len() {
+        return Err("the C_comp record is short or its columns differ in length".to_string());
     }
-    let swing = pad[pad.len() - 1] - pad[0];
+    let last = time[time.len() - 1];
+    if last < window_end * (1.0 - 1e-9) {
+        return Err(format!("the C_comp record ends at {last:e} s, before the window's end at {window_end:e} s"));
+    }
+    let excess = |j: usize| -> Result<f64, String> {
+        let dc = interpolate(&off.pad, &off.pad_current, pad[j]).ok_or(format!("pad at {} V is outside the off sweep", pad[j]))?;
+        Ok(current[j] - dc)
+    };
+
+    let mut charge = 0.0;
+    let mut end_pad = pad[0];
+    for k in 1..time.len() {
+        if time[k - 1] >= window_end {
+            break;
+        }
+        let (before, after) = (excess(k - 1)?, excess(k)?);
+        let share = ((window_end - time[k - 1]) / (time[k] - time[k - 1])).min(1.0);
+        let at_end = before + (after - before) * share;
+        charge += 0.5 * (before + at_end) * (time[k] - time[k - 1]) * share;
+        end_pad = pad[k - 1] + (pad[k] - pad[k - 1]) * share;
+    }
+    let swing = end_pad - pad[0];
     if swing.abs() < 1e-3 {
         return Err("the C_comp ramp did not move the pad".to_string());
     }
@@ -467,17 +491,17 @@ mod tests {
     }
 
     #[test]
-    fn split_takes_each_rail_and_subtracts_its_clamp() {
-        let sweeps = StateSweeps { low: sweep(5e-3), high: sweep(7e-3), off: sweep(1e-3) };
+    fn split_takes_each_rail_for_the_clamps_and_the_pin_for_the_drivers() {
+        let sweeps = StateSweeps { low: Some(sweep(5e-3)), high: Some(sweep(7e-3)), off: sweep(1e-3) };
         let split = split(&sweeps).unwrap();
-        assert!((split.pulldown[0] - 4e-3).abs() < 1e-15);
-        assert!((split.pullup[0] - 6e-3).abs() < 1e-15);
+        assert!((split.pulldown.as_ref().unwrap()[0] - 8e-3).abs() < 1e-15);
+        assert!((split.pullup.as_ref().unwrap()[0] - 12e-3).abs() < 1e-15);
         assert_eq!(split.gnd_clamp, sweeps.off.iovss);
     }
 
     #[test]
     fn rail_relative_columns_use_each_corner_vcc() {
-        let sweeps = StateSweeps { low: sweep(5e-3), high: sweep(7e-3), off: sweep(1e-3) };
+        let sweeps = StateSweeps { low: Some(sweep(5e-3)), high: Some(sweep(7e-3)), off: sweep(1e-3) };
         let one = split(&sweeps).unwrap();
         let splits = [one.clone(), one.clone(), one];
         let vcc = [3.3, 3.0, 3.6];
@@ -488,7 +512,7 @@ mod tests {
         for column in 0..3 {
             let pad = vcc[column] - 7.2;
             let index = swept_index(&splits[column].pad, pad).unwrap();
-            assert_eq!(columns[column][voltage.len() - 1], splits[column].pullup[index]);
+            assert_eq!(columns[column][voltage.len() - 1], splits[column].pullup.as_ref().unwrap()[index]);
         }
 
         // a corner whose Vcc needs a pad beyond the sweep fails
@@ -528,7 +552,26 @@ mod tests {
         let time: Vec<f64> = (0..=100).map(|k| k as f64 * 1e-11).collect();
         let pad: Vec<f64> = time.iter().map(|t| 3.3 * t / 1e-9).collect();
         let current = vec![2e-12 * 3.3 / 1e-9; time.len()];
-        let value = c_comp(&time, &pad, &current, &off).unwrap();
+        let value = c_comp(&time, &pad, &current, &off, 1e-9).unwrap();
         assert!((value - 2e-12).abs() < 1e-15);
+    }
+
+    #[test]
+    fn c_comp_counts_the_charge_to_the_window_end_only() {
+        // a ramp to 1 V in 1 ns into 1 pF, then 0.5 pC that arrives later
+        let off = Sweep { pad: vec![-1.0, 5.0], pad_current: vec![0.0, 0.0], ..Default::default() };
+        let time: Vec<f64> = (0..=300).map(|k| k as f64 * 1e-11).collect();
+        let pad: Vec<f64> = time.iter().map(|&t| (t / 1e-9).min(1.0)).collect();
+        let current: Vec<f64> = time.iter().map(|&t| if t <= 1e-9 { 1e-12 / 1e-9 } else { 0.5e-12 / 2e-9 }).collect();
+        let value = c_comp(&time, &pad, &current, &off, 1e-9).unwrap();
+        assert!((value - 1e-12).abs() < 1e-16, "{value:e}");
+
+        // a window end between two points takes the share up to it
+        let value = c_comp(&time, &pad, &current, &off, 0.505e-9).unwrap();
+        assert!((value - 1e-12).abs() < 1e-16, "{value:e}");
+
+        // a record that stops before the window's end fails
+        assert!(c_comp(&time[..50], &pad[..50], &current[..50], &off, 1e-9).unwrap_err().contains("before the window"));
+        assert!(c_comp(&time, &pad[..10], &current, &off, 1e-9).is_err());
     }
 }

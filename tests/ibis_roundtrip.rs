@@ -58,6 +58,8 @@ fn output_model(value: fn(i64, i32) -> f64) -> Model {
         }),
         rising: vec![waveform(value, 0, true), waveform(value, 3_300, true)],
         falling: vec![waveform(value, 0, false), waveform(value, 3_300, false)],
+        vinl: Some(value(550, 3)),
+        vinh: Some(value(640, 3)),
     }
 }
 
@@ -76,6 +78,8 @@ fn input_model(value: fn(i64, i32) -> f64) -> Model {
         ramp: None,
         rising: Vec::new(),
         falling: Vec::new(),
+        vinl: Some(value(5_489, 4)),
+        vinh: Some(value(6_247, 4)),
     }
 }
 
@@ -111,6 +115,7 @@ fn numbers(file: &IbisFile) -> Vec<f64> {
     let mut all: Vec<f64> = file.package.iter().flatten().flatten().copied().collect();
     for model in &file.models {
         all.extend(model.c_comp.iter().chain(&model.temperature_range).chain(&model.voltage_range));
+        all.extend(model.vinl.iter().chain(&model.vinh));
         for table in [&model.pulldown, &model.pullup, &model.gnd_clamp, &model.power_clamp].into_iter().flatten() {
             all.extend(table.voltage.iter().chain(table.current.iter().flatten()));
         }
@@ -310,8 +315,24 @@ fn unsupported_content_is_refused() {
     let good = include_str!("cases/ibis/suffixes.ibs");
     fails_at(&good.replace("[Source]", "[Date]"), 5, "[Date]");
     fails_at(&good.replace("0          0        0        0", "0          0        NA       0"), 31, "I(min)");
-    fails_at(&good.replace("Polarity        Non-Inverting", "Vinl = 0.8V"), 22, "Vinl");
+    fails_at(&good.replace("Polarity        Non-Inverting", "Vmeas = 1.65V"), 22, "Vmeas");
     fails_at(&good.replace("[End]", "[End]\nR_pkg 1 2 3"), 39, "[End]");
+}
+
+#[test]
+fn receiver_thresholds() {
+    let good = include_str!("cases/ibis/suffixes.ibs");
+    let with = |lines: &str| good.replace("Polarity        Non-Inverting", &format!("Polarity        Non-Inverting\n{lines}"));
+    let file = parse(&with("Vinl = 550mV\nVinh=0.64V")).unwrap();
+    let model = file.model("pad_out").unwrap();
+    assert_close(model.vinl.unwrap(), 0.55);
+    assert_close(model.vinh.unwrap(), 0.64);
+    assert_eq!(parse(good).unwrap().model("pad_out").unwrap().vinl, None);
+
+    fails_at(&with("Vinl = 0.55\nVinl = 0.56"), 24, "Vinl given twice");
+    fails_at(&with("Vinh = 0.6.4"), 23, "Vinh");
+    fails_at(&with("Vinh ="), 23, "Vinh");
+    fails_at(&with("Vinh = NA"), 23, "Vinh");
 }
 
 // KNOWN MISSES

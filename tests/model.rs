@@ -59,16 +59,12 @@ fn every_row_of_every_column_is_a_simulated_point() {
     for (cell, data) in &built.cells {
         let model = built.file.model(&cell.name).unwrap();
         let splits = splits(data);
-        for kind in Kind::ALL {
+        let kinds: &[Kind] = if cell.has_driver() { &Kind::ALL } else { &[Kind::GndClamp, Kind::PowerClamp] };
+        for &kind in kinds {
             let written = table(model, kind);
             for column in 0..3 {
                 let vcc = built.project.corners[column].iovdd;
-                let swept = match kind {
-                    Kind::Pulldown => &splits[column].pulldown,
-                    Kind::Pullup => &splits[column].pullup,
-                    Kind::GndClamp => &splits[column].gnd_clamp,
-                    Kind::PowerClamp => &splits[column].power_clamp,
-                };
+                let swept = kind.values(&splits[column]).unwrap();
                 for (row, &voltage) in written.voltage.iter().enumerate() {
                     let pad = kind.pad_voltage(voltage, vcc);
                     let index = tables::swept_index(&splits[column].pad, pad)
@@ -84,18 +80,20 @@ fn every_row_of_every_column_is_a_simulated_point() {
 #[test]
 fn tables_of_each_state_sum_to_the_pad_current() {
     let built = built();
-    for (_, data) in &built.cells {
+    for (cell, data) in &built.cells {
         for (corner, split) in data.iter().zip(splits(data)) {
             let clamps: Vec<f64> = split.gnd_clamp.iter().zip(&split.power_clamp).map(|(a, b)| a + b).collect();
-            for (state, sweep, driver) in [
-                ("low", &corner.sweeps.low, Some(&split.pulldown)),
-                ("high", &corner.sweeps.high, Some(&split.pullup)),
-                ("off", &corner.sweeps.off, None),
-            ] {
+            let states = [
+                ("low", corner.sweeps.low.as_ref(), split.pulldown.as_ref()),
+                ("high", corner.sweeps.high.as_ref(), split.pullup.as_ref()),
+                ("off", Some(&corner.sweeps.off), None),
+            ];
+            for (state, sweep, driver) in states {
+                let Some(sweep) = sweep else { continue };
                 for k in 0..sweep.pad.len() {
                     let model = clamps[k] + driver.map(|values| values[k]).unwrap_or(0.0);
                     let difference = (model - sweep.pad_current[k]).abs();
-                    assert!(difference < 1e-6, "{state} at {} V: tables {model:e} A, pad {:e} A", sweep.pad[k], sweep.pad_current[k]);
+                    assert!(difference < 1e-6, "{} {state} at {} V: tables {model:e} A, pad {:e} A", cell.name, sweep.pad[k], sweep.pad_current[k]);
                 }
             }
         }
@@ -128,7 +126,10 @@ fn waveforms_start_and_end_at_their_dc_levels() {
 fn ramp_agrees_with_the_waveform_points() {
     let built = built();
     for model in &built.file.models {
-        let ramp = model.ramp.as_ref().unwrap();
+        let Some(ramp) = model.ramp.as_ref() else {
+            assert_eq!(model.model_type, "Input", "{} has no [Ramp]", model.name);
+            continue;
+        };
         for (edge, table) in [(&ramp.rising, &model.rising[0]), (&ramp.falling, &model.falling[0])] {
             assert_eq!(table.v_fixture, [0.0; 3]);
             for column in 0..3 {
@@ -327,27 +328,57 @@ fn a_failed_run_names_its_deck_and_first_error_and_writes_no_model() {
 
 /// sink_ma and source_ma come from the behavioural deck of the written tables;
 /// the second simulation is the transistor pad's DC sweep at the same bias.
-/// iv_err_pct is checked by hand from the worst point that playback prints.
+/// p2c_at_vinl_pct and p2c_at_vinh_pct come from the transistor pad held at the
+/// file's thresholds; the second simulation is the receiver bench's sweep, read
+/// at the same pad voltages. iv_err_pct is checked by hand from the worst point
+/// that playback prints.
 #[test]
 fn playback_figures_agree_with_the_transistor_sweeps() {
     let built = built();
     let runner = built.project.runner().unwrap();
     for (cell, data) in &built.cells {
+        let model = built.file.model(&cell.name).unwrap();
         for (column, corner) in built.project.corners.iter().enumerate() {
-            let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("figures").join(&corner.name);
+            let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("figures").join(&cell.name).join(&corner.name);
             let files = plivet::playback::ReferenceFiles::own(&built.project, corner, &folder.join("reference")).unwrap();
             let figures = plivet::playback::playback(&built.project, &runner, cell, corner, &built.project.ibis_path(), &files, &folder).unwrap();
+            let label = format!("{} {}", cell.name, corner.name);
 
             let sweeps = &data[column].sweeps;
-            let sink = plivet::playback::at_pad(&sweeps.low.pad, &sweeps.low.pad_current, corner.iovdd).unwrap() * 1e3;
-            let source = -plivet::playback::at_pad(&sweeps.high.pad, &sweeps.high.pad_current, 0.0).unwrap() * 1e3;
-            assert!(sink > 1.0 && source > 1.0, "{} {}: sink {sink} mA, source {source} mA", cell.name, corner.name);
-            assert!((figures.sink_ma - sink).abs() < 0.01 * sink + 0.01, "{}: sink {} against {sink}", corner.name, figures.sink_ma);
-            assert!((figures.source_ma - source).abs() < 0.01 * source + 0.01, "{}: source {} against {source}", corner.name, figures.source_ma);
+            if let (Some(low), Some(high)) = (&sweeps.low, &sweeps.high) {
+                let sink = plivet::playback::at_pad(&low.pad, &low.pad_current, corner.iovdd).unwrap() * 1e3;
+                let source = -plivet::playback::at_pad(&high.pad, &high.pad_current, 0.0).unwrap() * 1e3;
+                let (model_sink, model_source) = (figures.sink_ma.unwrap(), figures.source_ma.unwrap());
+                assert!(sink > 1.0 && source > 1.0, "{label}: sink {sink} mA, source {source} mA");
+                assert!((model_sink - sink).abs() < 0.01 * sink + 0.01, "{label}: sink {model_sink} against {sink}");
+                assert!((model_source - source).abs() < 0.01 * source + 0.01, "{label}: source {model_source} against {source}");
+            } else {
+                assert_eq!((figures.sink_ma, figures.source_ma), (None, None), "{label}");
+            }
+
+            if cell.receiver {
+                let context = built.project.context(cell, corner);
+                let result = runner.run(&context.receiver_job().unwrap()).unwrap();
+                let (rising, falling) = plivet::receiver::read_receiver(&result.dir, corner.iovdd).unwrap();
+                let at = |sweep: &plivet::receiver::ReceiverSweep, pad: f64| {
+                    let mut points: Vec<(f64, f64)> = sweep.pad.iter().copied().zip(sweep.p2c.iter().copied()).collect();
+                    points.sort_by(|a, b| a.0.total_cmp(&b.0));
+                    let (axis, values): (Vec<f64>, Vec<f64>) = points.into_iter().unzip();
+                    100.0 * tables::interpolate(&axis, &values, pad).unwrap() / corner.vdd
+                };
+                let receiver = figures.receiver.as_ref().unwrap();
+                assert_eq!((receiver.vinl, receiver.vinh), (model.vinl.unwrap(), model.vinh.unwrap()));
+                let (sweep_low, sweep_high) = (at(&falling, receiver.vinl), at(&rising, receiver.vinh));
+                println!("{label}: p2c at Vinl {:.4}% (sweep {sweep_low:.4}%), at Vinh {:.4}% (sweep {sweep_high:.4}%)", receiver.p2c_at_vinl_pct, receiver.p2c_at_vinh_pct);
+                assert!((receiver.p2c_at_vinl_pct - sweep_low).abs() < 1.0, "{label}");
+                assert!((receiver.p2c_at_vinh_pct - sweep_high).abs() < 1.0, "{label}");
+            } else {
+                assert!(figures.receiver.is_none(), "{label}");
+            }
 
             let worst = figures.errors.iter().max_by(|a, b| a.percent.total_cmp(&b.percent)).unwrap();
             let hand = 100.0 * (worst.model - worst.reference).abs() / worst.reference.abs().max(1e-3);
-            assert!((hand - figures.iv_err_pct).abs() < 1e-9, "{}: {hand} against {}", corner.name, figures.iv_err_pct);
+            assert!((hand - figures.iv_err_pct).abs() < 1e-9, "{label}: {hand} against {}", figures.iv_err_pct);
         }
     }
 }

@@ -56,6 +56,8 @@ pub struct Model {
     pub ramp: Option<Ramp>,
     pub rising: Vec<VtTable>,
     pub falling: Vec<VtTable>,
+    pub vinl: Option<f64>, // one value for all three columns
+    pub vinh: Option<f64>,
 }
 
 #[derive(Clone, Debug, PartialEq)]

@@ -538,7 +538,21 @@ fn model(section: &Section) -> Result<ModelDraft, ParseError> {
     let mut model_type = None;
     let mut polarity = None;
     let mut c_comp = None;
+    let mut vinl = None;
+    let mut vinh = None;
     for line in section.rows() {
+        // Vinl = 0.55V
+        if let Ok((_, (name, value))) = assignment(line.text) {
+            let what = format!("{context}: {name}");
+            let slot = match name.to_ascii_lowercase().as_str() {
+                "vinl" => &mut vinl,
+                "vinh" => &mut vinh,
+                _ => return fail(line.number, format!("{context}: unknown or unsupported line '{}'", line.text.trim())),
+            };
+            set_once(slot, read_number(value.trim(), line.number, &what, "value")?, line.number, &what)?;
+            continue;
+        }
+
         let tokens = split_row(line, &context)?;
         let subparameter = tokens[0].to_ascii_lowercase();
         let what = format!("{context}: {}", tokens[0]);
@@ -565,6 +579,8 @@ fn model(section: &Section) -> Result<ModelDraft, ParseError> {
         ramp: None,
         rising: Vec::new(),
         falling: Vec::new(),
+        vinl,
+        vinh,
     };
     Ok(ModelDraft { line: section.line, model, temperature_range: None, voltage_range: None })
 }

@@ -54,6 +54,11 @@ fn write_model(lines: &mut Vec<String>, model: &Model) {
     if let Some(polarity) = &model.polarity {
         lines.push(row(&["Polarity", polarity], &[KEYWORD_WIDTH]));
     }
+    for (name, value) in [("Vinl", model.vinl), ("Vinh", model.vinh)] {
+        if let Some(value) = value {
+            lines.push(format!("{name} = {}", number(value)));
+        }
+    }
     lines.push(column_header("|"));
     lines.push(numbers_row("C_comp", &model.c_comp));
     lines.push("|".into());

@@ -1,7 +1,7 @@
-| Hand-written output pad for the parser tests
+| Output pad case for the parser tests
 [File Name]     suffixes.ibs
 [File Rev]      0.1
-[Source]        Written by hand.
+[Source]        Parser test case.
 [Component]     sg13g2_io
 [Manufacturer]  IHP
 

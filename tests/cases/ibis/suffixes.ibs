@@ -1,8 +1,8 @@
-| Hand-written output pad for the parser tests
+| Output pad case for the parser tests
 [IBIS Ver]      4.2
 [File Name]     suffixes.ibs
 [File Rev]      0.1
-[Source]        Written by hand.
+[Source]        Parser test case.
 [Component]     sg13g2_io
 [Manufacturer]  IHP
 
