@@ -3,8 +3,11 @@ Design review
 
 R1 to R7 are the faults found in the plan before it was built. C1 to C5 are the
 cases of the second review of the plan, each checked against what is built now.
-A row whose part is not built yet names its row in ``signoff/pending``, where the
-rule it must keep is written.
+D1 and D4 come from the review of the plan for the five pads, the checker and
+the timing playback, and F3 from the review of the first landed cell. B1 was
+found while the five pads were built and changed the plan's split of the
+tables. A row whose part is not built yet names its row in ``signoff/pending``,
+where the rule it must keep is written.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +34,7 @@ rule it must keep is written.
        is held to its table's range.
      - ``tables_of_each_state_sum_to_the_pad_current`` (within 1 uA at every
        swept point); ``b_source_limits_its_argument_to_the_table``; the In pad
-       at min is not built yet (``plan:cell:sg13g2_IOPadIn``)
+       at min plays back with iv_err_pct 0.58 (``plivet build`` of 2026-12-19)
    * - R3
      - C_comp loaded twice moves a driven t50 by about a quarter of the bound, so
        its fault could not fail.
@@ -77,10 +80,13 @@ rule it must keep is written.
        plays each back at every corner against the kit's netlist, and writes
        ``build/ibis/sg13g2_io.ibs`` from the cells that pass. signoff's bench
        reads the candidate, so the error of a cell left out is still measured.
+       Every gated figure counts (iv_err_pct, the p2c figures, sink and source
+       at typ), and the build exits non-zero unless ``signoff/pending`` lists
+       the cell left out as ``miss:CELL``.
      - ``[[fault]]`` ``miss_left_out_of_the_delivered_file`` (the build with the
        clamp left inside the pulldown prints the miss and exits non-zero);
-       ``worst_corner_in_either_order`` and
-       ``the_bound_is_inclusive_and_a_missing_figure_fails`` (src/build.rs)
+       ``misses_just_past_each_bound_and_not_just_inside`` (src/playback.rs);
+       ``only_miss_rows_list_a_cell`` (src/build.rs)
    * - C3
      - One Vinl and Vinh per [Model] has no rule across corners and no check, so a
        threshold that holds at typ fails at max unseen.
@@ -88,7 +94,10 @@ rule it must keep is written.
      - Vinl is the lowest threshold over the corners and Vinh the highest, and
        p2c must read low at Vinl less a margin and high at Vinh plus it at each
        corner. The InOut model carries them too.
-     - not built yet: ``plan:cell:sg13g2_IOPadIn``, ``plan:cell:sg13g2_IOPadInOut30mA``
+     - ``vinl_is_the_lowest_and_vinh_the_highest_in_either_order`` and
+       ``the_guard_is_applied_outward`` (src/receiver.rs); the rows
+       ``in_p2c_at_vinl``, ``in_p2c_at_vinh``, ``inout30ma_p2c_at_vinl`` and
+       ``inout30ma_p2c_at_vinh`` at every corner
    * - C4
      - A predicted corner has no C_comp and no way into an IBIS file.
      - medium
@@ -104,8 +113,55 @@ rule it must keep is written.
        fitted at fixed log fractions between 10 uA and that end current.
      - not built yet: ``plan:surrogate``
 
+   * - D1
+     - C_comp integrated over 5 ns counts diode charge that arrives behind
+       several kilohms after the ramp, so an ideal C_comp crosses 6% to 11%
+       late behind 2 kohm with a 1 ns edge (In at typ: 213.9 ps against the
+       transistor's 195.3 ps).
+     - high
+     - C_comp counts the charge from the start to the end of the 1 ns ramp, less
+       the DC current. The ramp lasts exactly the driver-off playback's edge.
+       The In pad at typ gives 99.2 fF.
+     - ``c_comp_window_is_the_driver_off_edge`` (src/benches.rs),
+       ``c_comp_counts_the_charge_to_the_window_end_only`` (src/tables.rs),
+       ``c_comp_agrees_with_the_admittance`` as the factor-of-2 check;
+       hiz_t50_err_pct is not built yet (``plan:playback:driver_off``)
+   * - D4
+     - Vinl and Vinh at the switching points leave p2c at half of vdd at the
+       corner that sets them, because the receiver has no hysteresis.
+     - medium
+     - Vinl from the lowest falling 10% point less 10 mV, Vinh from the highest
+       rising 90% point plus 10 mV, and the playback holds the transistor pad at
+       the file's values.
+     - ``a_crossing_between_two_steps_is_interpolated``,
+       ``a_sweep_with_no_crossing_fails``,
+       ``a_garbled_or_short_sweep_fails`` (src/receiver.rs); the p2c rows of
+       In and InOut at every corner
+   * - F3
+     - The stretch rows "sink and source at least 4 mA" missed at typ (3.998 and
+       3.995 mA) and stood on no list.
+     - low
+     - Rows at typ bound sink_ma and source_ma within 5% of the kit's NOM value
+       in its drive-strength notebook, for every driver cell. They gate, and the
+       build leaves out a cell that misses them.
+     - the ``CELL_sink`` and ``CELL_source`` rows of ``signoff/plivet.toml``;
+       ``misses_just_past_each_bound_and_not_just_inside`` (src/playback.rs)
+   * - B1
+     - The pulldown took I(iovss) and the pullup I(iovdd). A driving state also
+       returns current through the other rail (1.5 uA through iovdd on
+       sg13g2_IOPadOut30mA driving low at typ with the pad at 4.4 V), which
+       then stood in no table, and the sum of the tables missed the pad current
+       by more than 1 uA.
+     - low
+     - The clamps keep their own rail's current with the driver off. The driver
+       tables take the pin current of their state less both clamps.
+     - ``tables_of_each_state_sum_to_the_pad_current`` (tests/model.rs, every
+       cell and corner);
+       ``split_takes_each_rail_for_the_clamps_and_the_pin_for_the_drivers``
+       (src/tables.rs)
+
 Two hazards of the plan are handled in every deck and have no row of their own:
 the diode cards (``spice/diode_fix.lib``, measured in ``doc/diode_fix.rst`` and
 compared with the kit's cards by ``diode_fix_is_the_kit_cards_less_nbv``) and the
-floating ``sub!`` node (declared global and tied to ground; sg13g2_IOPadOut4mA has
-no rppd resistor, so the cells that need it are not built yet).
+floating ``sub!`` node (declared global and tied to ground, measured in
+``doc/substrate_tie.rst`` and held by ``every_template_ties_sub_to_ground``).

@@ -2,33 +2,57 @@ Method
 ======
 
 ``plivet build`` characterises each cell of ``cells.toml`` at the three corners
-of ``corners.toml`` and writes ``build/ibis/sg13g2_io.ibs``. Only
-sg13g2_IOPadOut4mA is built so far; the other pads stand in ``signoff/pending``.
+of ``corners.toml`` and writes ``build/ibis/sg13g2_io.ibs``. Six pads are built:
+
+======================  ==========  ================  ========
+cell                    Model_type  driver off by     receiver
+======================  ==========  ================  ========
+sg13g2_IOPadOut4mA      Output      driver-off view   no
+sg13g2_IOPadOut16mA     Output      driver-off view   no
+sg13g2_IOPadOut30mA     Output      driver-off view   no
+sg13g2_IOPadTriOut16mA  3-state     c2p_en low        no
+sg13g2_IOPadInOut30mA   I/O         c2p_en low        p2c
+sg13g2_IOPadIn          Input       no driver         p2c
+======================  ==========  ================  ========
 
 Netlists
 --------
 
 The cell's subcircuit and every subcircuit it reaches are taken from the kit's
-``sg13g2_io.spi`` and written to ``build/netlists/CELL.spi``. The Out pads have
-no enable, so the same file holds a driver-off view, ``CELL_off``: the instance
-that drives both ``ngate`` and ``pgate`` (the gate level shifter) is removed,
-and two 0 V sources hold ``ngate`` at iovss and ``pgate`` at iovdd.
+``sg13g2_io.spi`` and written to ``build/netlists/CELL.spi``. Each cell's ports
+are read from the same file, in the kit's order, and the build refuses a row of
+``cells.toml`` whose Model_type, driver_off or receiver does not fit them (an
+enable needs ``c2p_en``, a receiver ``p2c``). The Out pads have no enable, so
+their file also holds a driver-off view, ``CELL_off``: the instance that drives
+both ``ngate`` and ``pgate`` (the gate level shifter) is removed, and two 0 V
+sources hold ``ngate`` at iovss and ``pgate`` at iovdd.
+
+The In and InOut pads hold the kit's SecondaryProtection, whose rppd resistor
+has its substrate terminal on ``sub!``. Every deck declares ``.global sub!``
+ahead of the netlist and ties it to ground with a 0 V source (see
+``doc/substrate_tie.rst``).
 
 Benches
 -------
 
-============  =============================  ==========================================
-bench         deck                           result
-============  =============================  ==========================================
-dc_low        ``decks/dc.sp``, c2p at 0      I(pad), I(iovss), I(iovdd), pad -4.2 V to 7.2 V
-dc_high       ``decks/dc.sp``, c2p at vdd    the same
-dc_off        ``decks/dc.sp``, ``CELL_off``  the same
-rise_gnd      ``decks/vt.sp``                V(pad), 50 ohm to iovss, c2p rises in 20 ps
-rise_vcc      ``decks/vt.sp``                V(pad), 50 ohm to iovdd
-fall_gnd      ``decks/vt.sp``                V(pad), 50 ohm to iovss, c2p falls in 20 ps
-fall_vcc      ``decks/vt.sp``                V(pad), 50 ohm to iovdd
-ccomp         ``decks/ccomp.sp``             V(pad), I(pad), pad ramped 0 V to Vcc in 1 ns
-============  =============================  ==========================================
+============  ===============================  ==========================================
+bench         deck                             result
+============  ===============================  ==========================================
+dc_low        ``decks/dc.sp``, c2p at 0        I(pad), I(iovss), I(iovdd), pad -4.2 V to 7.2 V
+dc_high       ``decks/dc.sp``, c2p at vdd      the same
+dc_off        ``decks/dc.sp``, driver off      the same
+rise_gnd      ``decks/vt.sp``                  V(pad), 50 ohm to iovss, c2p rises in 20 ps
+rise_vcc      ``decks/vt.sp``                  V(pad), 50 ohm to iovdd
+fall_gnd      ``decks/vt.sp``                  V(pad), 50 ohm to iovss, c2p falls in 20 ps
+fall_vcc      ``decks/vt.sp``                  V(pad), 50 ohm to iovdd
+ccomp         ``decks/ccomp.sp``               V(pad), I(pad), pad ramped 0 V to Vcc in 1 ns
+receiver      ``decks/receiver.sp``            V(p2c), pad swept 0 V to Vcc and back in 1 mV steps
+============  ===============================  ==========================================
+
+The driver is off through the view (Out pads), with c2p and c2p_en at 0 V
+(TriOut and InOut), or has no driver at all (In). The enabled states hold
+c2p_en at vdd, and so do the V-t benches. The In pad runs dc_off, ccomp and
+receiver only.
 
 Each V-t bench also runs an operating point with c2p at its final level, which
 gives the settled pad. The window starts at 20 ns and doubles at most three
@@ -39,14 +63,22 @@ needed, so the table's shared time column lies inside every simulation.
 Tables
 ------
 
-=============  ==================================  =================
-table          current                             voltage column
-=============  ==================================  =================
-GND Clamp      I(iovss), driver off                pad, -3.6 V to 3.6 V
-POWER Clamp    I(iovdd), driver off                Vcc - pad, -3.6 V to 0 V
-Pulldown       I(iovss) low, less the GND Clamp    pad, -3.6 V to 7.2 V
-Pullup         I(iovdd) high, less the POWER Clamp Vcc - pad, -3.6 V to 7.2 V
-=============  ==================================  =================
+=============  ============================================  =================
+table          current                                       voltage column
+=============  ============================================  =================
+GND Clamp      I(iovss), driver off                          pad, -3.6 V to 3.6 V
+POWER Clamp    I(iovdd), driver off                          Vcc - pad, -3.6 V to 0 V
+Pulldown       I(pad) driving low, less both clamps          pad, -3.6 V to 7.2 V
+Pullup         I(pad) driving high, less both clamps         Vcc - pad, -3.6 V to 7.2 V
+=============  ============================================  =================
+
+The clamps take their own rail's current, so neither clamp counts the other's
+current where it runs past its rail. The driver tables take the pin current of
+their state, because an enabled state also returns a little current through the
+other rail: on sg13g2_IOPadOut30mA at typ with the pad at 4.4 V driving low,
+I(iovdd) was 1.5 uA larger than with the driver off, and a pulldown from
+I(iovss) alone left that current in no table. A test holds the tables of each
+state to the pad current within 1 uA at every swept point.
 
 The three columns of a table share one voltage column, 10 mV apart before
 reduction, and each row of each column is a swept point of its own corner. Rows
@@ -55,9 +87,63 @@ misses the dense curve most, until every point is within 1% or 10 uA (I-V) or
 0.2% of the swing (V-t). The V-t tables are reduced from a 5 ps grid that is
 interpolated between ngspice's own time points, which lie at most 5 ps apart.
 
-[Ramp] is the 20% to 80% slope of rise_gnd and fall_gnd. C_comp is the charge
-into the pad over the ramp and 3.9 ns after it, less the DC current of the off
-sweep at each point, divided by the swing.
+The ramp rates are the 20% to 80% slope of rise_gnd and fall_gnd.
+
+C_comp
+------
+
+C_comp is the charge into the pad from the start of the record to the end of
+the 1 ns ramp, less the DC current of the off sweep at each point, divided by
+the swing. The record ends with the ramp. Each pad diode's junction charge sits
+behind several kilohms of series resistance in the kit's cards, so charge keeps
+arriving after the ramp, and an edge of the same speed never sees it. The ramp
+lasts exactly the edge of the driver-off playback (``DRIVER_OFF_EDGE`` in
+``src/benches.rs``), which ``c_comp_window_is_the_driver_off_edge`` holds.
+
+The second simulation is the admittance of the pad with the driver off at Vcc/2
+and 100 MHz (``c_comp_agrees_with_the_admittance``, run of 2026-12-19, within
+10%):
+
+======================  =========================  =========================
+cell                    C_comp typ, min, max (fF)  admittance typ, min, max
+======================  =========================  =========================
+sg13g2_IOPadOut4mA      98.4, 102.7, 94.2          105.4, 109.8, 100.5
+sg13g2_IOPadOut16mA     148.2, 155.5, 141.7        154.1, 161.3, 147.0
+sg13g2_IOPadOut30mA     206.3, 217.1, 197.0        210.9, 221.4, 201.2
+sg13g2_IOPadTriOut16mA  147.7, 154.8, 141.3        154.0, 161.2, 146.9
+sg13g2_IOPadInOut30mA   222.0, 231.6, 213.8        226.8, 236.8, 217.4
+sg13g2_IOPadIn          99.2, 101.9, 96.5          105.3, 108.6, 101.4
+======================  =========================  =========================
+
+The admittance reads 2% to 7% higher. At 100 MHz the diode charge behind the
+series resistance follows in full, while the ramp's window leaves out the part
+that arrives after the ramp. The check catches a factor of 2 but can't choose
+the window; the driver-off playback will.
+
+Receiver thresholds
+-------------------
+
+The kit's receiver (sg13g2_LevelDown) is an inverter on the core supply with no
+hysteresis. The receiver bench sweeps the pad up from 0 V to Vcc and back down
+in 1 mV steps with the driver off, and each switching point is interpolated
+between the two steps either side of it. Vinl is the lowest pad voltage over
+the three corners at which p2c has fallen to 10% of vdd on the falling sweep,
+less 10 mV. Vinh is the highest at which p2c has risen to 90% of vdd on the
+rising sweep, plus 10 mV. The mid-point would leave p2c at half of vdd at the
+corner that sets it, neither low nor high.
+
+Run of 2026-12-19 (``plivet build``), the same for sg13g2_IOPadIn and
+sg13g2_IOPadInOut30mA:
+
+=======  ======================  =====================
+corner   p2c at 10%, falling     p2c at 90%, rising
+=======  ======================  =====================
+typ      0.5880 V                0.5897 V
+min      0.5600 V                0.5613 V
+max      0.6128 V                0.6148 V
+=======  ======================  =====================
+
+So Vinl = 0.5500 V (set at min) and Vinh = 0.6248 V (set at max).
 
 Playback
 --------
@@ -65,27 +151,25 @@ Playback
 The build writes every model to ``build/ibis/candidate/sg13g2_io.ibs`` and
 plays each back at every corner: B-sources driven by the written tables (each
 ``pwl()`` argument held to its table's range) against the transistor pad from
-the kit's netlist, with the pad swept from -Vcc to 2 Vcc in the low, high and
-off states. A cell whose worst iv_err_pct exceeds 5 at any corner is left out of
-``build/ibis/sg13g2_io.ibs`` and the build exits non-zero. signoff runs the same
-playback on the candidate file with its own header and netlist.
+the kit's netlist, with the pad swept from -Vcc to 2 Vcc in each state the cell
+has (low, high and off for the drivers, off for the In pad). The In and InOut
+benches also hold the transistor pad at the file's Vinl and at its Vinh with the
+driver off and read p2c. A cell is left out of ``build/ibis/sg13g2_io.ibs`` where
+any of these figures misses at any corner:
 
-Figures of ``signoff run signoff/plivet.toml`` on 2026-12-19:
+=================  ===========================================  ===============
+figure             definition                                   bound
+=================  ===========================================  ===============
+iv_err_pct         100 abs(dI) / max(abs(I_ref), 1 mA), worst   at most 5
+sink_ma            model current driving low, pad at Vcc        typ: within 5% of the kit's NOM
+source_ma          model current driving high, pad at 0 V       typ: within 5% of the kit's NOM
+p2c_at_vinl_pct    p2c of the transistor pad at Vinl, % of vdd  at most 10
+p2c_at_vinh_pct    p2c of the transistor pad at Vinh, % of vdd  at least 90
+=================  ===========================================  ===============
 
-====================  ======  ======  ======
-figure                typ     min     max
-====================  ======  ======  ======
-iv_err_pct            0.948   1.011   0.992
-sink_ma               3.998   2.363   6.063
-source_ma             3.995   2.356   6.256
-====================  ======  ======  ======
+The build names each cell it leaves out with its figures. It exits non-zero
+unless ``signoff/pending`` lists that cell as ``miss:CELL``. signoff runs the same
+playback on the candidate file with its own header and netlist, so the error of
+a cell left out is still measured.
 
-iv_err_pct sits near 1% because the tables are reduced to 1% or 10 uA. By hand,
-the worst point at typ is in the off sweep at -0.83 V, where the model gives
--0.24028 mA and the pad -0.23081 mA: 0.00947 mA over the 1 mA floor is 0.947%,
-as printed.
-
-C_comp of the build was 0.110, 0.116 and 0.105 pF at typ, min and max. The
-admittance of the same pad with the driver off at Vcc/2 and 100 MHz gave 0.105,
-0.110 and 0.101 pF (``c_comp_agrees_with_the_admittance``, run of 2026-12-19),
-so charge over swing reads 4% to 5% higher.
+The figures of each cell and corner are in ``doc/results.rst``.

@@ -342,6 +342,47 @@ mod tests {
     }
 
     #[test]
+    fn c_comp_window_is_the_driver_off_edge() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let kit = Kit::locate().unwrap();
+        let corners = crate::kit::load_corners(&root.join("corners.toml")).unwrap();
+        let mut cells = crate::kit::load_cells(&root.join("cells.toml")).unwrap();
+        crate::kit::attach_ports(&mut cells, &crate::kit::Netlist::read(&kit.io_netlist).unwrap(), &kit.io_netlist).unwrap();
+        for cell in &cells {
+            let corner = &corners[0];
+            let context = Context { root, kit: &kit, cell, corner, netlist: root.join("build/netlists/cell.spi") };
+            let deck = context.ccomp_job().unwrap().deck;
+
+            // the ramp: pwl(0 0 start 0 end Vcc), lasting exactly the driver-off edge
+            let source = deck.lines().find(|line| line.starts_with("vpad ")).unwrap();
+            let inside = &source[source.find("pwl(").unwrap() + 4..source.rfind(')').unwrap()];
+            let points: Vec<f64> = inside.split_whitespace().map(|token| token.parse().unwrap()).collect();
+            assert_eq!(points, [0.0, 0.0, RAMP_START, 0.0, ccomp_window_end(), corner.iovdd], "{source}");
+            assert!((points[4] - points[2] - DRIVER_OFF_EDGE).abs() < 1e-18);
+
+            // the record, and so the charge, ends with the ramp
+            assert!(deck.contains(&format!("\ntran 1p {:e} 0 2p\n", ccomp_window_end())), "{}", cell.name);
+        }
+    }
+
+    #[test]
+    fn every_template_ties_sub_to_ground() {
+        // The rppd resistor of the kit's SecondaryProtection has its substrate
+        // terminal on sub!, which nothing else drives.
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        for entry in std::fs::read_dir(root.join("decks")).unwrap() {
+            let path = entry.unwrap().path();
+            let text = std::fs::read_to_string(&path).unwrap();
+            assert!(text.contains("\nvsub sub! 0 0\n"), "{}", path.display());
+            match (text.find(".global sub!"), text.find(".include \"{{netlist}}\"")) {
+                (Some(global), Some(netlist)) => assert!(global < netlist, "{}", path.display()),
+                (None, Some(_)) => panic!("{} includes the netlist without .global sub!", path.display()),
+                (_, None) => assert!(text.contains("{{setup}}"), "{}", path.display()),
+            }
+        }
+    }
+
+    #[test]
     fn every_template_has_a_title_line() {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         for entry in std::fs::read_dir(root.join("decks")).unwrap() {

@@ -383,6 +383,14 @@ pub fn build(project: &Project) -> Result<Summary, String> {
         match model(cell, &project.corners, data) {
             Ok(model) => {
                 let _ = writeln!(text, "{}", describe(&model));
+                if let (Some(vinl), Some(vinh)) = (model.vinl, model.vinh) {
+                    let points: Vec<String> = data
+                        .iter()
+                        .filter_map(|corner| corner.receiver.as_ref())
+                        .map(|point| format!("{} {:.4}/{:.4}", point.corner, point.falling_low, point.rising_high))
+                        .collect();
+                    let _ = writeln!(text, "{}: p2c at 10% falling/90% rising, V: {}; Vinl {vinl:.4} V, Vinh {vinh:.4} V", cell.name, points.join(", "));
+                }
                 models.push(model);
             }
             Err(misses) => {

@@ -403,11 +403,9 @@ Xlu c2p ngate pgate shifter
         assert!(netlist.closure(&[&view]).is_empty());
     }
 
-    #[test]
-    fn unknown_cell_fails() {
-        let netlist = Netlist::parse(NETLIST).unwrap();
-        let cell = Cell {
-            name: "sg13g2_IOPadNokit".into(),
+    fn output_cell(name: &str) -> Cell {
+        Cell {
+            name: name.into(),
             model_type: "Output".into(),
             pin: "1".into(),
             signal: "pad".into(),
@@ -415,9 +413,35 @@ Xlu c2p ngate pgate shifter
             receiver: false,
             drive_ma: Some(4.0),
             ports: Vec::new(),
-        };
-        let error = cell_netlist(&netlist, &cell, Path::new("kit.spi")).unwrap_err();
+        }
+    }
+
+    #[test]
+    fn unknown_cell_fails() {
+        let netlist = Netlist::parse(NETLIST).unwrap();
+        let error = cell_netlist(&netlist, &output_cell("sg13g2_IOPadNokit"), Path::new("kit.spi")).unwrap_err();
         assert!(error.contains("sg13g2_IOPadNokit"), "{error}");
+    }
+
+    #[test]
+    fn ports_are_read_and_the_cell_table_must_fit_them() {
+        let netlist = Netlist::parse(NETLIST).unwrap();
+        let good = output_cell("pad");
+        let mut cells = vec![good.clone()];
+        attach_ports(&mut cells, &netlist, Path::new("kit.spi")).unwrap();
+        assert_eq!(cells[0].ports, ["vss", "vdd", "iovss", "iovdd", "c2p", "pad"]);
+
+        for (case, says) in [
+            (Cell { driver_off: "enable".into(), model_type: "3-state".into(), ..good.clone() }, "does not fit the kit's ports"),
+            (Cell { model_type: "Input".into(), ..good.clone() }, "needs Model_type"),
+            (Cell { receiver: true, ..good.clone() }, "receiver = true"),
+            (Cell { drive_ma: None, ..good.clone() }, "drive_ma"),
+            (Cell { driver_off: "nokit".into(), ..good.clone() }, "nokit"),
+            (Cell { name: "absent".into(), ..good.clone() }, "absent"),
+        ] {
+            let error = attach_ports(&mut [case], &netlist, Path::new("kit.spi")).unwrap_err();
+            assert!(error.contains(says), "{error}");
+        }
     }
 
     #[test]

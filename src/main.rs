@@ -32,6 +32,10 @@ enum Command {
     },
     /// Sweep the pad with the kit's diode cards and with the fix, and print the largest difference
     DiodeFix,
+    /// Sweep the In pad at min with sub! tied to ground and floating, and print the difference
+    SubstrateTie,
+    /// Print the transistor pads' sink and source current at the drive-strength notebook's conditions
+    DriveStrength,
 }
 
 fn main() -> ExitCode {
@@ -73,13 +77,19 @@ fn main() -> ExitCode {
                 Err(error) => fail(&error),
             }
         }
-        Command::DiodeFix => match plivet::measure::diode_fix_difference(&project) {
-            Ok(report) => {
-                print!("{report}");
-                ExitCode::SUCCESS
-            }
-            Err(error) => fail(&error),
-        },
+        Command::DiodeFix => report(plivet::measure::diode_fix_difference(&project)),
+        Command::SubstrateTie => report(plivet::measure::substrate_tie_difference(&project)),
+        Command::DriveStrength => report(plivet::measure::drive_strength(&project)),
+    }
+}
+
+fn report(result: Result<String, String>) -> ExitCode {
+    match result {
+        Ok(text) => {
+            print!("{text}");
+            ExitCode::SUCCESS
+        }
+        Err(error) => fail(&error),
     }
 }
 

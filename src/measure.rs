@@ -2,7 +2,10 @@ use std::fmt::Write as _;
 
 use crate::benches::{self, State};
 use crate::build::Project;
+use crate::kit::{Cell, Corner};
+use crate::playback;
 use crate::runner::Job;
+use crate::tables::Sweep;
 
 /// The largest difference any current of the DC benches shows between the
 /// kit's diode cards and the fix, at typ and min.
@@ -56,5 +59,102 @@ pub fn diode_fix_difference(project: &Project) -> Result<String, String> {
         }
     }
     let _ = writeln!(report, "largest: {:.3e} A ({})", largest.0, largest.1);
+    Ok(report)
+}
+
+/// The In pad's off sweep at min with `sub!` tied to ground, as every deck has
+/// it, and with the tie removed. Prints whether each run converged and the
+/// largest difference of each current.
+pub fn substrate_tie_difference(project: &Project) -> Result<String, String> {
+    project.write_netlists()?;
+    let runner = project.runner()?;
+    let cell = project.cells.iter().find(|cell| cell.name == "sg13g2_IOPadIn").ok_or("sg13g2_IOPadIn is not in cells.toml")?;
+    let corner = project.corners.iter().find(|corner| corner.column == "min").ok_or("no min corner")?;
+    let context = project.context(cell, corner);
+
+    let tied = context.dc_job(State::Off)?;
+    let tie = "vsub sub! 0 0\n";
+    if !tied.deck.contains(".global sub!\n") || !tied.deck.contains(tie) {
+        return Err(format!("{}: the deck does not declare sub! global and tie it to ground", tied.name));
+    }
+    let floating = Job {
+        name: format!("{}_floating_sub", tied.name),
+        deck: tied.deck.replace(tie, "* sub! left floating\n"),
+        outputs: tied.outputs.clone(),
+    };
+
+    let mut report = format!("# {} {} off, pad -4.2 V to 7.2 V\n", cell.name, corner.name);
+    let results = runner.run_all(&[tied.clone(), floating.clone()]);
+    let mut sweeps = Vec::new();
+    for (job, result) in [&tied, &floating].into_iter().zip(results) {
+        match result {
+            Ok(result) => {
+                let sweep = benches::read_sweep(&result.dir)?;
+                let _ = writeln!(report, "{}: converged, {} points", job.name, sweep.pad.len());
+                sweeps.push(sweep);
+            }
+            Err(error) => {
+                let _ = writeln!(report, "{}: failed: {error}", job.name);
+            }
+        }
+    }
+    if let [with_tie, without] = sweeps.as_slice() {
+        for (label, a, b) in [
+            ("I(pad)", &with_tie.pad_current, &without.pad_current),
+            ("I(iovss)", &with_tie.iovss, &without.iovss),
+            ("I(iovdd)", &with_tie.iovdd, &without.iovdd),
+        ] {
+            let (difference, at) = (0..a.len()).map(|k| ((a[k] - b[k]).abs(), with_tie.pad[k])).fold((0.0, 0.0), |worst, found| if found.0 > worst.0 { found } else { worst });
+            let _ = writeln!(report, "largest difference of {label}: {difference:.3e} A at {at:.2} V");
+        }
+    } else if sweeps.is_empty() {
+        return Err("the run with sub! tied to ground failed".to_string());
+    }
+    Ok(report)
+}
+
+/// The transistor pads' sink and source current at the conditions of the kit's
+/// drive-strength notebook: NOM (our typ), FAST and SLOW, each at 1.1 and 0.9
+/// times the nominal supplies. Sink is driving low with the pad at iovdd,
+/// source driving high with the pad at 0 V, both from the DC benches.
+pub fn drive_strength(project: &Project) -> Result<String, String> {
+    project.write_netlists()?;
+    let runner = project.runner()?;
+    let typ = project.corners.iter().find(|corner| corner.column == "typ").ok_or("no typ corner")?;
+    let conditions = [
+        ("NOM", typ.clone()),
+        ("FAST", Corner { name: "fast".into(), process: "ff".into(), vdd: 1.1 * typ.vdd, iovdd: 1.1 * typ.iovdd, temp: -40.0, res: "bcs".into(), cap: "bcs".into(), ..typ.clone() }),
+        ("SLOW", Corner { name: "slow".into(), process: "ss".into(), vdd: 0.9 * typ.vdd, iovdd: 0.9 * typ.iovdd, temp: 125.0, res: "wcs".into(), cap: "wcs".into(), ..typ.clone() }),
+    ];
+
+    let drivers: Vec<&Cell> = project.cells.iter().filter(|cell| cell.has_driver()).collect();
+    let mut jobs = Vec::new();
+    for cell in &drivers {
+        for (_, corner) in &conditions {
+            let context = project.context(cell, corner);
+            jobs.push(context.dc_job(State::Low)?);
+            jobs.push(context.dc_job(State::High)?);
+        }
+    }
+    let results = runner.run_all(&jobs);
+
+    let mut report = String::from("# cell condition (process, vdd, iovdd, temp): sink mA, source mA\n");
+    let mut results = results.into_iter();
+    for cell in &drivers {
+        for (label, corner) in &conditions {
+            let mut read = || -> Result<Sweep, String> {
+                let result = results.next().expect("one result a job").map_err(|error| error.to_string())?;
+                benches::read_sweep(&result.dir)
+            };
+            let (low, high) = (read()?, read()?);
+            let sink = 1e3 * playback::at_pad(&low.pad, &low.pad_current, corner.iovdd)?;
+            let source = -1e3 * playback::at_pad(&high.pad, &high.pad_current, 0.0)?;
+            let _ = writeln!(
+                report,
+                "{} {label} ({}, {:.3} V, {:.3} V, {} C): {sink:.2}, {source:.2}",
+                cell.name, corner.process, corner.vdd, corner.iovdd, corner.temp
+            );
+        }
+    }
     Ok(report)
 }

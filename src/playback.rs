@@ -531,6 +531,20 @@ mod tests {
     }
 
     #[test]
+    fn the_transistor_deck_ties_sub_ahead_of_the_kit_netlist() {
+        let project = Project::open(Path::new(env!("CARGO_MANIFEST_DIR"))).unwrap();
+        let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("target/tmp/reference_setup");
+        std::fs::create_dir_all(&folder).unwrap();
+        let files = ReferenceFiles::own(&project, &project.corners[1], &folder).unwrap();
+        for cell in &project.cells {
+            let setup = reference_setup(&project, cell, &files, &folder).unwrap();
+            let global = setup.find(".global sub!").unwrap();
+            let netlist = setup.find(&files.netlist.display().to_string()).unwrap();
+            assert!(global < netlist, "{}", cell.name);
+        }
+    }
+
+    #[test]
     fn p2c_is_read_at_the_pad_voltage_asked_for() {
         let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("target/tmp/p2c_percent");
         std::fs::create_dir_all(&folder).unwrap();

@@ -273,6 +273,29 @@ fn driver_states_place_the_right_subcircuits() {
     assert_eq!(benches::state_inputs(cell, corner, State::High).unwrap().0, format!("vc2p c2p 0 {}", corner.vdd));
 }
 
+/// The driver-off views of the Out pads, read back from the netlists the build wrote.
+#[test]
+fn driver_off_views_drop_the_level_shifter_and_hold_both_gates() {
+    let built = built();
+    for name in ["sg13g2_IOPadOut16mA", "sg13g2_IOPadOut30mA"] {
+        let cell = built.project.cells.iter().find(|cell| cell.name == name).unwrap();
+        let netlist = plivet::kit::Netlist::read(&built.project.netlist_path(cell)).unwrap();
+        let drives_both_gates = |line: &String| {
+            let nodes: Vec<&str> = line.split_whitespace().collect();
+            line.starts_with(['x', 'X']) && nodes.contains(&"ngate") && nodes.contains(&"pgate")
+        };
+
+        let whole = netlist.get(name).unwrap();
+        assert_eq!(whole.body.iter().filter(|line| drives_both_gates(line)).count(), 1, "{name} has its level shifter");
+        let view = netlist.get(&format!("{name}_off")).unwrap();
+        assert_eq!(view.ports, whole.ports);
+        assert!(!view.body.iter().any(drives_both_gates), "{name}_off still has a level shifter");
+        assert!(view.body.contains(&"Vngate_off ngate iovss 0".to_string()), "{name}_off");
+        assert!(view.body.contains(&"Vpgate_off pgate iovdd 0".to_string()), "{name}_off");
+        assert_eq!(view.body.len(), whole.body.len() + 1, "{name}_off: one instance out, two sources in");
+    }
+}
+
 // DIODE FIX
 
 fn card_parameters(card: &str) -> Vec<String> {
@@ -339,7 +362,8 @@ fn playback_figures_agree_with_the_transistor_sweeps() {
     for (cell, data) in &built.cells {
         let model = built.file.model(&cell.name).unwrap();
         for (column, corner) in built.project.corners.iter().enumerate() {
-            let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("figures").join(&cell.name).join(&corner.name);
+            // the build's own playback folder, so the cache serves the decks
+            let folder = built.project.playback_folder(cell, corner);
             let files = plivet::playback::ReferenceFiles::own(&built.project, corner, &folder.join("reference")).unwrap();
             let figures = plivet::playback::playback(&built.project, &runner, cell, corner, &built.project.ibis_path(), &files, &folder).unwrap();
             let label = format!("{} {}", cell.name, corner.name);

@@ -1,6 +1,6 @@
 # plivet
 
-Plivet writes IBIS models for the IHP sg13g2 IO pads from its own ngspice runs of the kit's netlists, and plays each written model back against the transistor pad. The model file is `build/ibis/sg13g2_io.ibs`, with typ, min and max columns.
+Plivet writes IBIS models for the IHP sg13g2 IO pads from its own ngspice runs of the kit's netlists, and plays each written model back against the transistor pad. The model file is `build/ibis/sg13g2_io.ibs`, with typ, min and max columns, for sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA, sg13g2_IOPadOut30mA, sg13g2_IOPadTriOut16mA, sg13g2_IOPadInOut30mA and sg13g2_IOPadIn. A model that misses a playback figure at any corner is left out of that file and named by the build; every model is also in `build/ibis/candidate/sg13g2_io.ibs`, which the sign-off plays back.
 
 ## Commands
 
@@ -11,7 +11,7 @@ On a fresh machine with the kit under `$PDK_ROOT` (`ihp-sg13g2`) and ngspice 45 
 | build the models | `cargo run --release -- build` |
 | pass the tests | `cargo test --release` |
 
-`plivet playback --cell CELL --corner CORNER` runs under `signoff`, which gives it the kit's header and netlist. `plivet diode-fix` measures the diode workaround (see `doc/diode_fix.rst`).
+`plivet playback --cell CELL --corner CORNER` runs under `signoff`, which gives it the kit's header and netlist. Three commands make the measurements of `doc/`: `plivet diode-fix` (the diode workaround, `doc/diode_fix.rst`), `plivet substrate-tie` (the `sub!` tie of the In pad, `doc/substrate_tie.rst`) and `plivet drive-strength` (the transistor pads at the kit's drive-strength conditions, `doc/kit_reference.rst`).
 
 ## Tools the project needs
 
@@ -40,13 +40,15 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/plivet.toml` is sig
 
 | path | contents |
 | --- | --- |
-| `src/main.rs` | commands build, playback and diode-fix |
-| `src/kit.rs` | kit paths, corners, netlist closure, driver-off view |
+| `src/main.rs` | commands build, playback, diode-fix, substrate-tie and drive-strength |
+| `src/kit.rs` | kit paths, corners, cells and their kit ports, netlist closure, driver-off view |
 | `src/benches.rs`, `decks/` | bench definitions and SPICE deck templates |
 | `src/runner.rs` | pool, cache, ngspice process and log checks |
-| `src/tables.rs` | rail split, rail-relative tabulation, point placement, [Ramp] and C_comp |
+| `src/tables.rs` | clamp and driver split, rail-relative tabulation, point placement, [Ramp] and C_comp |
+| `src/receiver.rs` | switching points of p2c, Vinl and Vinh |
+| `src/measure.rs` | the measurements of `doc/` |
 | `src/ibis/` | model types, writer and nom parser |
-| `src/playback.rs` | behavioural I-V deck and comparison |
+| `src/playback.rs` | behavioural I-V deck, receiver check, comparison and bounds |
 | `src/build.rs` | the flow from kit to written file |
 | `spice/diode_fix.lib` | the kit's darea and dparea cards without nbv |
 | `cells.toml`, `corners.toml` | the cell and corner tables |
