@@ -32,7 +32,7 @@ where the rule it must keep is written.
      - high
      - Each table takes the current of its own rail, and every ``pwl()`` argument
        is held to its table's range.
-     - ``tables_of_each_state_sum_to_the_pad_current`` (within 1 uA at every
+     - ``tables_and_rails_account_for_the_pad_current`` (within 1 uA at every
        swept point); ``b_source_limits_its_argument_to_the_table``; the In pad
        at min plays back with iv_err_pct 0.58 (``plivet build`` of 2026-12-19)
    * - R3
@@ -122,10 +122,12 @@ where the rule it must keep is written.
      - C_comp counts the charge from the start to the end of the 1 ns ramp, less
        the DC current. The ramp lasts exactly the driver-off playback's edge.
        The In pad at typ gives 99.2 fF.
-     - ``c_comp_window_is_the_driver_off_edge`` (src/benches.rs),
-       ``c_comp_counts_the_charge_to_the_window_end_only`` (src/tables.rs),
-       ``c_comp_agrees_with_the_admittance`` as the factor-of-2 check;
-       hiz_t50_err_pct is not built yet (``plan:playback:driver_off``)
+     - ``c_comp_counts_the_charge_to_the_window_end_only`` (src/tables.rs),
+       ``c_comp_agrees_with_the_admittance`` as the factor-of-2 check.
+       ``c_comp_window_is_the_driver_off_edge`` (src/benches.rs) holds the
+       ramp at ``DRIVER_OFF_EDGE``; the driver-off playback that must use the
+       same edge, and hiz_t50_err_pct, are not built yet
+       (``plan:playback:driver_off``), so the tie to it is still open
    * - D4
      - Vinl and Vinh at the switching points leave p2c at half of vdd at the
        corner that sets them, because the receiver has no hysteresis.
@@ -155,10 +157,11 @@ where the rule it must keep is written.
      - low
      - The clamps keep their own rail's current with the driver off. The driver
        tables take the pin current of their state less both clamps.
-     - ``tables_of_each_state_sum_to_the_pad_current`` (tests/model.rs, every
-       cell and corner);
-       ``split_takes_each_rail_for_the_clamps_and_the_pin_for_the_drivers``
-       (src/tables.rs)
+     - ``split_takes_each_rail_for_the_clamps_and_the_pin_for_the_drivers``
+       (src/tables.rs); ``tables_and_rails_account_for_the_pad_current``
+       (tests/model.rs, every cell, state and corner: the io rails return the
+       pad current within 1 uA, so no state leaves current through vss, vdd
+       or sub!)
 
 Two hazards of the plan are handled in every deck and have no row of their own:
 the diode cards (``spice/diode_fix.lib``, measured in ``doc/diode_fix.rst`` and

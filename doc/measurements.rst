@@ -1,35 +1,50 @@
 Build time
 ==========
 
-We timed ``target/release/plivet build`` for sg13g2_IOPadOut4mA at typ, min
-and max on this machine (AMD EPYC, 8 cores, pinned to cores 0 and 1 with
-``farm-bench --pin 0,1``), as CI's 2 cores would run it.
+We timed ``target/release/plivet build`` for the six cells at typ, min and max
+on this machine (Intel Xeon at 2.00 GHz, 8 cores), pinned to cores 0 and 1 as
+CI's 2 cores would run it. Each figure is a whole-process measurement and the
+median of the runs given, on commit 421a76b with the build of 2026-12-19.
 
-========================  =============  ===============
-run                       median wall    ratio to cold
-========================  =============  ===============
-cold, empty build/cache   15.30 s        1
-cached rebuild            0.168 s        0.011
-========================  =============  ===============
+===========================  ==========  ==============  =====================
+run                          runs        median wall     ngspice CPU (median)
+===========================  ==========  ==============  =====================
+cold, empty build/cache      3           290.6 s         555.4 s
+cached rebuild               5           1.90 s          0.0 s
+===========================  ==========  ==============  =====================
 
-A cold build makes 24 fresh ngspice runs (3 DC sweeps, 1 C_comp ramp and 4
-V-t edges a corner, and the V-t edges again at their common window, which the
-cache serves). Their CPU time was 28.8 s (median of 3), so the ngspice CPU time
-is 1.88 times the cold wall time, and the two cores are kept busy. On all 8
-cores the cold build took 4.3 s of wall time for 28.1 s of ngspice CPU time
-(one run, ``plivet build`` summary line).
+A cold build makes 240 fresh ngspice runs and takes 60 from the cache. Per cell
+and corner these are the DC sweeps (three, or one for the In pad), the C_comp
+ramp, the receiver sweep (In and InOut), the four V-t edges until they settle,
+and the build's own playback of the candidate file. The edges run again at their
+common window, which the cache serves. The ngspice CPU time is the build's own
+count of its child processes' time.
 
-Commands::
+The ideal wall time on 2 cores is the ngspice CPU time over 2, 277.7 s, so the
+cold build takes 1.046 times the ideal. The cached rebuild reads 300 cache
+entries and hashes each deck's includes, the kit's osdi binaries and ngspice.
 
-    farm-bench -n 3 --warmup 0 --pin 0,1 --timeout 200 -- sh -c 'rm -rf build/cache && exec target/release/plivet build >>/tmp/cold.txt 2>/dev/null'
-    farm-bench -n 5 --pin 0,1 -- target/release/plivet build
-
-These are measurements, not timed tests.
+The commands were a loop of ``rm -rf build/cache && target/release/plivet build``
+and of ``target/release/plivet build`` under ``taskset -c 0,1``, timed as whole
+processes. These are measurements, not timed tests.
 
 Whole CI run
 ------------
 
-``.ci/run`` on a clean clone with an empty HOME, pinned to cores 0 and 1 with
-``taskset -c 0,1``, took 3 min 59 s of wall time on 2026-12-19: fetching and
-compiling the crates, a cold build of 20 s, the tests, and ``signoff run``
-whole, of which the five ``[[fault]]`` entries took 118 s. The limit is 60 min.
+``.ci/run`` on a clean clone of commit 43a4eef with an empty HOME, pinned to
+cores 0 and 1 with ``taskset -c 0,1``, took 964 s (16 min 4 s) of wall time on
+2026-12-19 and ended with SIGNOFF PASS:
+
+============================================  ==========
+step                                          wall
+============================================  ==========
+fetching and compiling the crates             106 s
+cold build of the six cells                   281 s
+``signoff run``: the 20 spec rows             43 s
+``signoff run``: the five ``[[fault]]`` rows  443 s
+the tests and the rest                        91 s
+============================================  ==========
+
+The limit is 60 min. Each fault copy keeps ``build/cache``, so only what its
+patch changes runs again. The driver-length fault changes the netlist of every
+cell and re-runs every characterisation, which makes it the longest entry.

@@ -78,7 +78,9 @@ their state, because an enabled state also returns a little current through the
 other rail: on sg13g2_IOPadOut30mA at typ with the pad at 4.4 V driving low,
 I(iovdd) was 1.5 uA larger than with the driver off, and a pulldown from
 I(iovss) alone left that current in no table. A test holds the tables of each
-state to the pad current within 1 uA at every swept point.
+state to the pad current within 1 uA at every swept point, and a test holds
+I(iovss) plus I(iovdd) to it in every state, so no current leaves through vss,
+vdd or ``sub!``.
 
 The three columns of a table share one voltage column, 10 mV apart before
 reduction, and each row of each column is a swept point of its own corner. Rows
@@ -97,8 +99,9 @@ the 1 ns ramp, less the DC current of the off sweep at each point, divided by
 the swing. The record ends with the ramp. Each pad diode's junction charge sits
 behind several kilohms of series resistance in the kit's cards, so charge keeps
 arriving after the ramp, and an edge of the same speed never sees it. The ramp
-lasts exactly the edge of the driver-off playback (``DRIVER_OFF_EDGE`` in
-``src/benches.rs``), which ``c_comp_window_is_the_driver_off_edge`` holds.
+lasts ``DRIVER_OFF_EDGE`` (``src/benches.rs``, 1 ns), which
+``c_comp_window_is_the_driver_off_edge`` holds. The driver-off playback is not
+built yet, and it must drive its edge from the same constant.
 
 The second simulation is the admittance of the pad with the driver off at Vcc/2
 and 100 MHz (``c_comp_agrees_with_the_admittance``, run of 2026-12-19, within
@@ -155,7 +158,9 @@ the kit's netlist, with the pad swept from -Vcc to 2 Vcc in each state the cell
 has (low, high and off for the drivers, off for the In pad). The In and InOut
 benches also hold the transistor pad at the file's Vinl and at its Vinh with the
 driver off and read p2c. A cell is left out of ``build/ibis/sg13g2_io.ibs`` where
-any of these figures misses at any corner:
+any of these figures misses at any corner (a cell with a table that needs more
+rows than the limit is not written at all, not even to the candidate file, so
+signoff's bench for it fails rather than measuring it):
 
 =================  ===========================================  ===============
 figure             definition                                   bound
@@ -168,7 +173,8 @@ p2c_at_vinh_pct    p2c of the transistor pad at Vinh, % of vdd  at least 90
 =================  ===========================================  ===============
 
 The build names each cell it leaves out with its figures. It exits non-zero
-unless ``signoff/pending`` lists that cell as ``miss:CELL``. signoff runs the same
+unless ``signoff/pending`` lists that cell as ``miss:CELL``, and so for a cell
+with a table miss. signoff runs the same
 playback on the candidate file with its own header and netlist, so the error of
 a cell left out is still measured.
 

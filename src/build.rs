@@ -378,6 +378,16 @@ pub fn build(project: &Project) -> Result<Summary, String> {
         failed = true;
     }
 
+    // A miss that the pending list names does not fail the build. A list that
+    // can't be read names nothing, and the build says so where it matters.
+    let listed = listed_misses(&project.root.join("signoff/pending"));
+    let is_listed = |cell: &str, text: &mut String| match &listed {
+        Ok(names) => names.iter().any(|name| name == cell),
+        Err(error) => {
+            let _ = writeln!(text, "{cell} is not listed: {error}");
+            false
+        }
+    };
     let mut models = Vec::new();
     for (cell, data) in &characterised {
         match model(cell, &project.corners, data) {
@@ -394,10 +404,11 @@ pub fn build(project: &Project) -> Result<Summary, String> {
                 models.push(model);
             }
             Err(misses) => {
+                let known = is_listed(&cell.name, &mut text);
                 for miss in misses {
-                    let _ = writeln!(text, "MISS {miss}; the model is not written");
+                    let _ = writeln!(text, "MISS {miss}; the model is not written{}", if known { " (listed in signoff/pending)" } else { "" });
                 }
-                failed = true;
+                failed |= !known;
             }
         }
     }
@@ -415,7 +426,6 @@ pub fn build(project: &Project) -> Result<Summary, String> {
     let _ = writeln!(text, "wrote {}", candidate.display());
 
     // PLAYBACK OF THE CANDIDATE
-    let listed = listed_misses(&project.root.join("signoff/pending"))?;
     let mut passing = Vec::new();
     for model in models {
         let cell = project.cells.iter().find(|cell| cell.name == model.name).expect("a model is a cell's");
@@ -439,7 +449,7 @@ pub fn build(project: &Project) -> Result<Summary, String> {
             passing.push(model);
             continue;
         }
-        let known = listed.contains(&cell.name);
+        let known = is_listed(&cell.name, &mut text);
         let _ = writeln!(
             text,
             "MISS {}: {}; left out of {IBIS_FILE}{}",
@@ -507,7 +517,10 @@ fn write_ibis(path: &Path, file: &IbisFile) -> Result<(), String> {
 
 fn describe(model: &Model) -> String {
     let rows = |table: &Option<ibis::IvTable>| table.as_ref().map(|table| table.voltage.len()).unwrap_or(0);
-    let waves: Vec<String> = model.rising.iter().chain(&model.falling).map(|table| table.time.len().to_string()).collect();
+    let mut waves: Vec<String> = model.rising.iter().chain(&model.falling).map(|table| table.time.len().to_string()).collect();
+    if waves.is_empty() {
+        waves.push("none".to_string());
+    }
     format!(
         "{}: C_comp {:.3} {:.3} {:.3} pF; I-V rows pulldown {} pullup {} gnd_clamp {} power_clamp {}; V-t rows {}",
         model.name,

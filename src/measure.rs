@@ -20,7 +20,7 @@ pub fn diode_fix_difference(project: &Project) -> Result<String, String> {
     for cell in &project.cells {
         for corner in project.corners.iter().filter(|corner| corner.column == "typ" || corner.column == "min") {
             let context = project.context(cell, corner);
-            for state in State::ALL {
+            for &state in State::of(cell) {
                 let with_fix = context.dc_job(state)?;
                 if !with_fix.deck.contains(&include) {
                     return Err(format!("{}: the deck does not include {}", with_fix.name, fix.display()));
@@ -84,31 +84,28 @@ pub fn substrate_tie_difference(project: &Project) -> Result<String, String> {
     };
 
     let mut report = format!("# {} {} off, pad -4.2 V to 7.2 V\n", cell.name, corner.name);
-    let results = runner.run_all(&[tied.clone(), floating.clone()]);
-    let mut sweeps = Vec::new();
-    for (job, result) in [&tied, &floating].into_iter().zip(results) {
-        match result {
-            Ok(result) => {
-                let sweep = benches::read_sweep(&result.dir)?;
-                let _ = writeln!(report, "{}: converged, {} points", job.name, sweep.pad.len());
-                sweeps.push(sweep);
-            }
-            Err(error) => {
-                let _ = writeln!(report, "{}: failed: {error}", job.name);
-            }
+    let mut results = runner.run_all(&[tied.clone(), floating.clone()]).into_iter();
+
+    // The tied sweep is the one the build uses, so it must converge; the floating one is reported either way.
+    let with_tie = results.next().expect("two results").map_err(|error| format!("the sweep with sub! tied to ground failed: {error}"))?;
+    let with_tie = benches::read_sweep(&with_tie.dir)?;
+    let _ = writeln!(report, "{}: converged, {} points", tied.name, with_tie.pad.len());
+    let without = match results.next().expect("two results") {
+        Ok(result) => benches::read_sweep(&result.dir)?,
+        Err(error) => {
+            let _ = writeln!(report, "{}: failed: {error}", floating.name);
+            return Ok(report);
         }
-    }
-    if let [with_tie, without] = sweeps.as_slice() {
-        for (label, a, b) in [
-            ("I(pad)", &with_tie.pad_current, &without.pad_current),
-            ("I(iovss)", &with_tie.iovss, &without.iovss),
-            ("I(iovdd)", &with_tie.iovdd, &without.iovdd),
-        ] {
-            let (difference, at) = (0..a.len()).map(|k| ((a[k] - b[k]).abs(), with_tie.pad[k])).fold((0.0, 0.0), |worst, found| if found.0 > worst.0 { found } else { worst });
-            let _ = writeln!(report, "largest difference of {label}: {difference:.3e} A at {at:.2} V");
-        }
-    } else if sweeps.is_empty() {
-        return Err("the run with sub! tied to ground failed".to_string());
+    };
+    let _ = writeln!(report, "{}: converged, {} points", floating.name, without.pad.len());
+
+    for (label, a, b) in [
+        ("I(pad)", &with_tie.pad_current, &without.pad_current),
+        ("I(iovss)", &with_tie.iovss, &without.iovss),
+        ("I(iovdd)", &with_tie.iovdd, &without.iovdd),
+    ] {
+        let (difference, at) = (0..a.len()).map(|k| ((a[k] - b[k]).abs(), with_tie.pad[k])).fold((0.0, 0.0), |worst, found| if found.0 > worst.0 { found } else { worst });
+        let _ = writeln!(report, "largest difference of {label}: {difference:.3e} A at {at:.2} V");
     }
     Ok(report)
 }

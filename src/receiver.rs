@@ -164,6 +164,29 @@ mod tests {
         assert!(corner_switching("typ", 1.2, &inverted_rising, &falling).unwrap_err().contains("starts the rising sweep"));
     }
 
+    #[test]
+    fn a_receiver_record_must_run_between_0_v_and_vcc() {
+        let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("target/tmp/read_receiver");
+        std::fs::create_dir_all(&folder).unwrap();
+        let write = |rising: &str, falling: &str| {
+            std::fs::write(folder.join("rising.txt"), rising).unwrap();
+            std::fs::write(folder.join("falling.txt"), falling).unwrap();
+        };
+        write("0 0\n1.65 0.6\n3.3 1.2\n", "3.3 1.2\n1.65 0.6\n0 0\n");
+        let (rising, falling) = read_receiver(&folder, 3.3).unwrap();
+        assert_eq!((rising.pad[0], falling.pad[0]), (0.0, 3.3));
+
+        // one step short of Vcc, the two files swapped, a garbled row, no file
+        write("0 0\n1.65 0.6\n3.29 1.2\n", "3.3 1.2\n1.65 0.6\n0 0\n");
+        assert!(read_receiver(&folder, 3.3).unwrap_err().contains("rising.txt"));
+        write("3.3 1.2\n1.65 0.6\n0 0\n", "0 0\n1.65 0.6\n3.3 1.2\n");
+        assert!(read_receiver(&folder, 3.3).is_err());
+        write("0 0\n1.65 x\n3.3 1.2\n", "3.3 1.2\n1.65 0.6\n0 0\n");
+        assert!(read_receiver(&folder, 3.3).is_err());
+        std::fs::remove_file(folder.join("falling.txt")).unwrap();
+        assert!(read_receiver(&folder, 3.3).is_err());
+    }
+
     fn corner(name: &str, falling_low: f64, rising_high: f64) -> CornerSwitching {
         CornerSwitching { corner: name.to_string(), falling_low, rising_high }
     }

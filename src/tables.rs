@@ -566,9 +566,12 @@ mod tests {
         let value = c_comp(&time, &pad, &current, &off, 1e-9).unwrap();
         assert!((value - 1e-12).abs() < 1e-16, "{value:e}");
 
-        // a window end between two points takes the share up to it
-        let value = c_comp(&time, &pad, &current, &off, 0.505e-9).unwrap();
-        assert!((value - 1e-12).abs() < 1e-16, "{value:e}");
+        // a window end between two points takes the share up to it: with no
+        // current from 0.51 ns on, a window to 0.505 ns counts 0.5 pC over 0.505 V
+        let stopping: Vec<f64> = time.iter().map(|&t| if t < 0.51e-9 - 1e-15 { 1e-3 } else { 0.0 }).collect();
+        let value = c_comp(&time, &pad, &stopping, &off, 0.505e-9).unwrap();
+        let (charge, swing) = (1e-3 * 0.5e-9 + 0.5 * (1e-3 + 0.5e-3) * 0.005e-9, 0.505);
+        assert!((value - charge / swing).abs() < 1e-17, "{value:e} against {:e}", charge / swing);
 
         // a record that stops before the window's end fails
         assert!(c_comp(&time[..50], &pad[..50], &current[..50], &off, 1e-9).unwrap_err().contains("before the window"));

@@ -77,24 +77,28 @@ fn every_row_of_every_column_is_a_simulated_point() {
     }
 }
 
+/// The driver tables are the pin current less both clamps, so their sums hold
+/// by construction. What can fail is that a state returns current through
+/// neither io rail (vss, vdd or sub!), and that the clamps miss the pin current
+/// with the driver off.
 #[test]
-fn tables_of_each_state_sum_to_the_pad_current() {
+fn tables_and_rails_account_for_the_pad_current() {
     let built = built();
     for (cell, data) in &built.cells {
         for (corner, split) in data.iter().zip(splits(data)) {
-            let clamps: Vec<f64> = split.gnd_clamp.iter().zip(&split.power_clamp).map(|(a, b)| a + b).collect();
-            let states = [
-                ("low", corner.sweeps.low.as_ref(), split.pulldown.as_ref()),
-                ("high", corner.sweeps.high.as_ref(), split.pullup.as_ref()),
-                ("off", Some(&corner.sweeps.off), None),
-            ];
-            for (state, sweep, driver) in states {
+            let sweeps = [("low", corner.sweeps.low.as_ref()), ("high", corner.sweeps.high.as_ref()), ("off", Some(&corner.sweeps.off))];
+            for (state, sweep) in sweeps {
                 let Some(sweep) = sweep else { continue };
                 for k in 0..sweep.pad.len() {
-                    let model = clamps[k] + driver.map(|values| values[k]).unwrap_or(0.0);
-                    let difference = (model - sweep.pad_current[k]).abs();
-                    assert!(difference < 1e-6, "{} {state} at {} V: tables {model:e} A, pad {:e} A", cell.name, sweep.pad[k], sweep.pad_current[k]);
+                    let rails = sweep.iovss[k] + sweep.iovdd[k];
+                    let difference = (rails - sweep.pad_current[k]).abs();
+                    assert!(difference < 1e-6, "{} {state} at {} V: rails {rails:e} A, pad {:e} A", cell.name, sweep.pad[k], sweep.pad_current[k]);
                 }
+            }
+            for k in 0..split.pad.len() {
+                let clamps = split.gnd_clamp[k] + split.power_clamp[k];
+                let difference = (clamps - corner.sweeps.off.pad_current[k]).abs();
+                assert!(difference < 1e-6, "{} off at {} V: clamps {clamps:e} A, pad {:e} A", cell.name, split.pad[k], corner.sweeps.off.pad_current[k]);
             }
         }
     }
@@ -345,6 +349,63 @@ fn a_failed_run_names_its_deck_and_first_error_and_writes_no_model() {
         let name = entry.unwrap().file_name();
         !name.to_string_lossy().starts_with(".tmp")
     })).unwrap_or(false), "a failed run was cached");
+}
+
+// MISSES
+
+/// A scratch project with Out4mA held to twice its drive strength, so its sink
+/// and source miss at typ, and the In pad as it is. The scratch build shares
+/// the project's cache, whose keys hold no absolute root.
+fn scratch_with_a_miss(name: &str, pending: &str) -> PathBuf {
+    let folder = scratch_root(name);
+    let cells = std::fs::read_to_string(root().join("cells.toml")).unwrap();
+    let kept: Vec<&str> = cells.split("[[cell]]").filter(|block| block.contains("\"sg13g2_IOPadOut4mA\"") || block.contains("\"sg13g2_IOPadIn\"")).collect();
+    assert_eq!(kept.len(), 2);
+    let doubled = format!("[[cell]]{}", kept.join("[[cell]]")).replacen("drive_ma = 4.0", "drive_ma = 8.0", 1);
+    std::fs::write(folder.join("cells.toml"), doubled).unwrap();
+    for copied in ["decks", "spice"] {
+        std::fs::create_dir_all(folder.join(copied)).unwrap();
+        for entry in std::fs::read_dir(root().join(copied)).unwrap() {
+            let path = entry.unwrap().path();
+            std::fs::copy(&path, folder.join(copied).join(path.file_name().unwrap())).unwrap();
+        }
+    }
+    std::fs::create_dir_all(folder.join("signoff")).unwrap();
+    std::fs::write(folder.join("signoff/pending"), pending).unwrap();
+    std::fs::create_dir_all(folder.join("build")).unwrap();
+    built();
+    std::os::unix::fs::symlink(root().join("build/cache"), folder.join("build/cache")).unwrap();
+    folder
+}
+
+#[test]
+fn a_miss_fails_the_build_unless_the_pending_list_names_it() {
+    for (name, pending, succeeds) in [
+        ("unlisted_miss", "plan:checker  not built yet\n", false),
+        ("listed_miss", "miss:sg13g2_IOPadOut4mA  typ sink_ma 4.0 against 8.0\n", true),
+    ] {
+        let folder = scratch_with_a_miss(name, pending);
+        let output = plivet(&folder).arg("build").output().unwrap();
+        let printed = String::from_utf8_lossy(&output.stdout);
+        assert_eq!(output.status.success(), succeeds, "{name}: {printed}");
+        assert!(printed.contains("MISS sg13g2_IOPadOut4mA: typ sink_ma"), "{name}: {printed}");
+        assert!(printed.contains("left out of sg13g2_io.ibs"), "{name}: {printed}");
+
+        // the candidate holds both models, the delivered file the In pad alone
+        let read = |path: &str| ibis::parse(&std::fs::read_to_string(folder.join(path)).unwrap()).unwrap();
+        assert_eq!(read("build/ibis/candidate/sg13g2_io.ibs").models.len(), 2, "{name}");
+        let delivered = read("build/ibis/sg13g2_io.ibs");
+        let names: Vec<&str> = delivered.models.iter().map(|model| model.name.as_str()).collect();
+        assert_eq!(names, ["sg13g2_IOPadIn"], "{name}");
+    }
+
+    // a pending list that can't be read names nothing
+    let folder = scratch_with_a_miss("no_pending_list", "");
+    std::fs::remove_file(folder.join("signoff/pending")).unwrap();
+    let output = plivet(&folder).arg("build").output().unwrap();
+    let printed = String::from_utf8_lossy(&output.stdout);
+    assert!(!output.status.success(), "{printed}");
+    assert!(printed.contains("sg13g2_IOPadOut4mA is not listed"), "{printed}");
 }
 
 // PLAYBACK FIGURES

@@ -1,0 +1,66 @@
+Results
+=======
+
+Figures of ``signoff run signoff/plivet.toml`` in ``.ci/run`` on a clean clone
+of commit 43a4eef, 2026-12-19 (SIGNOFF PASS). signoff plays back the candidate
+file, ``build/ibis/candidate/sg13g2_io.ibs``. The build's own playback of the
+same file printed the same figures, and every model reached
+``build/ibis/sg13g2_io.ibs``.
+
+I-V playback
+------------
+
+iv_err_pct is 100 abs(dI) / max(abs(I_ref), 1 mA), worst over every state the
+cell has, with the pad swept from -Vcc to 2 Vcc. The bound is 5.
+
+======================  ======  ======  ======
+cell                    typ     min     max
+======================  ======  ======  ======
+sg13g2_IOPadOut4mA      0.948   1.011   0.992
+sg13g2_IOPadOut16mA     0.952   1.855   0.979
+sg13g2_IOPadOut30mA     0.847   0.985   0.952
+sg13g2_IOPadTriOut16mA  0.952   1.855   0.979
+sg13g2_IOPadInOut30mA   0.847   0.985   0.952
+sg13g2_IOPadIn          0.823   0.576   0.889
+======================  ======  ======  ======
+
+The figures sit near 1% because the tables are reduced to 1% or 10 uA. The
+TriOut and InOut pads share their output devices with the Out pads of the same
+strength, so their DC tables agree with them to the printed digits.
+
+Drive strength at typ
+---------------------
+
+The model's current from the written tables, driving low with the pad at Vcc
+(sink) and driving high with the pad at 0 V (source), against the NOM value of
+the kit's drive-strength notebook (sg13g2_io documentation, "DriveStrengthSim").
+The bound is 5% of the kit's value.
+
+======================  ========  =========  ===========  ===========
+cell                    kit (mA)  sink (mA)  source (mA)  worst error
+======================  ========  =========  ===========  ===========
+sg13g2_IOPadOut4mA      4.0       3.998      3.995        0.13%
+sg13g2_IOPadOut16mA     16.0      15.934     15.900       0.63%
+sg13g2_IOPadOut30mA     30.0      30.027     29.903       0.32%
+sg13g2_IOPadTriOut16mA  16.0      15.934     15.900       0.63%
+sg13g2_IOPadInOut30mA   30.0      30.027     29.903       0.32%
+======================  ========  =========  ===========  ===========
+
+The transistor pads themselves give 16.01 and 15.98 mA on the 16 mA cells
+(``doc/kit_reference.rst``), so most of the 0.6% is the 1% reduction of the
+tables.
+
+Receiver
+--------
+
+Both receiver models carry Vinl = 0.5500 V and Vinh = 0.6248 V
+(``doc/method.rst``). With the transistor pad held there, p2c in percent of vdd:
+
+======================  ================  ================  ================
+cell                    typ               min               max
+======================  ================  ================  ================
+sg13g2_IOPadInOut30mA   0.0000 / 100.00   0.0003 / 100.00   0.0000 / 100.00
+sg13g2_IOPadIn          0.0000 / 100.00   0.0003 / 100.00   0.0000 / 100.00
+======================  ================  ================  ================
+
+The bounds are at most 10 at Vinl and at least 90 at Vinh.
