@@ -45,6 +45,7 @@ cold build of the six cells                   281 s
 the tests and the rest                        91 s
 ============================================  ==========
 
-The limit is 60 min. Each fault copy keeps ``build/cache``, so only what its
+A second run on commit 62f6ea6 took 974 s (cold build 264 s, spec rows 44 s,
+fault rows 505 s) and also ended with SIGNOFF PASS. The limit is 60 min. Each fault copy keeps ``build/cache``, so only what its
 patch changes runs again. The driver-length fault changes the netlist of every
 cell and re-runs every characterisation, which makes it the longest entry.
