@@ -236,6 +236,11 @@ impl EdgeBench {
         EdgeBench { rising: false, to_vcc: true },
     ];
 
+    /// The edges a cell's V-t benches run: none without a driver.
+    pub fn of(cell: &Cell) -> &'static [EdgeBench] {
+        if cell.has_driver() { &EdgeBench::ALL } else { &[] }
+    }
+
     pub fn name(self) -> &'static str {
         match (self.rising, self.to_vcc) {
             (true, false) => "rise_gnd",

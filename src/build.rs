@@ -165,7 +165,7 @@ impl Bench {
 fn characterise_cell(project: &Project, runner: &Runner, cell: &Cell) -> Result<Vec<CornerData>, Vec<String>> {
     let contexts: Vec<Context> = project.corners.iter().map(|corner| project.context(cell, corner)).collect();
     let benches = Bench::of(cell);
-    let edge_benches: &[EdgeBench] = if cell.has_driver() { &EdgeBench::ALL } else { &[] };
+    let edge_benches = EdgeBench::of(cell);
     let edge_count = edge_benches.len();
 
     // DC, C_COMP, RECEIVER AND SETTLING WINDOWS
@@ -270,8 +270,7 @@ pub fn model(cell: &Cell, corners: &[Corner], data: &[CornerData]) -> Result<Mod
     // V-T TABLES
     let mut rising = Vec::new();
     let mut falling = Vec::new();
-    let edge_benches: &[EdgeBench] = if cell.has_driver() { &EdgeBench::ALL } else { &[] };
-    for (position, edge) in edge_benches.iter().enumerate() {
+    for (position, edge) in EdgeBench::of(cell).iter().enumerate() {
         let v_fixture = if edge.to_vcc { vcc } else { [0.0; 3] };
         match tables::reduce_vt(&edge_columns(data, position), R_FIXTURE, v_fixture, VT_ROW_LIMIT) {
             Ok(table) if edge.rising => rising.push(table),

@@ -46,11 +46,9 @@ pub fn diode_fix_difference(project: &Project) -> Result<String, String> {
         let (a, b) = (benches::read_sweep(&with_fix.dir)?, benches::read_sweep(&kit_cards.dir)?);
         let mut worst = (0.0_f64, 0.0_f64);
         for (columns_a, columns_b) in [(&a.pad_current, &b.pad_current), (&a.iovss, &b.iovss), (&a.iovdd, &b.iovdd)] {
-            for k in 0..a.pad.len() {
-                let difference = (columns_a[k] - columns_b[k]).abs();
-                if difference > worst.0 {
-                    worst = (difference, a.pad[k]);
-                }
+            let found = largest_difference(&a.pad, columns_a, columns_b);
+            if found.0 > worst.0 {
+                worst = found;
             }
         }
         let _ = writeln!(report, "{label}: {:.3e} A at {:.2} V", worst.0, worst.1);
@@ -60,6 +58,18 @@ pub fn diode_fix_difference(project: &Project) -> Result<String, String> {
     }
     let _ = writeln!(report, "largest: {:.3e} A ({})", largest.0, largest.1);
     Ok(report)
+}
+
+/// The largest |a - b| over a sweep and the pad voltage where it is; ties keep the first.
+fn largest_difference(pad: &[f64], a: &[f64], b: &[f64]) -> (f64, f64) {
+    let mut worst = (0.0, 0.0);
+    for k in 0..pad.len() {
+        let difference = (a[k] - b[k]).abs();
+        if difference > worst.0 {
+            worst = (difference, pad[k]);
+        }
+    }
+    worst
 }
 
 /// The In pad's off sweep at min with `sub!` tied to ground, as every deck has
@@ -104,7 +114,7 @@ pub fn substrate_tie_difference(project: &Project) -> Result<String, String> {
         ("I(iovss)", &with_tie.iovss, &without.iovss),
         ("I(iovdd)", &with_tie.iovdd, &without.iovdd),
     ] {
-        let (difference, at) = (0..a.len()).map(|k| ((a[k] - b[k]).abs(), with_tie.pad[k])).fold((0.0, 0.0), |worst, found| if found.0 > worst.0 { found } else { worst });
+        let (difference, at) = largest_difference(&with_tie.pad, a, b);
         let _ = writeln!(report, "largest difference of {label}: {difference:.3e} A at {at:.2} V");
     }
     Ok(report)
@@ -154,4 +164,20 @@ pub fn drive_strength(project: &Project) -> Result<String, String> {
         }
     }
     Ok(report)
+}
+
+// TESTS
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn largest_difference_in_either_order() {
+        let pad = [-1.0, 0.0, 1.0];
+        let zero = [0.0; 3];
+        assert_eq!(largest_difference(&pad, &[2e-6, 0.0, 1e-6], &zero), (2e-6, -1.0));
+        assert_eq!(largest_difference(&pad, &[1e-6, 0.0, 2e-6], &zero), (2e-6, 1.0));
+        assert_eq!(largest_difference(&pad, &zero, &[0.0, -3e-6, 0.0]), (3e-6, 0.0));
+    }
 }

@@ -237,6 +237,21 @@ impl Figures {
     }
 }
 
+/// The template values every playback deck shares.
+fn deck_values(cell: &Cell, corner: &Corner, vcc: f64, setup: String, inputs: String, subckt: String) -> Vec<(&'static str, String)> {
+    vec![
+        ("cell", cell.name.clone()),
+        ("corner", corner.name.clone()),
+        ("setup", setup),
+        ("options", OPTIONS.to_string()),
+        ("vdd", format!("{}", corner.vdd)),
+        ("iovdd", format!("{vcc}")),
+        ("inputs", inputs),
+        ("ports", benches::ports(cell)),
+        ("subckt", subckt),
+    ]
+}
+
 fn sweep_job(root: &Path, values: &[(&str, String)], name: String) -> Result<Job, String> {
     Ok(Job {
         name,
@@ -288,21 +303,14 @@ pub fn playback(
         let (inputs, subckt) = benches::state_inputs(cell, corner, state)?;
         let behavioural = format!("{cell_name}_ibis_{}", state.name());
         let common = |side: &str, setup: String, subckt: String| -> Vec<(&'static str, String)> {
-            vec![
+            let mut values = deck_values(cell, corner, vcc, setup, inputs.clone(), subckt);
+            values.extend([
                 ("side", side.to_string()),
-                ("cell", cell_name.to_string()),
                 ("state", state.name().to_string()),
-                ("corner", corner_name.to_string()),
                 ("from", format!("{from}")),
                 ("to", format!("{to}")),
-                ("setup", setup),
-                ("options", OPTIONS.to_string()),
-                ("vdd", format!("{}", corner.vdd)),
-                ("iovdd", format!("{vcc}")),
-                ("inputs", inputs.clone()),
-                ("ports", benches::ports(cell)),
-                ("subckt", subckt),
-            ]
+            ]);
+            values
         };
         let model_setup = behavioural_subckt(model, column, state, &behavioural, &benches::ports(cell))?;
         jobs.push(sweep_job(
@@ -327,19 +335,8 @@ pub fn playback(
     if let Some((vinl, vinh)) = thresholds {
         let (inputs, subckt) = benches::state_inputs(cell, corner, State::Off)?;
         for (threshold, pad) in [("Vinl", vinl), ("Vinh", vinh)] {
-            let values = [
-                ("cell", cell_name.to_string()),
-                ("corner", corner_name.to_string()),
-                ("threshold", threshold.to_string()),
-                ("pad", format!("{pad:e}")),
-                ("setup", reference.clone()),
-                ("options", OPTIONS.to_string()),
-                ("vdd", format!("{}", corner.vdd)),
-                ("iovdd", format!("{vcc}")),
-                ("inputs", inputs.clone()),
-                ("ports", benches::ports(cell)),
-                ("subckt", subckt.clone()),
-            ];
+            let mut values = deck_values(cell, corner, vcc, reference.clone(), inputs.clone(), subckt.clone());
+            values.extend([("threshold", threshold.to_string()), ("pad", format!("{pad:e}"))]);
             jobs.push(Job {
                 name: format!("{cell_name}/{corner_name}/playback_pad_{}", threshold.to_ascii_lowercase()),
                 deck: render(&template(&project.root, "playback_receiver.sp")?, &values)?,
