@@ -1,4 +1,4 @@
-* plivet V-t bench {{bench}}: {{cell}} at {{corner}}, c2p {{edge}} into {{r_fixture}} ohm to {{rail}}, {{window}} window
+* plivet V-t bench {{bench}}: {{cell}} at {{corner}}, c2p {{edge}} into {{fixture}}, {{window}} window
 .include "{{diode_fix}}"
 {{models}}
 .global sub!

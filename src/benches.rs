@@ -1,5 +1,6 @@
 use std::path::{Path, PathBuf};
 
+use crate::fixtures::{candidates, ramp_fixture, Fixture};
 use crate::kit::{off_view_name, Cell, Corner, Kit};
 use crate::runner::{Job, Output};
 use crate::tables::{Edge, Sweep};
@@ -10,7 +11,6 @@ pub const OPTIONS: &str = "reltol=1e-4 abstol=1e-13 vntol=1e-7 gmin=1e-15 itl1=4
 pub const SWEEP_ROWS: usize = 1141;
 pub const FIRST_WINDOW_NS: f64 = 20.0;
 pub const WINDOW_DOUBLINGS: u32 = 3;
-pub const R_FIXTURE: f64 = 50.0;
 
 // The C_comp ramp runs from 0 V to Vcc in exactly the driver-off playback's
 // edge, and the charge is counted to the ramp's end.
@@ -153,13 +153,13 @@ impl Context<'_> {
             return Err(format!("{} has no driver, so it has no V-t bench", self.cell.name));
         }
         let (_, subckt) = state_inputs(self.cell, self.corner, State::Low)?;
-        let v_fixture = if edge.to_vcc { self.corner.iovdd } else { 0.0 };
+        let v_fixture = edge.fixture.level.volts(self.corner.iovdd);
         let mut values = self.common();
         values.extend([
-            ("bench", edge.name().to_string()),
+            ("bench", edge.name()),
             ("edge", if edge.rising { "rises" } else { "falls" }.to_string()),
-            ("rail", if edge.to_vcc { "iovdd" } else { "iovss" }.to_string()),
-            ("r_fixture", format!("{R_FIXTURE}")),
+            ("fixture", edge.fixture.to_string()),
+            ("r_fixture", format!("{}", edge.fixture.ohms)),
             ("v_fixture", format!("{v_fixture}")),
             ("window", format!("{window_ns}n")),
             ("c2p_before", format!("{before}")),
@@ -168,7 +168,7 @@ impl Context<'_> {
             ("subckt", subckt),
         ]);
         Ok(Job {
-            name: format!("{}/{window_ns}ns", self.name(edge.name())),
+            name: format!("{}/{window_ns}ns", self.name(&edge.name())),
             deck: render(&template(self.root, "vt.sp")?, &values)?,
             outputs: vec![
                 Output { file: "settled.txt".into(), min_rows: 1 },
@@ -222,32 +222,38 @@ impl Context<'_> {
 
 // V-T BENCHES
 
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+#[derive(Clone, Copy, Debug, PartialEq)]
 pub struct EdgeBench {
     pub rising: bool,
-    pub to_vcc: bool,
+    pub fixture: Fixture,
 }
 
 impl EdgeBench {
-    pub const ALL: [EdgeBench; 4] = [
-        EdgeBench { rising: true, to_vcc: false },
-        EdgeBench { rising: true, to_vcc: true },
-        EdgeBench { rising: false, to_vcc: false },
-        EdgeBench { rising: false, to_vcc: true },
-    ];
-
-    /// The edges a cell's V-t benches run: none without a driver.
-    pub fn of(cell: &Cell) -> &'static [EdgeBench] {
-        if cell.has_driver() { &EdgeBench::ALL } else { &[] }
+    /// The edges a cell's model needs: the two chosen fixtures of each edge, and
+    /// each edge's [Ramp] load where it is not one of them. None without a driver.
+    pub fn of(cell: &Cell) -> Result<Vec<EdgeBench>, String> {
+        let mut found = Vec::new();
+        if !cell.has_driver() {
+            return Ok(found);
+        }
+        for rising in [true, false] {
+            for fixture in cell.fixtures(rising)?.into_iter().chain([ramp_fixture(rising)]) {
+                let bench = EdgeBench { rising, fixture };
+                if !found.contains(&bench) {
+                    found.push(bench);
+                }
+            }
+        }
+        Ok(found)
     }
 
-    pub fn name(self) -> &'static str {
-        match (self.rising, self.to_vcc) {
-            (true, false) => "rise_gnd",
-            (true, true) => "rise_vcc",
-            (false, false) => "fall_gnd",
-            (false, true) => "fall_vcc",
-        }
+    /// Every candidate fixture under both edges, for the choice.
+    pub fn candidates() -> Vec<EdgeBench> {
+        [true, false].into_iter().flat_map(|rising| candidates().into_iter().map(move |fixture| EdgeBench { rising, fixture })).collect()
+    }
+
+    pub fn name(self) -> String {
+        format!("{}_{}", if self.rising { "rise" } else { "fall" }, self.fixture.slug())
     }
 }
 

@@ -3,88 +3,23 @@ use std::path::{Path, PathBuf};
 
 use rayon::prelude::*;
 
-use crate::benches::{self, Context, EdgeBench, State, FIRST_WINDOW_NS, R_FIXTURE, WINDOW_DOUBLINGS};
+use crate::benches::{self, Context, EdgeBench, State, FIRST_WINDOW_NS, WINDOW_DOUBLINGS};
+use crate::fixtures::{ramp_fixture, Fixture};
 use crate::ibis::checker::{self, Finding};
-use crate::ibis::{self, IbisFile, Model, Pin, Ramp, Typed};
-use crate::kit::{self, Cell, Corner, Kit, Netlist};
+use crate::ibis::{self, IbisFile, Model, Pin, Ramp, RampEdge, Typed};
+use crate::kit::{Cell, Corner};
+use crate::project::{Project, IBIS_FILE};
 use crate::playback;
-use crate::runner::{Job, JobResult, Runner, Settings};
+use crate::runner::{Job, JobResult, Runner};
 use crate::receiver::{self, CornerSwitching};
 use crate::tables::{self, Edge, Kind, Split, StateSweeps, Sweep, IV_ROW_LIMIT, VT_ROW_LIMIT};
-
-pub const IBIS_FILE: &str = "sg13g2_io.ibs";
-
-pub struct Project {
-    pub root: PathBuf,
-    pub build: PathBuf,
-    pub kit: Kit,
-    pub corners: Vec<Corner>,
-    pub cells: Vec<Cell>,
-}
-
-impl Project {
-    /// Reads the kit, corners and cells; nothing is written.
-    pub fn open(root: &Path) -> Result<Project, String> {
-        let kit = Kit::locate()?;
-        let corners = kit::load_corners(&root.join("corners.toml"))?;
-        let mut cells = kit::load_cells(&root.join("cells.toml"))?;
-        kit::attach_ports(&mut cells, &Netlist::read(&kit.io_netlist)?, &kit.io_netlist)?;
-        Ok(Project { root: root.to_path_buf(), build: root.join("build"), kit, corners, cells })
-    }
-
-    pub fn netlist_path(&self, cell: &Cell) -> PathBuf {
-        self.build.join("netlists").join(format!("{}.spi", cell.name))
-    }
-
-    pub fn ibis_path(&self) -> PathBuf {
-        self.build.join("ibis").join(IBIS_FILE)
-    }
-
-    pub fn candidate_path(&self) -> PathBuf {
-        self.build.join("ibis/candidate").join(IBIS_FILE)
-    }
-
-    pub fn playback_folder(&self, cell: &Cell, corner: &Corner) -> PathBuf {
-        self.build.join("playback").join(&cell.name).join(&corner.name)
-    }
-
-    pub fn runner(&self) -> Result<Runner, String> {
-        Runner::new(Settings {
-            root: self.root.clone(),
-            build: self.build.clone(),
-            pdk_root: self.kit.pdk_root.clone(),
-            pdk: kit::PDK.to_string(),
-            ngspice: None,
-            threads: None,
-            spiceinit: None,
-        })
-    }
-
-    /// Writes build/netlists/CELL.spi for every cell, after every cell's text is made.
-    pub fn write_netlists(&self) -> Result<(), String> {
-        let netlist = Netlist::read(&self.kit.io_netlist)?;
-        let mut texts = Vec::new();
-        for cell in &self.cells {
-            texts.push((self.netlist_path(cell), kit::cell_netlist(&netlist, cell, &self.kit.io_netlist)?));
-        }
-        std::fs::create_dir_all(self.build.join("netlists")).map_err(|error| error.to_string())?;
-        for (path, text) in texts {
-            std::fs::write(&path, text).map_err(|error| format!("{}: {error}", path.display()))?;
-        }
-        Ok(())
-    }
-
-    pub fn context<'a>(&'a self, cell: &'a Cell, corner: &'a Corner) -> Context<'a> {
-        Context { root: &self.root, kit: &self.kit, cell, corner, netlist: self.netlist_path(cell) }
-    }
-}
 
 // CHARACTERISATION
 
 /// Everything the benches gave for one cell at one corner.
 pub struct CornerData {
     pub sweeps: StateSweeps,
-    pub edges: Vec<Edge>, // in EdgeBench::ALL order, on the cell's common windows; none without a driver
+    pub edges: Vec<(EdgeBench, Edge)>, // on the cell's common windows; none without a driver
     pub c_comp: f64,
     pub receiver: Option<CornerSwitching>,
 }
@@ -128,7 +63,8 @@ pub fn characterise(project: &Project, runner: &Runner) -> (Vec<(Cell, Vec<Corne
     let mut done = Vec::new();
     let mut failures = Vec::new();
     for cell in &project.cells {
-        match characterise_cell(project, runner, cell) {
+        let found = EdgeBench::of(cell).map_err(|error| vec![error]).and_then(|edges| characterise_cell(project, runner, cell, &edges));
+        match found {
             Ok(data) => done.push((cell.clone(), data)),
             Err(messages) => failures.extend(messages.into_iter().map(|message| Failure { cell: cell.name.clone(), message })),
         }
@@ -163,10 +99,10 @@ impl Bench {
     }
 }
 
-fn characterise_cell(project: &Project, runner: &Runner, cell: &Cell) -> Result<Vec<CornerData>, Vec<String>> {
+/// Every bench of one cell at every corner, with the V-t benches given.
+pub fn characterise_cell(project: &Project, runner: &Runner, cell: &Cell, edge_benches: &[EdgeBench]) -> Result<Vec<CornerData>, Vec<String>> {
     let contexts: Vec<Context> = project.corners.iter().map(|corner| project.context(cell, corner)).collect();
     let benches = Bench::of(cell);
-    let edge_benches = EdgeBench::of(cell);
     let edge_count = edge_benches.len();
 
     // DC, C_COMP, RECEIVER AND SETTLING WINDOWS
@@ -227,6 +163,7 @@ fn characterise_cell(project: &Project, runner: &Runner, cell: &Cell) -> Result<
                 None
             };
             let corner_edges: Vec<Edge> = edges[corner * edge_count..(corner + 1) * edge_count].iter().cloned().collect::<Result<_, _>>()?;
+            let corner_edges = edge_benches.iter().copied().zip(corner_edges).collect();
             Ok(CornerData { sweeps, edges: corner_edges, c_comp, receiver })
         };
         match read() {
@@ -240,11 +177,27 @@ fn characterise_cell(project: &Project, runner: &Runner, cell: &Cell) -> Result<
 // MODEL
 
 /// One edge bench at the three corners, in column order.
-fn edge_columns(data: &[CornerData], position: usize) -> [Edge; 3] {
-    [data[0].edges[position].clone(), data[1].edges[position].clone(), data[2].edges[position].clone()]
+fn edge_columns(data: &[CornerData], bench: EdgeBench) -> Result<[Edge; 3], String> {
+    let find = |corner: &CornerData| {
+        corner.edges.iter().find(|(found, _)| *found == bench).map(|(_, edge)| edge.clone()).ok_or(format!("no {} bench was run", bench.name()))
+    };
+    Ok([find(&data[0])?, find(&data[1])?, find(&data[2])?])
 }
 
-pub fn model(cell: &Cell, corners: &[Corner], data: &[CornerData]) -> Result<Model, Vec<String>> {
+/// The two fixtures of each edge that the model's waveforms are written into.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Choice {
+    pub rising: [Fixture; 2],
+    pub falling: [Fixture; 2],
+}
+
+impl Choice {
+    pub fn of(cell: &Cell) -> Result<Choice, String> {
+        Ok(Choice { rising: cell.fixtures(true)?, falling: cell.fixtures(false)? })
+    }
+}
+
+pub fn model(cell: &Cell, corners: &[Corner], data: &[CornerData], choice: Option<Choice>) -> Result<Model, Vec<String>> {
     let column = |value: &dyn Fn(&Corner) -> f64| [value(&corners[0]), value(&corners[1]), value(&corners[2])];
     let vcc = column(&|corner| corner.iovdd);
     let mut misses = Vec::new();
@@ -271,24 +224,38 @@ pub fn model(cell: &Cell, corners: &[Corner], data: &[CornerData]) -> Result<Mod
     // V-T TABLES
     let mut rising = Vec::new();
     let mut falling = Vec::new();
-    for (position, edge) in EdgeBench::of(cell).iter().enumerate() {
-        let v_fixture = if edge.to_vcc { vcc } else { [0.0; 3] };
-        match tables::reduce_vt(&edge_columns(data, position), R_FIXTURE, v_fixture, VT_ROW_LIMIT) {
-            Ok(table) if edge.rising => rising.push(table),
-            Ok(table) => falling.push(table),
-            Err(miss) => misses.push(format!("{}: {} {miss}", cell.name, edge.name())),
+    let choice = match (cell.has_driver(), choice) {
+        (false, _) => None,
+        (true, Some(choice)) => Some(choice),
+        (true, None) => return Err(vec![format!("{}: no fixtures were chosen for its waveforms", cell.name)]),
+    };
+    if let Some(choice) = choice {
+        for (edge_rising, pair) in [(true, choice.rising), (false, choice.falling)] {
+            for fixture in pair {
+                let bench = EdgeBench { rising: edge_rising, fixture };
+                let v_fixture = vcc.map(|vcc| fixture.level.volts(vcc));
+                let table = edge_columns(data, bench)
+                    .and_then(|edges| tables::reduce_vt(&edges, fixture.ohms, v_fixture, VT_ROW_LIMIT).map_err(|miss| miss.to_string()));
+                match table {
+                    Ok(table) if edge_rising => rising.push(table),
+                    Ok(table) => falling.push(table),
+                    Err(miss) => misses.push(format!("{}: {} {miss}", cell.name, bench.name())),
+                }
+            }
         }
     }
 
     // RAMP
-    // Both edges are measured into 50 ohm to ground.
+    // The rising edge into 50 ohm to ground and the falling edge into 50 ohm to
+    // Vcc, as the IBIS Quality Specification asks of [Ramp] (3.0, 5.5.4).
     let mut ramp = None;
     if cell.has_driver() {
-        let ramp_of = |position: usize| {
-            tables::ramp_edge(&edge_columns(data, position)).ok_or(format!("{}: {} has no 20% or 80% crossing", cell.name, EdgeBench::ALL[position].name()))
+        let ramp_of = |edge_rising: bool| -> Result<RampEdge, String> {
+            let bench = EdgeBench { rising: edge_rising, fixture: ramp_fixture(edge_rising) };
+            tables::ramp_edge(&edge_columns(data, bench)?).ok_or(format!("{}: {} has no 20% or 80% crossing", cell.name, bench.name()))
         };
-        match (ramp_of(0), ramp_of(2)) {
-            (Ok(rising), Ok(falling)) => ramp = Some(Ramp { rising, falling, r_load: R_FIXTURE }),
+        match (ramp_of(true), ramp_of(false)) {
+            (Ok(rising), Ok(falling)) => ramp = Some(Ramp { rising, falling, r_load: ramp_fixture(true).ohms }),
             (rising, falling) => {
                 misses.extend(rising.err());
                 misses.extend(falling.err());
@@ -343,7 +310,8 @@ pub fn ibis_file(project: &Project, models: Vec<Model>) -> IbisFile {
         source: "plivet: ngspice 45 runs of the IHP ihp-sg13g2 IO cells (sg13g2_io.spi) and the kit's models".to_string(),
         notes: "Die models: the package is not modelled, so R_pkg, L_pkg and C_pkg are zero.\n\
                 The kit's forward diode models are reverse-direction fits, and the clamp tables carry that limit.\n\
-                The ramp rates and the first rising and falling waveforms are into 50 ohm to ground."
+                The rising ramp rate is into 50 ohm to ground and the falling one into 50 ohm to Vcc.\n\
+                The two waveforms of each edge are into fixtures chosen per model on loads that no playback figure judges."
             .to_string(),
         disclaimer: "Generated by plivet from simulation only; no table was measured on silicon.".to_string(),
         component: "sg13g2_io".to_string(),
@@ -390,7 +358,8 @@ pub fn build(project: &Project) -> Result<Summary, String> {
     };
     let mut models = Vec::new();
     for (cell, data) in &characterised {
-        match model(cell, &project.corners, data) {
+        let choice = if cell.has_driver() { Choice::of(cell).ok() } else { None };
+        match model(cell, &project.corners, data, choice) {
             Ok(model) => {
                 let _ = writeln!(text, "{}", describe(&model));
                 if let (Some(vinl), Some(vinh)) = (model.vinl, model.vinh) {
@@ -436,6 +405,28 @@ pub fn build(project: &Project) -> Result<Summary, String> {
     let _ = writeln!(text, "check of {}: {} findings", candidate.display(), findings.len());
 
     // PLAYBACK OF THE CANDIDATE
+    // Every model at every corner at once, so the pool stays full.
+    let cases: Vec<(&Cell, &Corner)> = models
+        .iter()
+        .map(|model| project.cells.iter().find(|cell| cell.name == model.name).expect("a model is a cell's"))
+        .flat_map(|cell| project.corners.iter().map(move |corner| (cell, corner)))
+        .collect();
+    let figures: Vec<Result<playback::Figures, String>> = runner.pool().install(|| {
+        cases
+            .par_iter()
+            .map(|&(cell, corner)| {
+                let folder = project.playback_folder(cell, corner);
+                playback::ReferenceFiles::own(project, corner, &folder.join("reference"))
+                    .and_then(|files| playback::playback(project, &runner, cell, corner, &candidate, &files, &folder))
+            })
+            .collect()
+    });
+    let mut figures = figures.into_iter();
+    let corner_count = project.corners.len();
+    let mut played = std::iter::from_fn(|| {
+        let chunk: Vec<Result<playback::Figures, String>> = figures.by_ref().take(corner_count).collect();
+        (!chunk.is_empty()).then_some(chunk)
+    });
     let mut passing = Vec::new();
     for model in models {
         let cell = project.cells.iter().find(|cell| cell.name == model.name).expect("a model is a cell's");
@@ -444,10 +435,7 @@ pub fn build(project: &Project) -> Result<Summary, String> {
             let _ = writeln!(text, "check {}: {finding}", cell.name);
             missed.push(miss);
         }
-        for corner in &project.corners {
-            let folder = project.playback_folder(cell, corner);
-            let figures = playback::ReferenceFiles::own(project, corner, &folder.join("reference"))
-                .and_then(|files| playback::playback(project, &runner, cell, corner, &candidate, &files, &folder));
+        for (corner, figures) in project.corners.iter().zip(played.next().expect("a playback of each model")) {
             match figures {
                 Ok(figures) => {
                     let _ = writeln!(text, "playback {} {}: {}", cell.name, corner.name, one_line(&figures));
@@ -514,12 +502,25 @@ pub fn parse_listed_misses(text: &str) -> Vec<String> {
 }
 
 fn one_line(figures: &playback::Figures) -> String {
-    let mut line = format!("iv_err_pct {:.4}", figures.iv_err_pct);
-    if let (Some(sink), Some(source)) = (figures.sink_ma, figures.source_ma) {
+    let iv = &figures.iv;
+    let mut line = format!("iv_err_pct {:.4}", iv.iv_err_pct);
+    if let (Some(sink), Some(source)) = (iv.sink_ma, iv.source_ma) {
         let _ = write!(line, ", sink_ma {sink:.4}, source_ma {source:.4}");
     }
-    if let Some(receiver) = &figures.receiver {
+    if let Some(receiver) = &iv.receiver {
         let _ = write!(line, ", p2c_at_vinl_pct {:.4}, p2c_at_vinh_pct {:.4}", receiver.p2c_at_vinl_pct, receiver.p2c_at_vinh_pct);
+    }
+    if let Some(timing) = &figures.timing {
+        let _ = write!(
+            line,
+            ", t50_err_pct {:.4}, wave_err_pct {:.4}, edge_err_pct {:.4}",
+            timing.worst(|edge| edge.t50_err_pct),
+            timing.worst(|edge| edge.wave_err_pct),
+            timing.worst(|edge| edge.edge_err_pct)
+        );
+    }
+    if let Some(driver_off) = &figures.driver_off {
+        let _ = write!(line, ", hiz_t50_err_pct {:.4}", driver_off.hiz_t50_err_pct);
     }
     line
 }
@@ -540,7 +541,7 @@ fn check_file(path: &Path) -> Result<Vec<Finding>, String> {
 }
 
 /// Writes a file and reads it back with the parser before it is kept.
-fn write_ibis(path: &Path, file: &IbisFile) -> Result<(), String> {
+pub fn write_ibis(path: &Path, file: &IbisFile) -> Result<(), String> {
     let written = ibis::write(file).map_err(|error| format!("{}: {error}", path.display()))?;
     let read = ibis::parse(&written).map_err(|error| format!("{} does not parse back: line {}: {}", path.display(), error.line, error.message))?;
     if read.models.len() != file.models.len() {

@@ -4,6 +4,8 @@ use std::path::{Path, PathBuf};
 
 use serde::Deserialize;
 
+use crate::fixtures::{pair_fault, Fixture};
+
 pub const PDK: &str = "ihp-sg13g2";
 
 // KIT PATHS
@@ -125,6 +127,8 @@ pub struct Cell {
     pub driver_off: String, // "view", "enable" or "none"
     pub receiver: bool,
     pub drive_ma: Option<f64>, // the kit's NOM sink and source current, for comparison only
+    pub rising_fixtures: Option<[Fixture; 2]>, // chosen by plivet fixtures
+    pub falling_fixtures: Option<[Fixture; 2]>,
     #[serde(skip)]
     pub ports: Vec<String>, // the kit's port order, read from its netlist
 }
@@ -132,6 +136,12 @@ pub struct Cell {
 impl Cell {
     pub fn has_driver(&self) -> bool {
         self.driver_off != "none"
+    }
+
+    /// The two chosen fixtures of an edge.
+    pub fn fixtures(&self, rising: bool) -> Result<[Fixture; 2], String> {
+        let (found, key) = if rising { (self.rising_fixtures, "rising_fixtures") } else { (self.falling_fixtures, "falling_fixtures") };
+        found.ok_or(format!("{} has no {key} in cells.toml; plivet fixtures chooses them", self.name))
     }
 }
 
@@ -184,6 +194,14 @@ pub fn load_cells(path: &Path) -> Result<Vec<Cell>, String> {
     let file: CellFile = toml::from_str(&text).map_err(|error| format!("{}: {}", path.display(), error.to_string().trim()))?;
     for cell in &file.cell {
         check_choice(&cell.name, "driver_off", &cell.driver_off, &["view", "enable", "none"])?;
+        for (key, pair) in [("rising_fixtures", cell.rising_fixtures), ("falling_fixtures", cell.falling_fixtures)] {
+            if let Some(fault) = pair.and_then(pair_fault) {
+                return Err(format!("{}: {key}: {fault}", cell.name));
+            }
+            if pair.is_some() && cell.driver_off == "none" {
+                return Err(format!("{}: {key} is given for a cell without a driver", cell.name));
+            }
+        }
     }
     Ok(file.cell)
 }
@@ -412,6 +430,8 @@ Xlu c2p ngate pgate shifter
             driver_off: "view".into(),
             receiver: false,
             drive_ma: Some(4.0),
+            rising_fixtures: None,
+            falling_fixtures: None,
             ports: Vec::new(),
         }
     }

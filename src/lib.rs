@@ -1,9 +1,13 @@
 pub mod benches;
 pub mod build;
+pub mod fixtures;
 pub mod ibis;
 pub mod kit;
+pub mod liberty;
 pub mod measure;
 pub mod playback;
+pub mod project;
 pub mod receiver;
 pub mod runner;
 pub mod tables;
+pub mod tuning;

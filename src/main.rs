@@ -3,7 +3,8 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
-use plivet::build::{self, Project};
+use plivet::build;
+use plivet::project::Project;
 use plivet::ibis::checker;
 use plivet::playback;
 
@@ -30,6 +31,18 @@ enum Command {
         /// The IBIS file to read back (default: build/ibis/sg13g2_io.ibs)
         #[arg(long)]
         ibis: Option<PathBuf>,
+    },
+    /// Compare the c2p to pad delays of every driver model with the kit's IO Liberty
+    Liberty {
+        /// The IBIS file to read back (default: build/ibis/sg13g2_io.ibs)
+        #[arg(long)]
+        ibis: Option<PathBuf>,
+    },
+    /// Choose the two waveform fixtures of each edge on the tuning loads and record them in cells.toml
+    Fixtures {
+        /// One cell only
+        #[arg(long)]
+        cell: Option<String>,
     },
     /// Sweep the pad with the kit's diode cards and with the fix, and print the largest difference
     DiodeFix,
@@ -90,6 +103,11 @@ fn main() -> ExitCode {
                 Err(error) => fail(&error),
             }
         }
+        Command::Liberty { ibis } => {
+            let ibis = ibis.unwrap_or_else(|| project.ibis_path());
+            report(playback::kit_delays::compare(&project, &ibis).and_then(|comparisons| playback::kit_delays::text(&comparisons)))
+        }
+        Command::Fixtures { cell } => report(plivet::tuning::run(&project, cell.as_deref())),
         Command::DiodeFix => report(plivet::measure::diode_fix_difference(&project)),
         Command::SubstrateTie => report(plivet::measure::substrate_tie_difference(&project)),
         Command::DriveStrength => report(plivet::measure::drive_strength(&project)),

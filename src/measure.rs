@@ -1,7 +1,7 @@
 use std::fmt::Write as _;
 
 use crate::benches::{self, State};
-use crate::build::Project;
+use crate::project::Project;
 use crate::kit::{Cell, Corner};
 use crate::playback;
 use crate::runner::Job;

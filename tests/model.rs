@@ -6,7 +6,8 @@ use std::process::Command;
 use std::sync::OnceLock;
 
 use plivet::benches::{self, State};
-use plivet::build::{self, CornerData, Project};
+use plivet::build::{self, CornerData};
+use plivet::project::Project;
 use plivet::ibis::{self, IbisFile};
 use plivet::kit::Cell;
 use plivet::tables::{self, Kind, Split};

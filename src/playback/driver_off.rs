@@ -1,0 +1,131 @@
+use std::fmt::Write as _;
+
+use super::iv::behavioural_subckt;
+use super::{deck_values, first_crossing, time_error_pct, Setting};
+use crate::benches::{self, render, template, State, DRIVER_OFF_EDGE, RAMP_START};
+use crate::runner::{Job, Output};
+
+pub const R_SOURCE: f64 = 2000.0;
+pub const WINDOW_NS: f64 = 10.0;
+
+pub fn source_midpoint() -> f64 {
+    RAMP_START + 0.5 * DRIVER_OFF_EDGE
+}
+
+// FIGURES
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct HizEdge {
+    pub rising: bool,
+    pub reference: f64, // seconds from the source's midpoint to the pad's
+    pub model: f64,
+    pub err_pct: f64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct HizFigures {
+    pub edges: Vec<HizEdge>,
+    pub hiz_t50_err_pct: f64,
+}
+
+impl HizFigures {
+    pub fn new(edges: Vec<HizEdge>) -> HizFigures {
+        let hiz_t50_err_pct = super::timing::worst(edges.iter().map(|edge| edge.err_pct));
+        HizFigures { edges, hiz_t50_err_pct }
+    }
+
+    pub fn text(&self) -> String {
+        let mut text = String::new();
+        for edge in &self.edges {
+            let _ = writeln!(
+                text,
+                "# driver off, pad {} behind {R_SOURCE} ohm: t50 pad {:.1} ps model {:.1} ps ({:.3}%)",
+                if edge.rising { "rising" } else { "falling" },
+                edge.reference * 1e12,
+                edge.model * 1e12,
+                edge.err_pct
+            );
+        }
+        let _ = writeln!(text, "hiz_t50_err_pct = {:.4}", self.hiz_t50_err_pct);
+        text
+    }
+}
+
+/// The pad's midpoint crossing after the source's, on the swing from the first to the last point.
+pub fn midpoint_delay(time: &[f64], pad: &[f64], start: f64, end: f64) -> Result<f64, String> {
+    Ok(first_crossing(time, pad, 0.5 * (start + end), RAMP_START)? - source_midpoint())
+}
+
+// RUNS
+
+fn hiz_job(setting: &Setting, rising: bool, side: &str, setup: String, subckt: String, inputs: String) -> Result<Job, String> {
+    let (from, to) = if rising { (0.0, setting.vcc) } else { (setting.vcc, 0.0) };
+    let direction = if rising { "rising" } else { "falling" };
+    let mut values = deck_values(setting.cell, setting.corner, setting.vcc, setup, inputs, subckt);
+    values.extend([
+        ("side", format!("of the {}", if side == "model" { "IBIS model" } else { "transistor pad" })),
+        ("direction", direction.to_string()),
+        ("r_source", format!("{R_SOURCE}")),
+        ("edge", format!("{DRIVER_OFF_EDGE:e}")),
+        ("from", format!("{from}")),
+        ("to", format!("{to}")),
+        ("start", format!("{RAMP_START:e}")),
+        ("end", format!("{:e}", RAMP_START + DRIVER_OFF_EDGE)),
+        ("window", format!("{WINDOW_NS}n")),
+    ]);
+    Ok(Job {
+        name: format!("{}/{}/hiz_{side}_{direction}", setting.cell.name, setting.corner.name),
+        deck: render(&template(&setting.project.root, "playback_hiz.sp")?, &values)?,
+        outputs: vec![Output { file: "hiz.txt".into(), min_rows: (WINDOW_NS * 1e3 / 5.0) as usize }],
+    })
+}
+
+/// The model with its driver off against the transistor pad in the same state,
+/// behind a 2 kohm source with a 1 ns edge in both directions.
+pub fn run(setting: &Setting) -> Result<HizFigures, String> {
+    let (cell, model) = (setting.cell, setting.model);
+    let reference = setting.reference.as_ref().ok_or("no transistor pad to compare with".to_string())?;
+    let c_comp = model.c_comp.need(setting.column, &format!("C_comp of {}", model.name))?;
+    let (inputs, subckt) = benches::state_inputs(cell, setting.corner, State::Off)?;
+    let name = format!("{}_ibis_hiz", cell.name);
+    let model_setup = behavioural_subckt(model, setting.column, State::Off, &name, &benches::ports(cell), Some(c_comp))?;
+
+    let mut jobs = Vec::new();
+    for rising in [true, false] {
+        jobs.push(hiz_job(setting, rising, "pad", reference.clone(), subckt.clone(), inputs.clone())?);
+        jobs.push(hiz_job(setting, rising, "model", model_setup.clone(), name.clone(), inputs.clone())?);
+    }
+    let mut records = Vec::new();
+    for result in setting.runner.run_all(&jobs) {
+        let result = result.map_err(|error| error.to_string())?;
+        let columns = benches::read_columns(&result.dir.join("hiz.txt"), 1)?;
+        records.push((columns[0].clone(), columns[1].clone()));
+    }
+
+    let mut edges = Vec::new();
+    for (position, rising) in [true, false].into_iter().enumerate() {
+        let (pad_time, pad) = &records[2 * position];
+        let (model_time, model_pad) = &records[2 * position + 1];
+        let (start, end) = (pad[0], pad[pad.len() - 1]);
+        let what = if rising { "rising" } else { "falling" };
+        let reference = midpoint_delay(pad_time, pad, start, end).map_err(|error| format!("driver-off pad {what}: {error}"))?;
+        let found = midpoint_delay(model_time, model_pad, start, end).map_err(|error| format!("driver-off model {what}: {error}"))?;
+        edges.push(HizEdge { rising, reference, model: found, err_pct: time_error_pct(found, reference) });
+    }
+    Ok(HizFigures::new(edges))
+}
+
+// TESTS
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn the_worst_edge_is_picked_in_either_order() {
+        let edge = |rising, err_pct| HizEdge { rising, reference: 200e-12, model: 200e-12, err_pct };
+        assert_eq!(HizFigures::new(vec![edge(true, 1.0), edge(false, 6.0)]).hiz_t50_err_pct, 6.0);
+        assert_eq!(HizFigures::new(vec![edge(true, 6.0), edge(false, 1.0)]).hiz_t50_err_pct, 6.0);
+        assert!(HizFigures::new(vec![edge(true, f64::NAN), edge(false, 1.0)]).hiz_t50_err_pct.is_nan());
+    }
+}

@@ -1,0 +1,450 @@
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+
+use crate::benches::{self, OPTIONS};
+use crate::ibis::{self, Model};
+use crate::kit::{self, Cell, Corner, Netlist};
+use crate::project::Project;
+use crate::runner::Runner;
+
+pub mod driver_off;
+pub mod iv;
+pub mod kit_delays;
+pub mod timing;
+
+pub use iv::{at_pad, IvFigures, ReceiverFigures};
+
+// BOUNDS
+// The specification's, as the rows of signoff/plivet.toml and its locked limits.
+pub const IV_BOUND_PCT: f64 = 5.0;
+pub const TIMING_BOUND_PCT: f64 = 5.0;
+pub const P2C_AT_VINL_MAX_PCT: f64 = 10.0;
+pub const P2C_AT_VINH_MIN_PCT: f64 = 90.0;
+pub const DRIVE_TOLERANCE: f64 = 0.05; // of the kit's NOM current, at typ
+
+// TIMES
+// The specification's 2 ps over its 5%; every edge deck's c2p edge runs from 0 to
+// 20 ps; the windows double at most three times.
+pub const FLOOR_SECONDS: f64 = 40e-12;
+pub const INPUT_MIDPOINT: f64 = 10e-12;
+pub const WINDOWS_NS: [f64; 4] = [20.0, 40.0, 80.0, 160.0];
+
+/// 100 |dt| / max(t_ref, 40 ps).
+pub fn time_error_pct(model: f64, reference: f64) -> f64 {
+    100.0 * (model - reference).abs() / reference.max(FLOOR_SECONDS)
+}
+
+/// The first time after `after` at which the waveform crosses `level`, in either direction.
+pub fn first_crossing(time: &[f64], value: &[f64], level: f64, after: f64) -> Result<f64, String> {
+    if time.len() != value.len() || time.len() < 2 {
+        return Err("the waveform has fewer than two points or columns of unequal length".to_string());
+    }
+    if value.iter().chain(time).any(|number| !number.is_finite()) {
+        return Err("the waveform holds a value that is not a number".to_string());
+    }
+    let start = time.partition_point(|&t| t < after);
+    if start == time.len() {
+        return Err(format!("the waveform ends before {after:e} s"));
+    }
+    let mut previous = if start == 0 {
+        (time[0], value[0])
+    } else {
+        let share = (after - time[start - 1]) / (time[start] - time[start - 1]);
+        (after, value[start - 1] + (value[start] - value[start - 1]) * share)
+    };
+    if previous.1 == level {
+        return Ok(previous.0);
+    }
+    for k in start..time.len() {
+        let (t, v) = (time[k], value[k]);
+        if (previous.1 - level) * (v - level) <= 0.0 && t > previous.0 {
+            return Ok(previous.0 + (t - previous.0) * (level - previous.1) / (v - previous.1));
+        }
+        previous = (t, v);
+    }
+    Err(format!("the waveform never crosses {level:.4} V after {after:e} s"))
+}
+
+/// What every kind of playback of one model at one corner needs.
+pub struct Setting<'a> {
+    pub project: &'a Project,
+    pub runner: &'a Runner,
+    pub cell: &'a Cell,
+    pub corner: &'a Corner,
+    pub model: &'a Model,
+    pub column: usize,
+    pub vcc: f64,
+    pub reference: Option<String>, // the transistor deck's setup lines
+}
+
+// REFERENCE
+
+/// The kit's models and netlist that the transistor pad is simulated with.
+#[derive(Clone, Debug)]
+pub struct ReferenceFiles {
+    pub header: PathBuf,
+    pub netlist: PathBuf,
+}
+
+impl ReferenceFiles {
+    /// The files signoff hands a command bench, with its supplies checked against corners.toml.
+    pub fn from_signoff(corner: &Corner) -> Result<ReferenceFiles, String> {
+        check_supply("SIGNOFF_VDD", corner.vdd)?;
+        check_supply("SIGNOFF_IOVDD", corner.iovdd)?;
+        Ok(ReferenceFiles { header: signoff_file("SIGNOFF_HEADER")?, netlist: signoff_file("SIGNOFF_NETLIST")? })
+    }
+
+    /// A header and netlist of the same form, for the build's own playback of the candidate file.
+    pub fn own(project: &Project, corner: &Corner, folder: &Path) -> Result<ReferenceFiles, String> {
+        std::fs::create_dir_all(folder).map_err(|error| format!("{}: {error}", folder.display()))?;
+        let header = folder.join("header.spice");
+        let netlist = folder.join("cells.spice");
+        let header_text = format!(
+            "* {} corner of corners.toml\n{}.temp {}\n.param vdd={}\n.param iovdd={}\n",
+            corner.name,
+            project.kit.corner_libraries(corner),
+            corner.temp,
+            corner.vdd,
+            corner.iovdd
+        );
+        let netlist_text = format!("* the kit's IO cells\n.include \"{}\"\n", project.kit.io_netlist.display());
+        for (path, text) in [(&header, header_text), (&netlist, netlist_text)] {
+            std::fs::write(path, text).map_err(|error| format!("{}: {error}", path.display()))?;
+        }
+        Ok(ReferenceFiles { header, netlist })
+    }
+}
+
+fn signoff_file(variable: &str) -> Result<PathBuf, String> {
+    std::env::var_os(variable)
+        .filter(|value| !value.is_empty())
+        .map(PathBuf::from)
+        .ok_or(format!("{variable} is not set; playback runs under signoff, which gives the kit's header and netlist"))
+}
+
+fn check_supply(variable: &str, expected: f64) -> Result<(), String> {
+    let value = std::env::var(variable).map_err(|_| format!("{variable} is not set"))?;
+    let given: f64 = value.trim().parse().map_err(|_| format!("{variable} = {value} is not a number"))?;
+    if (given - expected).abs() > 1e-6 {
+        return Err(format!("{variable} = {given} differs from corners.toml ({expected})"));
+    }
+    Ok(())
+}
+
+/// Subcircuits of a netlist file, following its .include lines.
+fn read_netlist(path: &Path, depth: usize) -> Result<String, String> {
+    if depth > 8 {
+        return Err(format!("{}: includes nest too deep", path.display()));
+    }
+    let text = std::fs::read_to_string(path).map_err(|error| format!("{}: {error}", path.display()))?;
+    let mut whole = String::new();
+    for line in text.lines() {
+        let lower = line.trim_start().to_ascii_lowercase();
+        if lower.starts_with(".include") || lower.starts_with(".inc ") {
+            let target = line.split_whitespace().nth(1).ok_or(format!("{}: .include without a file", path.display()))?;
+            let target = PathBuf::from(target.trim_matches(['"', '\'']));
+            let target = if target.is_absolute() { target } else { path.parent().unwrap_or(Path::new(".")).join(target) };
+            whole.push_str(&read_netlist(&target, depth + 1)?);
+        } else {
+            whole.push_str(line);
+            whole.push('\n');
+        }
+    }
+    Ok(whole)
+}
+
+/// The setup lines of the transistor deck: the diode fix ahead of the header,
+/// the netlist, and the driver-off view derived from that netlist.
+pub fn reference_setup(project: &Project, cell: &Cell, files: &ReferenceFiles, work: &Path) -> Result<String, String> {
+    let netlist = Netlist::parse(&read_netlist(&files.netlist, 0)?)?;
+    let subckt = netlist.get(&cell.name).ok_or(format!("cell {} is not in {}", cell.name, files.netlist.display()))?;
+
+    let mut setup = format!(
+        ".include \"{}\"\n.include \"{}\"\n.global sub!\n.include \"{}\"\n",
+        project.root.join("spice/diode_fix.lib").display(),
+        files.header.display(),
+        files.netlist.display()
+    );
+    if cell.driver_off == "view" {
+        let view = kit::driver_off_view(subckt)?;
+        let path = work.join("driver_off_view.spi");
+        let text = format!("* {} driver-off view, derived by plivet from {}\n{}", cell.name, files.netlist.display(), view.text());
+        std::fs::write(&path, text).map_err(|error| format!("{}: {error}", path.display()))?;
+        let _ = writeln!(setup, ".include \"{}\"", path.display());
+    }
+    Ok(setup)
+}
+
+/// The template values every playback deck shares.
+fn deck_values(cell: &Cell, corner: &Corner, vcc: f64, setup: String, inputs: String, subckt: String) -> Vec<(&'static str, String)> {
+    vec![
+        ("cell", cell.name.clone()),
+        ("corner", corner.name.clone()),
+        ("setup", setup),
+        ("options", OPTIONS.to_string()),
+        ("vdd", format!("{}", corner.vdd)),
+        ("iovdd", format!("{vcc}")),
+        ("inputs", inputs),
+        ("ports", benches::ports(cell)),
+        ("subckt", subckt),
+    ]
+}
+
+pub fn find<'a>(project: &'a Project, cell_name: &str, corner_name: &str) -> Result<(&'a Cell, &'a Corner), String> {
+    let cell = project.cells.iter().find(|cell| cell.name == cell_name).ok_or(format!("cell {cell_name} is not in cells.toml"))?;
+    let corner = project
+        .corners
+        .iter()
+        .find(|corner| corner.name == corner_name)
+        .ok_or(format!("corner {corner_name} is not in corners.toml"))?;
+    Ok((cell, corner))
+}
+
+// PLAYBACK
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Figures {
+    pub iv: IvFigures,
+    pub timing: Option<timing::TimingFigures>,
+    pub driver_off: Option<driver_off::HizFigures>,
+}
+
+impl Figures {
+    pub fn text(&self) -> String {
+        let mut text = self.iv.text();
+        if let Some(timing) = &self.timing {
+            text.push_str(&timing.text());
+        }
+        if let Some(driver_off) = &self.driver_off {
+            text.push_str(&driver_off.text());
+        }
+        text
+    }
+}
+
+/// The model of `cell`, read back from the written file, and its column and Vcc at `corner`.
+pub fn read_model(cell: &Cell, corner: &Corner, ibis_path: &Path) -> Result<(Model, usize, f64), String> {
+    let column = ibis::column_index(&corner.column).ok_or(format!("corner {} has no IBIS column", corner.name))?;
+    let text = std::fs::read_to_string(ibis_path).map_err(|error| format!("{}: {error}", ibis_path.display()))?;
+    let file = ibis::parse(&text).map_err(|error| format!("{}:{}: {}", ibis_path.display(), error.line, error.message))?;
+    let model = file.model(&cell.name).ok_or(format!("{} has no [Model] {}", ibis_path.display(), cell.name))?.clone();
+    let vcc = model.voltage_range.need(column, &format!("[Voltage Range] of {}", cell.name))?;
+    if (vcc - corner.iovdd).abs() > 1e-3 {
+        return Err(format!("[Voltage Range] {} of {} is {vcc} V, not the corner's {} V", corner.column, cell.name, corner.iovdd));
+    }
+    Ok((model, column, vcc))
+}
+
+/// Plays the model of `cell` in `ibis_path` back against the transistor pad at one corner.
+pub fn playback(
+    project: &Project,
+    runner: &Runner,
+    cell: &Cell,
+    corner: &Corner,
+    ibis_path: &Path,
+    files: &ReferenceFiles,
+    work: &Path,
+) -> Result<Figures, String> {
+    let (model, column, vcc) = read_model(cell, corner, ibis_path)?;
+    std::fs::create_dir_all(work).map_err(|error| format!("{}: {error}", work.display()))?;
+    let reference = reference_setup(project, cell, files, work)?;
+    let setting = Setting { project, runner, cell, corner, model: &model, column, vcc, reference: Some(reference) };
+
+    let iv = iv::run(&setting)?;
+    let timing = if cell.has_driver() { Some(timing::run(&setting)?) } else { None };
+    let driver_off = Some(driver_off::run(&setting)?);
+    Ok(Figures { iv, timing, driver_off })
+}
+
+/// Each gated figure that misses its bound at this corner, with its value. A
+/// figure that could not be made misses.
+pub fn misses(cell: &Cell, corner: &Corner, figures: &Figures) -> Vec<String> {
+    let mut found = Vec::new();
+    let at_most = |found: &mut Vec<String>, name: &str, value: f64, bound: f64| {
+        if !(value <= bound) {
+            found.push(format!("{name} {value:.4} against at most {bound}"));
+        }
+    };
+    at_most(&mut found, "iv_err_pct", figures.iv.iv_err_pct, IV_BOUND_PCT);
+    if cell.has_driver() {
+        match &figures.timing {
+            Some(timing) => {
+                at_most(&mut found, "t50_err_pct", timing.worst(|edge| edge.t50_err_pct), TIMING_BOUND_PCT);
+                at_most(&mut found, "wave_err_pct", timing.worst(|edge| edge.wave_err_pct), TIMING_BOUND_PCT);
+                at_most(&mut found, "edge_err_pct", timing.worst(|edge| edge.edge_err_pct), TIMING_BOUND_PCT);
+            }
+            None => found.push("no timing figures".to_string()),
+        }
+    }
+    match &figures.driver_off {
+        Some(driver_off) => at_most(&mut found, "hiz_t50_err_pct", driver_off.hiz_t50_err_pct, TIMING_BOUND_PCT),
+        None => found.push("no driver-off figures".to_string()),
+    }
+    if cell.receiver {
+        match &figures.iv.receiver {
+            Some(receiver) => {
+                if !(receiver.p2c_at_vinl_pct <= P2C_AT_VINL_MAX_PCT) {
+                    found.push(format!("p2c_at_vinl_pct {:.4} against at most {P2C_AT_VINL_MAX_PCT}", receiver.p2c_at_vinl_pct));
+                }
+                if !(receiver.p2c_at_vinh_pct >= P2C_AT_VINH_MIN_PCT) {
+                    found.push(format!("p2c_at_vinh_pct {:.4} against at least {P2C_AT_VINH_MIN_PCT}", receiver.p2c_at_vinh_pct));
+                }
+            }
+            None => found.push("no receiver figures".to_string()),
+        }
+    }
+    if let (Some(kit), "typ") = (cell.drive_ma, corner.column.as_str()) {
+        for (name, value) in [("sink_ma", figures.iv.sink_ma), ("source_ma", figures.iv.source_ma)] {
+            match value {
+                Some(value) if (value - kit).abs() <= DRIVE_TOLERANCE * kit => {}
+                Some(value) => found.push(format!("{name} {value:.4} against the kit's {kit} within {}%", 100.0 * DRIVE_TOLERANCE)),
+                None => found.push(format!("no {name}")),
+            }
+        }
+    }
+    found
+}
+
+// TESTS
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn timing(t50: f64, wave: f64, edge: f64) -> timing::TimingFigures {
+        let one = |rising, load| timing::EdgeFigures {
+            rising,
+            load,
+            reference: [100e-12; 9],
+            model: [100e-12; 9],
+            t50_err_pct: t50,
+            wave_err_pct: wave,
+            wave_level: 0.9,
+            edge_err_pct: edge,
+            voltage_err_pct: 1.0,
+        };
+        let mut edges = vec![one(true, crate::fixtures::JUDGED_LOADS[2])];
+        // a miss on a load for information alone gates nothing
+        edges.push(timing::EdgeFigures { t50_err_pct: 50.0, ..one(false, crate::fixtures::INFORMATION_LOADS[0]) });
+        timing::TimingFigures { edges }
+    }
+
+    fn hiz(err_pct: f64) -> driver_off::HizFigures {
+        driver_off::HizFigures::new(vec![driver_off::HizEdge { rising: true, reference: 200e-12, model: 200e-12, err_pct }])
+    }
+
+    fn figures(iv_err_pct: f64, sink_ma: f64, source_ma: f64, p2c: (f64, f64)) -> Figures {
+        Figures {
+            iv: IvFigures {
+                errors: Vec::new(),
+                iv_err_pct,
+                sink_ma: Some(sink_ma),
+                source_ma: Some(source_ma),
+                receiver: Some(ReceiverFigures { vinl: 0.55, vinh: 0.64, p2c_at_vinl_pct: p2c.0, p2c_at_vinh_pct: p2c.1 }),
+            },
+            timing: Some(timing(5.0, 5.0, 5.0)),
+            driver_off: Some(hiz(5.0)),
+        }
+    }
+
+    fn receiver_cell(receiver: bool, drive_ma: Option<f64>) -> Cell {
+        Cell {
+            name: "sg13g2_IOPadInOut30mA".into(),
+            model_type: "I/O".into(),
+            pin: "5".into(),
+            signal: "pad".into(),
+            driver_off: "enable".into(),
+            receiver,
+            drive_ma,
+            rising_fixtures: None,
+            falling_fixtures: None,
+            ports: Vec::new(),
+        }
+    }
+
+    fn corner(column: &str) -> Corner {
+        let corners = crate::kit::parse_corners(&std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/corners.toml")).unwrap()).unwrap();
+        corners.into_iter().find(|corner| corner.column == column).unwrap()
+    }
+
+    #[test]
+    fn misses_just_past_each_bound_and_not_just_inside() {
+        let (cell, typ) = (receiver_cell(true, Some(30.0)), corner("typ"));
+        assert!(misses(&cell, &typ, &figures(5.0, 30.0, 30.0, (10.0, 90.0))).is_empty());
+        for (case, says) in [
+            (figures(5.0001, 30.0, 30.0, (0.0, 100.0)), "iv_err_pct"),
+            (figures(f64::NAN, 30.0, 30.0, (0.0, 100.0)), "iv_err_pct"),
+            (figures(1.0, 30.0, 30.0, (10.0001, 100.0)), "p2c_at_vinl_pct"),
+            (figures(1.0, 30.0, 30.0, (0.0, 89.9999)), "p2c_at_vinh_pct"),
+            (figures(1.0, 31.51, 30.0, (0.0, 100.0)), "sink_ma"),
+            (figures(1.0, 30.0, 28.49, (0.0, 100.0)), "source_ma"),
+            (Figures { timing: Some(timing(5.0001, 1.0, 1.0)), ..figures(1.0, 30.0, 30.0, (0.0, 100.0)) }, "t50_err_pct"),
+            (Figures { timing: Some(timing(1.0, 5.0001, 1.0)), ..figures(1.0, 30.0, 30.0, (0.0, 100.0)) }, "wave_err_pct"),
+            (Figures { timing: Some(timing(1.0, 1.0, 5.0001)), ..figures(1.0, 30.0, 30.0, (0.0, 100.0)) }, "edge_err_pct"),
+            (Figures { timing: Some(timing(1.0, f64::NAN, 1.0)), ..figures(1.0, 30.0, 30.0, (0.0, 100.0)) }, "wave_err_pct"),
+            (Figures { timing: None, ..figures(1.0, 30.0, 30.0, (0.0, 100.0)) }, "no timing figures"),
+            (Figures { driver_off: Some(hiz(5.0001)), ..figures(1.0, 30.0, 30.0, (0.0, 100.0)) }, "hiz_t50_err_pct"),
+            (Figures { driver_off: None, ..figures(1.0, 30.0, 30.0, (0.0, 100.0)) }, "no driver-off figures"),
+        ] {
+            let found = misses(&cell, &typ, &case);
+            assert_eq!(found.len(), 1, "{found:?}");
+            assert!(found[0].starts_with(says), "{found:?}");
+        }
+        assert!(misses(&cell, &typ, &figures(1.0, 31.49, 28.51, (9.99, 90.01))).is_empty());
+
+        // the kit's current is a typ figure; a receiver cell without its figures misses
+        assert!(misses(&cell, &corner("min"), &figures(1.0, 18.0, 18.0, (0.0, 100.0))).is_empty());
+        let mut without = figures(1.0, 30.0, 30.0, (0.0, 100.0));
+        without.iv.receiver = None;
+        assert_eq!(misses(&cell, &typ, &without), ["no receiver figures"]);
+        without.iv.sink_ma = None;
+        assert_eq!(misses(&receiver_cell(false, Some(30.0)), &typ, &without), ["no sink_ma"]);
+    }
+
+    #[test]
+    fn the_transistor_deck_ties_sub_ahead_of_the_kit_netlist() {
+        let project = Project::open(Path::new(env!("CARGO_MANIFEST_DIR"))).unwrap();
+        let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("target/tmp/reference_setup");
+        std::fs::create_dir_all(&folder).unwrap();
+        let files = ReferenceFiles::own(&project, &project.corners[1], &folder).unwrap();
+        for cell in &project.cells {
+            let setup = reference_setup(&project, cell, &files, &folder).unwrap();
+            let global = setup.find(".global sub!").unwrap();
+            let netlist = setup.find(&files.netlist.display().to_string()).unwrap();
+            assert!(global < netlist, "{}", cell.name);
+        }
+    }
+
+    #[test]
+    fn a_crossing_is_found_in_either_direction_after_the_input() {
+        let time = [0.0, 10.0, 20.0, 30.0, 40.0];
+        let rising = [0.0, 0.0, 1.0, 2.0, 2.0];
+        let falling = [2.0, 2.0, 1.0, 0.0, 0.0];
+        assert!((first_crossing(&time, &rising, 1.5, 5.0).unwrap() - 25.0).abs() < 1e-12);
+        assert!((first_crossing(&time, &falling, 1.5, 5.0).unwrap() - 15.0).abs() < 1e-12);
+
+        // a level crossed before the input is crossed again after it
+        let back = [0.0, 2.0, 2.0, 0.0, 0.0];
+        assert!((first_crossing(&time, &back, 1.0, 12.0).unwrap() - 25.0).abs() < 1e-12);
+
+        // the crossing inside the interval that holds the input's midpoint
+        assert!((first_crossing(&time, &rising, 0.5, 12.0).unwrap() - 15.0).abs() < 1e-12);
+    }
+
+    #[test]
+    fn a_waveform_that_never_crosses_or_is_garbled_fails() {
+        let time = [0.0, 10.0, 20.0];
+        assert!(first_crossing(&time, &[0.0, 0.5, 0.9], 1.0, 0.0).unwrap_err().contains("never crosses"));
+        assert!(first_crossing(&time, &[0.0, 0.5, 0.9], 0.7, 30.0).unwrap_err().contains("ends before"));
+        assert!(first_crossing(&time, &[0.0, f64::NAN, 0.9], 0.7, 0.0).is_err());
+        assert!(first_crossing(&time, &[0.0, 0.5], 0.2, 0.0).is_err());
+    }
+
+    #[test]
+    fn the_time_error_takes_the_floor_below_40_ps() {
+        assert!((time_error_pct(42e-12, 40e-12) - 5.0).abs() < 1e-9);
+        assert!((time_error_pct(12e-12, 10e-12) - 5.0).abs() < 1e-9);
+        assert!((time_error_pct(95e-12, 100e-12) - 5.0).abs() < 1e-9);
+        assert!(time_error_pct(105.01e-12, 100e-12) > 5.0);
+    }
+}
