@@ -417,7 +417,7 @@ pub fn build(project: &Project) -> Result<Summary, String> {
             .map(|&(cell, corner)| {
                 let folder = project.playback_folder(cell, corner);
                 playback::ReferenceFiles::own(project, corner, &folder.join("reference"))
-                    .and_then(|files| playback::playback(project, &runner, cell, corner, &candidate, &files, &folder))
+                    .and_then(|files| playback::playback(project, &runner, cell, corner, &candidate, &files, &folder, false))
             })
             .collect()
     });
@@ -448,6 +448,10 @@ pub fn build(project: &Project) -> Result<Summary, String> {
             }
         }
         if missed.is_empty() {
+            if is_listed(&cell.name, &mut text) {
+                let _ = writeln!(text, "FAILED {}: passes at every corner but signoff/pending lists it as a miss; remove its row", cell.name);
+                failed = true;
+            }
             passing.push(model);
             continue;
         }

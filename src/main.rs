@@ -93,7 +93,7 @@ fn main() -> ExitCode {
                     _ => project.playback_folder(cell, corner),
                 };
                 let runner = project.runner()?;
-                Ok(playback::playback(&project, &runner, cell, corner, &ibis, &files, &work)?.text())
+                Ok(playback::playback(&project, &runner, cell, corner, &ibis, &files, &work, true)?.text())
             };
             match run() {
                 Ok(figures) => {

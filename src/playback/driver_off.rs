@@ -80,27 +80,40 @@ fn hiz_job(setting: &Setting, rising: bool, side: &str, setup: String, subckt: S
     })
 }
 
+/// The behavioural subcircuit with the driver off, and its name.
+fn off_subckt(setting: &Setting) -> Result<(String, String), String> {
+    let model = setting.model;
+    let c_comp = model.c_comp.need(setting.column, &format!("C_comp of {}", model.name))?;
+    let name = format!("{}_ibis_hiz", setting.cell.name);
+    Ok((behavioural_subckt(model, setting.column, State::Off, &name, &benches::ports(setting.cell), Some(c_comp))?, name))
+}
+
+fn read_record(result: Result<crate::runner::JobResult, crate::runner::RunError>) -> Result<(Vec<f64>, Vec<f64>), String> {
+    let result = result.map_err(|error| error.to_string())?;
+    let columns = benches::read_columns(&result.dir.join("hiz.txt"), 1)?;
+    Ok((columns[0].clone(), columns[1].clone()))
+}
+
+/// The model alone behind the source, for one direction.
+pub fn play_model(setting: &Setting, rising: bool) -> Result<(Vec<f64>, Vec<f64>), String> {
+    let (inputs, _) = benches::state_inputs(setting.cell, setting.corner, State::Off)?;
+    let (setup, name) = off_subckt(setting)?;
+    read_record(setting.runner.run(&hiz_job(setting, rising, "model", setup, name, inputs)?))
+}
+
 /// The model with its driver off against the transistor pad in the same state,
 /// behind a 2 kohm source with a 1 ns edge in both directions.
 pub fn run(setting: &Setting) -> Result<HizFigures, String> {
-    let (cell, model) = (setting.cell, setting.model);
     let reference = setting.reference.as_ref().ok_or("no transistor pad to compare with".to_string())?;
-    let c_comp = model.c_comp.need(setting.column, &format!("C_comp of {}", model.name))?;
-    let (inputs, subckt) = benches::state_inputs(cell, setting.corner, State::Off)?;
-    let name = format!("{}_ibis_hiz", cell.name);
-    let model_setup = behavioural_subckt(model, setting.column, State::Off, &name, &benches::ports(cell), Some(c_comp))?;
+    let (inputs, subckt) = benches::state_inputs(setting.cell, setting.corner, State::Off)?;
+    let (model_setup, name) = off_subckt(setting)?;
 
     let mut jobs = Vec::new();
     for rising in [true, false] {
         jobs.push(hiz_job(setting, rising, "pad", reference.clone(), subckt.clone(), inputs.clone())?);
         jobs.push(hiz_job(setting, rising, "model", model_setup.clone(), name.clone(), inputs.clone())?);
     }
-    let mut records = Vec::new();
-    for result in setting.runner.run_all(&jobs) {
-        let result = result.map_err(|error| error.to_string())?;
-        let columns = benches::read_columns(&result.dir.join("hiz.txt"), 1)?;
-        records.push((columns[0].clone(), columns[1].clone()));
-    }
+    let records: Vec<(Vec<f64>, Vec<f64>)> = setting.runner.run_all(&jobs).into_iter().map(read_record).collect::<Result<_, _>>()?;
 
     let mut edges = Vec::new();
     for (position, rising) in [true, false].into_iter().enumerate() {
@@ -120,6 +133,67 @@ pub fn run(setting: &Setting) -> Result<HizFigures, String> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::ibis::{IvTable, Model, Typed};
+    use crate::project::Project;
+
+    /// The midpoint delay of an ideal capacitor behind a resistor from a ramp of
+    /// length `edge`, by bisection on the closed-form response.
+    fn ideal_delay(resistance: f64, capacitance: f64, edge: f64) -> f64 {
+        let tau = resistance * capacitance;
+        // share of the swing at s after the ramp starts
+        let share = |s: f64| {
+            if s <= edge {
+                (s - tau * (1.0 - (-s / tau).exp())) / edge
+            } else {
+                1.0 - tau * ((edge / tau).exp() - 1.0) * (-s / tau).exp() / edge
+            }
+        };
+        let (mut low, mut high) = (0.0, 20.0 * (edge + tau));
+        for _ in 0..200 {
+            let middle = 0.5 * (low + high);
+            if share(middle) < 0.5 { low = middle } else { high = middle }
+        }
+        0.5 * (low + high) - 0.5 * edge
+    }
+
+    #[test]
+    fn an_ideal_capacitor_behind_the_source_crosses_where_the_hand_calculation_says() {
+        let project = Project::open(std::path::Path::new(env!("CARGO_MANIFEST_DIR"))).unwrap();
+        let runner = project.runner().unwrap();
+        let cell = project.cells.iter().find(|cell| !cell.has_driver()).unwrap();
+        let corner = &project.corners[0];
+        let vcc = corner.iovdd;
+
+        // clamps that carry no current, and 0.1 pF
+        let none = IvTable::from_columns(vec![-vcc, 2.0 * vcc], [vec![0.0, 0.0], vec![0.0, 0.0], vec![0.0, 0.0]]);
+        let model = Model {
+            name: cell.name.clone(),
+            model_type: "Input".into(),
+            polarity: None,
+            c_comp: Typed::all([0.1e-12; 3]),
+            temperature_range: Typed::all([25.0; 3]),
+            voltage_range: Typed::all([vcc; 3]),
+            pulldown: None,
+            pullup: None,
+            gnd_clamp: Some(none.clone()),
+            power_clamp: Some(none),
+            ramp: None,
+            rising: Vec::new(),
+            falling: Vec::new(),
+            vinl: None,
+            vinh: None,
+        };
+        let setting = Setting { project: &project, runner: &runner, cell, corner, model: &model, column: 0, vcc, reference: None };
+
+        // 2 kohm and 0.1 pF: tau is 200 ps, and the pad crosses 194.0 ps after the source
+        let expected = ideal_delay(R_SOURCE, 0.1e-12, DRIVER_OFF_EDGE);
+        assert!((expected - 194.0e-12).abs() < 0.5e-12, "{expected:e}");
+        for rising in [true, false] {
+            let (time, pad) = play_model(&setting, rising).unwrap();
+            let found = midpoint_delay(&time, &pad, pad[0], pad[pad.len() - 1]).unwrap();
+            assert!((found - expected).abs() < 0.01 * expected, "rising {rising}: {found:e} against {expected:e}");
+        }
+    }
 
     #[test]
     fn the_worst_edge_is_picked_in_either_order() {

@@ -2,6 +2,7 @@ use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
 use crate::benches::{self, OPTIONS};
+use crate::fixtures::{Load, INFORMATION_LOADS, JUDGED_LOADS};
 use crate::ibis::{self, Model};
 use crate::kit::{self, Cell, Corner, Netlist};
 use crate::project::Project;
@@ -235,7 +236,8 @@ pub fn read_model(cell: &Cell, corner: &Corner, ibis_path: &Path) -> Result<(Mod
     Ok((model, column, vcc))
 }
 
-/// Plays the model of `cell` in `ibis_path` back against the transistor pad at one corner.
+/// Plays the model of `cell` in `ibis_path` back against the transistor pad at one
+/// corner; the loads shown for information are played only when asked for.
 pub fn playback(
     project: &Project,
     runner: &Runner,
@@ -244,6 +246,7 @@ pub fn playback(
     ibis_path: &Path,
     files: &ReferenceFiles,
     work: &Path,
+    information: bool,
 ) -> Result<Figures, String> {
     let (model, column, vcc) = read_model(cell, corner, ibis_path)?;
     std::fs::create_dir_all(work).map_err(|error| format!("{}: {error}", work.display()))?;
@@ -251,7 +254,8 @@ pub fn playback(
     let setting = Setting { project, runner, cell, corner, model: &model, column, vcc, reference: Some(reference) };
 
     let iv = iv::run(&setting)?;
-    let timing = if cell.has_driver() { Some(timing::run(&setting)?) } else { None };
+    let loads: Vec<Load> = if information { JUDGED_LOADS.into_iter().chain(INFORMATION_LOADS).collect() } else { JUDGED_LOADS.to_vec() };
+    let timing = if cell.has_driver() { Some(timing::run_loads(&setting, &loads)?) } else { None };
     let driver_off = Some(driver_off::run(&setting)?);
     Ok(Figures { iv, timing, driver_off })
 }

@@ -442,12 +442,6 @@ pub fn play_model(setting: &Setting, rising: bool, load: Load, subckt: &(String,
     Err(format!("{}/{} model: the pad does not reach 90% of its swing into {}", setting.cell.name, setting.corner.name, load.name()))
 }
 
-/// Each edge of the model into each judged and information load, against the transistor pad.
-pub fn run(setting: &Setting) -> Result<TimingFigures, String> {
-    let loads: Vec<Load> = JUDGED_LOADS.into_iter().chain(INFORMATION_LOADS).collect();
-    run_loads(setting, &loads)
-}
-
 /// Each edge of the model into each of `loads`, against the transistor pad.
 pub fn run_loads(setting: &Setting, loads: &[Load]) -> Result<TimingFigures, String> {
     // COEFFICIENTS AND DECKS
@@ -569,6 +563,84 @@ mod tests {
         let careless = solve(&driver, 0.0, [&first, &second]).unwrap();
         let at = found.time.iter().position(|&t| t >= 0.4e-9).unwrap();
         assert!((careless.pullup[at] - known_pullup(found.time[at])).abs() > 0.02);
+    }
+
+    fn synthetic_model(vcc: f64, c_comp: f64, waves: &[Waveform]) -> Model {
+        let driver = linear_driver(vcc);
+        let axis: Vec<f64> = (0..=9).map(|k| -vcc + k as f64 * vcc / 3.0).collect();
+        let table = |values: &(Vec<f64>, Vec<f64>)| {
+            let column: Vec<f64> = axis.iter().map(|&v| held(values, v)).collect();
+            crate::ibis::IvTable::from_columns(axis.clone(), [column.clone(), column.clone(), column])
+        };
+        let vt = |wave: &Waveform| VtTable::from_columns(wave.r_fixture, [wave.v_fixture; 3], wave.time.clone(), [wave.voltage.clone(), wave.voltage.clone(), wave.voltage.clone()]);
+        Model {
+            name: "synthetic".into(),
+            model_type: "Output".into(),
+            polarity: Some("Non-Inverting".into()),
+            c_comp: crate::ibis::Typed::all([c_comp; 3]),
+            temperature_range: crate::ibis::Typed::all([25.0; 3]),
+            voltage_range: crate::ibis::Typed::all([vcc; 3]),
+            pulldown: Some(table(&driver.pulldown)),
+            pullup: Some(table(&driver.pullup)),
+            gnd_clamp: Some(table(&driver.gnd_clamp)),
+            power_clamp: Some(table(&driver.power_clamp)),
+            ramp: None,
+            rising: waves.iter().map(vt).collect(),
+            falling: Vec::new(),
+            vinl: None,
+            vinh: None,
+        }
+    }
+
+    #[test]
+    fn a_model_made_with_c_comp_plays_back_into_its_own_fixtures() {
+        use crate::fixtures::{Fixture, Level};
+        let project = crate::project::Project::open(std::path::Path::new(env!("CARGO_MANIFEST_DIR"))).unwrap();
+        let runner = project.runner().unwrap();
+        let cell = project.cells.iter().find(|cell| cell.driver_off == "view").unwrap();
+        let corner = &project.corners[0];
+        let vcc = corner.iovdd;
+
+        // waveforms made with a C_comp of 2 pF, so its current is a large share of the edge
+        let c_comp = 2e-12;
+        let driver = linear_driver(vcc);
+        let fixtures = [Fixture::new(50.0, Level::Ground), Fixture::new(100.0, Level::Vcc)];
+        let waves: Vec<Waveform> = fixtures.iter().map(|fixture| synthetic_waveform(&driver, c_comp, fixture.ohms, fixture.level.volts(vcc))).collect();
+        let model = synthetic_model(vcc, c_comp, &waves);
+        let setting = Setting { project: &project, runner: &runner, cell, corner, model: &model, column: 0, vcc, reference: None };
+        let subckt = edge_subckt(&setting, true).unwrap();
+        assert_eq!(subckt.0.matches("\nccomp ").count(), 1, "{}", subckt.0);
+
+        for (fixture, wave) in fixtures.iter().zip(&waves) {
+            let record = play_model(&setting, true, Load::Resistor(*fixture), &subckt).unwrap();
+            let (start, end) = (wave.voltage[0], wave.voltage[wave.voltage.len() - 1]);
+            let made = level_times(&wave.time, &wave.voltage, start, end).unwrap();
+            let played = level_times(&record.time, &record.pad, start, end).unwrap();
+            for (k, (m, p)) in made.iter().zip(&played).enumerate() {
+                let error = time_error_pct(*p, *m);
+                assert!(error <= 0.5, "{fixture} at {}0%: made {m:e} s, played {p:e} s ({error:.3}%)", k + 1);
+            }
+        }
+    }
+
+    #[test]
+    fn the_time_tables_interpolate_off_the_grid_and_in_the_last_interval() {
+        // unequal steps and unequal rises, so every interval has its own slope
+        let wave = Waveform { r_fixture: 50.0, v_fixture: 0.0, time: vec![0.0, 10e-12, 25e-12, 45e-12], voltage: vec![0.1, 0.4, 1.3, 3.1] };
+        assert_eq!(wave.at(10e-12), 0.4);
+        assert!((wave.at(4e-12) - (0.1 + 0.3 * 0.4)).abs() < 1e-12);
+        assert!((wave.at(20e-12) - (0.4 + 0.9 * 10.0 / 15.0)).abs() < 1e-12);
+        assert!((wave.at(40e-12) - (1.3 + 1.8 * 15.0 / 20.0)).abs() < 1e-12);
+        // held at both ends
+        assert_eq!(wave.at(-5e-12), 0.1);
+        assert_eq!(wave.at(60e-12), 3.1);
+
+        // a table read as the B-sources read it: inside, in the last interval, and held past it
+        let table = (vec![-3.3, 0.0, 1.0, 6.6], vec![-2e-3, 1e-4, 5e-3, 9e-3]);
+        assert!((held(&table, -1.1) - (-2e-3 + 2.1e-3 * 2.2 / 3.3)).abs() < 1e-15);
+        assert!((held(&table, 4.0) - (5e-3 + 4e-3 * 3.0 / 5.6)).abs() < 1e-15);
+        assert_eq!(held(&table, 7.0), 9e-3);
+        assert_eq!(held(&table, -4.0), -2e-3);
     }
 
     #[test]
