@@ -41,13 +41,16 @@ bench         deck                             result
 dc_low        ``decks/dc.sp``, c2p at 0        I(pad), I(iovss), I(iovdd), pad -4.2 V to 7.2 V
 dc_high       ``decks/dc.sp``, c2p at vdd      the same
 dc_off        ``decks/dc.sp``, driver off      the same
-rise_gnd      ``decks/vt.sp``                  V(pad), 50 ohm to iovss, c2p rises in 20 ps
-rise_vcc      ``decks/vt.sp``                  V(pad), 50 ohm to iovdd
-fall_gnd      ``decks/vt.sp``                  V(pad), 50 ohm to iovss, c2p falls in 20 ps
-fall_vcc      ``decks/vt.sp``                  V(pad), 50 ohm to iovdd
+rise_R_V      ``decks/vt.sp``                  V(pad) into R ohm to V, c2p rises in 20 ps
+fall_R_V      ``decks/vt.sp``                  V(pad) into R ohm to V, c2p falls in 20 ps
 ccomp         ``decks/ccomp.sp``               V(pad), I(pad), pad ramped 0 V to Vcc in 1 ns
 receiver      ``decks/receiver.sp``            V(p2c), pad swept 0 V to Vcc and back in 1 mV steps
 ============  ===============================  ==========================================
+
+Each driver cell runs the V-t bench into the two fixtures chosen for each edge
+(``rising_fixtures`` and ``falling_fixtures`` in ``cells.toml``, see Timing
+playback) and into the two [Ramp] loads, 50 ohm to ground under the rising
+edge and 50 ohm to Vcc under the falling one.
 
 The driver is off through the view (Out pads), with c2p and c2p_en at 0 V
 (TriOut and InOut), or has no driver at all (In). The enabled states hold
@@ -86,14 +89,23 @@ The three columns of a table share one voltage column, 10 mV apart before
 reduction, and each row of each column is a swept point of its own corner. Rows
 are added one at a time where linear interpolation of the three columns together
 misses the dense curve most, until every point is within 1% or 10 uA (I-V) or
-0.2% of the swing (V-t). The V-t tables are reduced from a 5 ps grid that is
+0.05% of the swing (V-t). The V-t tables are reduced from a 5 ps grid that is
 interpolated between ngspice's own time points, which lie at most 5 ps apart.
 Each clamp table always keeps its row at table voltage 0, where the checker
 reads the clamp's off current. Without it a 10 uA tolerance let the GND Clamp
 of sg13g2_IOPadOut16mA at min interpolate to -9.23 uA at 0 V between rows at
 -0.45 V and 3.6 V.
 
-The ramp rates are the 20% to 80% slope of rise_gnd and fall_gnd.
+[Ramp] is the 20% to 80% slope of the rising edge into 50 ohm to ground and of
+the falling edge into 50 ohm to Vcc. The IBIS Open Forum's IBIS Quality
+Specification (version 3.0, section 5.5.4, "[Ramp] dt is consistent with
+20%-80% crossing time") compares the rising ramp with a waveform whose
+V_fixture is 0 V and the falling ramp with one whose V_fixture is the pullup
+reference, both with R_fixture equal to R_load, so a falling ramp into a load to
+ground would measure the pullup turning off rather than the pulldown turning on.
+These two V-t runs are made for every driver cell even where neither chosen
+fixture is one of them, and a run that is also a chosen fixture is taken from
+the cache.
 
 C_comp
 ------
@@ -183,6 +195,86 @@ playback on the candidate file with its own header and netlist, so the error of
 a cell left out is still measured.
 
 The figures of each cell and corner are in ``doc/results.rst``.
+
+Timing playback
+---------------
+
+Each edge of a driver model is played from the two waveforms the file holds for
+it. At every time point of either table the two pad equations
+
+    Ku Ipu(Vcc - V_k) + Kd Ipd(V_k) = (V_fixture,k - V_k) / R_fixture,k - C_comp dV_k/dt - Igc(V_k) - Ipc(Vcc - V_k)
+
+form a 2 x 2 system, which nalgebra's LU solve gives Ku and Kd. dV/dt is the
+central difference over the common time points. The C_comp current is taken out
+here, and the deck then holds one C_comp capacitor, so C_comp is loaded once. A
+pair whose rows never part by more than a sine of 1e-9 is refused as singular
+(two alike fixtures), and where the determinant falls below 1e-6 of its largest
+value in the edge the coefficients hold their last values. Ku and Kd enter the
+deck as ``pwl`` voltage sources on the same time points, and each driver
+B-source is its coefficient times its table.
+
+Both decks of an edge (``decks/playback_edge.sp``) take c2p through the same 20 ps
+edge and drive the same load. An operating point with c2p at its final level
+gives the transistor pad's settled level, and the swing runs from the pad's
+first point to it. Each level (10%, 20% ... 90% of that swing) is timed from
+c2p's 50% point (10 ps) to its first crossing after it in either direction, so a
+model that switches the wrong way gives a finite figure. The window starts at
+20 ns and doubles at most three times until both decks cross every level.
+
+===================  ==================================================  ===========
+figure               definition                                          bound
+===================  ==================================================  ===========
+t50_err_pct          100 abs(dt) / max(t_ref, 40 ps) at 50%              at most 5
+wave_err_pct         the same, worst over 10% ... 90%                    at most 5
+edge_err_pct         100 abs(d t1090) / max(t1090_ref, 40 ps)            at most 5
+voltage_err_pct      largest abs(dV) after the input, % of the swing     printed only
+hiz_t50_err_pct      t50 error of the driver-off decks                   at most 5
+===================  ==================================================  ===========
+
+The judged loads are 50 ohm to Vcc/2, 1 pF and 10 pF to ground, and each row
+takes the worst over both edges and these three loads. The bench also prints
+t50, wave and edge errors into 50 ohm to ground and 3 pF as
+``information_*`` figures, which nothing judges or tunes on. The build's own
+playback, which decides what reaches the delivered file, runs the judged loads
+alone.
+
+The driver-off decks (``decks/playback_hiz.sp``) hold the model's clamps and
+C_comp, and the transistor pad in its off state, behind 2 kohm from a source
+that ramps 0 V to Vcc (and back) in 1 ns from 100 ps. The pad's midpoint
+crossing is timed from the source's. Out pads are off through their view,
+TriOut and InOut with c2p_en low, and the In pad has no driver.
+
+Fixtures
+~~~~~~~~
+
+A model reproduces the loads its waveforms were made into, so the two fixtures
+of each edge are chosen per cell and edge by ``plivet fixtures`` and recorded
+in ``cells.toml`` with the commit of the run in a comment. The candidates are
+R_fixture of 50, 100, 300 and 1000 ohm to ground, Vcc/2 or Vcc, less 50 ohm to
+Vcc/2 (a judged load), without C_fixture, and a pair's two fixtures end at
+different voltages: 40 pairs. The command runs the V-t bench into all eleven
+fixtures at the three corners, writes one file for each pair, plays every pair
+back into the tuning loads (75 ohm to Vcc/2, 2 pF and 5 pF), and keeps the pair
+whose largest t50, wave or edge error over the three loads and three corners is
+least. It never plays a judged load. Its report is ``doc/fixtures.txt``. The
+command took 8 min 48 s on 8 cores for the five driver cells (run of 46181c6
+with the V-t runs of a5e615a in the cache, whose own first run took the same
+runs). CI does not run it.
+
+Kit delays
+~~~~~~~~~~
+
+``plivet liberty`` plays every driver model of the candidate file at typ, min
+and max into 1 pF and 10 pF and compares the delay from c2p's 50% point to the
+pad's (on the model's own swing) with cell_rise and cell_fall of the kit's IO
+Liberty of that corner (``sg13g2_io_typ_1p2V_3p3V_25C``,
+``sg13g2_io_slow_1p08V_3p0V_125C``, ``sg13g2_io_fast_1p32V_3p6V_m40C``), read
+by ``src/liberty.rs`` at the table's smallest input transition (20 ps,
+10%/90% thresholds, against our 20 ps 0% to 100% c2p edge). The kit's load
+index of Out30mA starts at 2 pF, so its 1 pF value is extrapolated from the
+first interval. The row bounds the median error, 100 abs(t_model - t_kit) /
+t_kit, at 25% (plain netlists), and the worst is printed. No Liberty number
+enters a model.
 
 Writing the file
 ----------------

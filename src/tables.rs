@@ -4,7 +4,7 @@ pub const IV_ROW_LIMIT: usize = 100;
 pub const VT_ROW_LIMIT: usize = 1000;
 pub const IV_RELATIVE_TOLERANCE: f64 = 0.01;
 pub const IV_ABSOLUTE_TOLERANCE: f64 = 10e-6;
-pub const VT_SWING_TOLERANCE: f64 = 0.002;
+pub const VT_SWING_TOLERANCE: f64 = 0.0005;
 pub const SWEEP_STEP: f64 = 0.01;
 pub const VT_STEP: f64 = 5e-12;
 
