@@ -33,6 +33,7 @@ fn figure(edge: &timing::EdgeFigures) -> f64 {
 /// Chooses the two fixtures of each edge of every driver cell on the tuning
 /// loads, at every corner, and rewrites their lines in cells.toml.
 pub fn run(project: &Project, only: Option<&str>) -> Result<String, String> {
+    let run = run_name(&project.root);
     project.write_netlists()?;
     let runner = project.runner()?;
     let mut report = String::new();
@@ -47,7 +48,6 @@ pub fn run(project: &Project, only: Option<&str>) -> Result<String, String> {
     }
 
     // RECORD
-    let run = run_name(&project.root);
     let path = project.root.join("cells.toml");
     let mut text = std::fs::read_to_string(&path).map_err(|error| format!("{}: {error}", path.display()))?;
     for choice in &choices {

@@ -31,7 +31,8 @@ fn built() -> &'static Built {
         let runner = project.runner().expect("runner");
         let (cells, failures) = build::characterise(&project, &runner);
         assert!(failures.is_empty());
-        let text = std::fs::read_to_string(project.ibis_path()).expect("written file");
+        // the candidate file holds every model, delivered or left out
+        let text = std::fs::read_to_string(project.candidate_path()).expect("written file");
         let file = ibis::parse(&text).expect("written file parses");
         Built { project, cells, file }
     })
@@ -112,41 +113,61 @@ fn waveforms_start_and_end_at_their_dc_levels() {
     let built = built();
     for (cell, data) in &built.cells {
         let model = built.file.model(&cell.name).unwrap();
-        let written: Vec<&ibis::VtTable> = model.rising.iter().chain(&model.falling).collect();
-        for (position, table) in written.iter().enumerate() {
-            for column in 0..3 {
-                let edge = &data[column].edges[position];
-                let wave = table.column(column, "waveform").unwrap();
-                let last = wave.len() - 1;
-                assert!((wave[0] - edge.start()).abs() < 1e-9);
-                assert!((wave[last] - edge.settled).abs() <= 1e-3 * edge.swing(), "{} edge {position}", cell.name);
+        let choice = build::Choice::of(cell);
+        for (rising, tables) in [(true, &model.rising), (false, &model.falling)] {
+            let Ok(choice) = &choice else {
+                assert!(tables.is_empty(), "{} has waveforms but no fixtures", cell.name);
+                continue;
+            };
+            let fixtures = if rising { choice.rising } else { choice.falling };
+            assert_eq!(tables.len(), 2, "{}: exactly two waveforms an edge", cell.name);
+            for (table, fixture) in tables.iter().zip(fixtures) {
+                let bench = benches::EdgeBench { rising, fixture };
+                assert_eq!(table.r_fixture, fixture.ohms);
+                for column in 0..3 {
+                    let (_, edge) = data[column].edges.iter().find(|(found, _)| *found == bench).unwrap();
+                    assert_eq!(table.v_fixture[column], fixture.level.volts(built.project.corners[column].iovdd));
+                    let wave = table.column(column, "waveform").unwrap();
+                    let last = wave.len() - 1;
+                    assert!((wave[0] - edge.start()).abs() < 1e-9);
+                    assert!((wave[last] - edge.settled).abs() <= 1e-3 * edge.swing(), "{} {}", cell.name, bench.name());
+                }
             }
         }
     }
 }
 
-/// The hand calculation: the 20% and 80% points of the written waveform into
-/// 50 ohm to ground. Rising and falling slopes differ by about 10% at typ, so
-/// 2% catches a swapped edge as well as a factor of 2.
+/// The hand calculation: the 20% and 80% points of the simulated edge into the
+/// [Ramp] load, 50 ohm to ground rising and 50 ohm to Vcc falling, found here by
+/// a walk of their own over ngspice's time points. A ramp taken from the other
+/// load, or a factor of 2, misses by far more than the 1% allowed.
 #[test]
-fn ramp_agrees_with_the_waveform_points() {
+fn ramp_agrees_with_the_simulated_edge_into_its_load() {
     let built = built();
-    for model in &built.file.models {
+    for (cell, data) in &built.cells {
+        let model = built.file.model(&cell.name).unwrap();
         let Some(ramp) = model.ramp.as_ref() else {
             assert_eq!(model.model_type, "Input", "{} has no [Ramp]", model.name);
             continue;
         };
-        for (edge, table) in [(&ramp.rising, &model.rising[0]), (&ramp.falling, &model.falling[0])] {
-            assert_eq!(table.v_fixture, [0.0; 3]);
+        assert_eq!(ramp.r_load, 50.0);
+        for (rising, written) in [(true, &ramp.rising), (false, &ramp.falling)] {
+            let fixture = plivet::fixtures::ramp_fixture(rising);
+            assert_eq!(fixture.level, if rising { plivet::fixtures::Level::Ground } else { plivet::fixtures::Level::Vcc });
+            let bench = benches::EdgeBench { rising, fixture };
             for column in 0..3 {
-                let wave = table.column(column, "waveform").unwrap();
-                let (start, end) = (wave[0], wave[wave.len() - 1]);
-                let at20 = tables::crossing(&table.time, &wave, start + 0.2 * (end - start)).unwrap();
-                let at80 = tables::crossing(&table.time, &wave, start + 0.8 * (end - start)).unwrap();
-                let hand = 0.6 * (end - start).abs() / (at80 - at20);
-                let written = edge.dv[column] / edge.dt[column];
-                let error = (written - hand).abs() / hand;
-                assert!(error < 0.02, "{} column {column}: ramp {written:e} V/s, waveform points {hand:e} V/s", model.name);
+                let (_, edge) = data[column].edges.iter().find(|(found, _)| *found == bench).unwrap();
+                let (start, end) = (edge.start(), edge.settled);
+                let at = |share: f64| {
+                    let level = start + share * (end - start);
+                    let k = (1..edge.pad.len()).find(|&k| (edge.pad[k - 1] - level) * (edge.pad[k] - level) <= 0.0).unwrap();
+                    let (t0, t1, v0, v1) = (edge.time[k - 1], edge.time[k], edge.pad[k - 1], edge.pad[k]);
+                    t0 + (t1 - t0) * (level - v0) / (v1 - v0)
+                };
+                let hand = 0.6 * (end - start).abs() / (at(0.8) - at(0.2));
+                let rate = written.dv[column] / written.dt[column];
+                let error = (rate - hand).abs() / hand;
+                assert!(error < 0.01, "{} {} column {column}: ramp {rate:e} V/s, hand {hand:e} V/s", cell.name, bench.name());
             }
         }
     }
@@ -402,6 +423,13 @@ fn a_miss_fails_the_build_unless_the_pending_list_names_it() {
         assert_eq!(names, ["sg13g2_IOPadIn"], "{name}");
     }
 
+    // a cell the list names as a miss that passes fails the build
+    let folder = scratch_with_a_miss("listed_pass", "miss:sg13g2_IOPadOut4mA  typ sink_ma\nmiss:sg13g2_IOPadIn  none\n");
+    let output = plivet(&folder).arg("build").output().unwrap();
+    let printed = String::from_utf8_lossy(&output.stdout);
+    assert!(!output.status.success(), "{printed}");
+    assert!(printed.contains("FAILED sg13g2_IOPadIn: passes at every corner but signoff/pending lists it as a miss"), "{printed}");
+
     // a pending list that can't be read names nothing
     let folder = scratch_with_a_miss("no_pending_list", "");
     std::fs::remove_file(folder.join("signoff/pending")).unwrap();
@@ -429,19 +457,20 @@ fn playback_figures_agree_with_the_transistor_sweeps() {
             // the build's own playback folder, so the cache serves the decks
             let folder = built.project.playback_folder(cell, corner);
             let files = plivet::playback::ReferenceFiles::own(&built.project, corner, &folder.join("reference")).unwrap();
-            let figures = plivet::playback::playback(&built.project, &runner, cell, corner, &built.project.ibis_path(), &files, &folder).unwrap();
+            let figures = plivet::playback::playback(&built.project, &runner, cell, corner, &built.project.candidate_path(), &files, &folder, false).unwrap();
+            let iv = &figures.iv;
             let label = format!("{} {}", cell.name, corner.name);
 
             let sweeps = &data[column].sweeps;
             if let (Some(low), Some(high)) = (&sweeps.low, &sweeps.high) {
                 let sink = plivet::playback::at_pad(&low.pad, &low.pad_current, corner.iovdd).unwrap() * 1e3;
                 let source = -plivet::playback::at_pad(&high.pad, &high.pad_current, 0.0).unwrap() * 1e3;
-                let (model_sink, model_source) = (figures.sink_ma.unwrap(), figures.source_ma.unwrap());
+                let (model_sink, model_source) = (iv.sink_ma.unwrap(), iv.source_ma.unwrap());
                 assert!(sink > 1.0 && source > 1.0, "{label}: sink {sink} mA, source {source} mA");
                 assert!((model_sink - sink).abs() < 0.01 * sink + 0.01, "{label}: sink {model_sink} against {sink}");
                 assert!((model_source - source).abs() < 0.01 * source + 0.01, "{label}: source {model_source} against {source}");
             } else {
-                assert_eq!((figures.sink_ma, figures.source_ma), (None, None), "{label}");
+                assert_eq!((iv.sink_ma, iv.source_ma), (None, None), "{label}");
             }
 
             if cell.receiver {
@@ -454,19 +483,19 @@ fn playback_figures_agree_with_the_transistor_sweeps() {
                     let (axis, values): (Vec<f64>, Vec<f64>) = points.into_iter().unzip();
                     100.0 * tables::interpolate(&axis, &values, pad).unwrap() / corner.vdd
                 };
-                let receiver = figures.receiver.as_ref().unwrap();
+                let receiver = iv.receiver.as_ref().unwrap();
                 assert_eq!((receiver.vinl, receiver.vinh), (model.vinl.unwrap(), model.vinh.unwrap()));
                 let (sweep_low, sweep_high) = (at(&falling, receiver.vinl), at(&rising, receiver.vinh));
                 println!("{label}: p2c at Vinl {:.4}% (sweep {sweep_low:.4}%), at Vinh {:.4}% (sweep {sweep_high:.4}%)", receiver.p2c_at_vinl_pct, receiver.p2c_at_vinh_pct);
                 assert!((receiver.p2c_at_vinl_pct - sweep_low).abs() < 1.0, "{label}");
                 assert!((receiver.p2c_at_vinh_pct - sweep_high).abs() < 1.0, "{label}");
             } else {
-                assert!(figures.receiver.is_none(), "{label}");
+                assert!(iv.receiver.is_none(), "{label}");
             }
 
-            let worst = figures.errors.iter().max_by(|a, b| a.percent.total_cmp(&b.percent)).unwrap();
+            let worst = iv.errors.iter().max_by(|a, b| a.percent.total_cmp(&b.percent)).unwrap();
             let hand = 100.0 * (worst.model - worst.reference).abs() / worst.reference.abs().max(1e-3);
-            assert!((hand - figures.iv_err_pct).abs() < 1e-9, "{label}: {hand} against {}", figures.iv_err_pct);
+            assert!((hand - iv.iv_err_pct).abs() < 1e-9, "{label}: {hand} against {}", iv.iv_err_pct);
         }
     }
 }

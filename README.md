@@ -23,6 +23,8 @@ build/peer-venv/bin/python tests/peer/parse.py build/ibis/sg13g2_io.ibs build/ib
 
 and as the `peer` bench of `signoff/plivet.toml`.
 
+The timing playback solves the switching coefficients of each edge from the two waveforms the file holds for it, and plays each driver model into 50 ohm to Vcc/2, 1 pF and 10 pF against the transistor pad. The two fixtures of each edge were chosen per cell by `plivet fixtures` on loads that nothing judges (75 ohm to Vcc/2, 2 pF and 5 pF) and are recorded in `cells.toml`; CI does not rerun it (8 to 9 minutes on 8 cores). `plivet liberty --ibis FILE` compares the c2p-to-pad delays of every driver model into 1 pF and 10 pF with the kit's IO Liberty at each corner and prints the median and worst error.
+
 `plivet playback --cell CELL --corner CORNER` runs under `signoff`, which gives it the kit's header and netlist. Three commands make the measurements of `doc/`: `plivet diode-fix` (the diode workaround, `doc/diode_fix.rst`), `plivet substrate-tie` (the `sub!` tie of the In pad, `doc/substrate_tie.rst`) and `plivet drive-strength` (the transistor pads at the kit's drive-strength conditions, `doc/kit_reference.rst`).
 
 ## Tools the project needs
@@ -45,7 +47,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/plivet.toml` is sig
 | clap | the command line |
 | rayon | the pool that runs one ngspice process per core |
 | nom | the IBIS parser that reads every written file back |
-| nalgebra | the switching-coefficient solve of the timing playback (listed in `signoff/pending`, not built yet) |
+| nalgebra | the switching-coefficient solve of the timing playback |
 | sha2 | the cache key of each run |
 | serde, toml | `corners.toml` and `cells.toml` |
 | serde_json | `plivet dump`, the parse that the peer parse compares with |
@@ -54,7 +56,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/plivet.toml` is sig
 
 | path | contents |
 | --- | --- |
-| `src/main.rs` | commands build, playback, check, dump, diode-fix, substrate-tie and drive-strength |
+| `src/main.rs` | commands build, playback, fixtures, liberty, check, dump, diode-fix, substrate-tie and drive-strength |
+| `src/project.rs` | the project: kit, corners, cells, build folders and the runner |
 | `src/kit.rs` | kit paths, corners, cells and their kit ports, netlist closure, driver-off view |
 | `src/benches.rs`, `decks/` | bench definitions and SPICE deck templates |
 | `src/runner.rs` | pool, cache, ngspice process and log checks |
@@ -62,7 +65,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/plivet.toml` is sig
 | `src/receiver.rs` | switching points of p2c, Vinl and Vinh |
 | `src/measure.rs` | the measurements of `doc/` |
 | `src/ibis/` | model types, writer, nom parser and rule checker |
-| `src/playback.rs` | behavioural I-V deck, receiver check, comparison and bounds |
+| `src/playback/` | the reference decks and bounds (`mod.rs`), the I-V and receiver playback (`iv.rs`), the timing playback with the Ku and Kd solve (`timing.rs`), the driver-off playback (`driver_off.rs`), and the delays against the kit's IO Liberty (`kit_delays.rs`) |
+| `src/fixtures.rs`, `src/tuning.rs` | fixture candidates, loads and the choice; `plivet fixtures` |
+| `src/liberty.rs` | a reader of the kit's IO Liberty for the delay comparison |
 | `src/build.rs` | the flow from kit to written file |
 | `spice/diode_fix.lib` | the kit's darea and dparea cards without nbv |
 | `cells.toml`, `corners.toml` | the cell and corner tables |
