@@ -3,12 +3,13 @@ Design review
 
 R1 to R7 are the faults found in the plan before it was built. C1 to C5 are the
 cases of the second review of the plan, each checked against what is built now.
-D1, D3, D4 and D5 come from the review of the plan for the five pads, the
+D1 to D5 come from the review of the plan for the five pads, the
 checker and the timing playback, and F1 to F3 from the review of the first
 landed cell. B1 was found while the five pads were built and changed the plan's
 split of the tables. K1 and K2 were found by the checker's first runs, and K3
 to K10 by a review of the checker and the peer parse that probed both with
-files made for the purpose. A row whose part is not built yet names its row in ``signoff/pending``,
+files made for the purpose. T1 to T6 came with the timing and driver-off
+playback. A row whose part is not built yet names its row in ``signoff/pending``,
 where the rule it must keep is written.
 
 .. list-table::
@@ -87,7 +88,7 @@ where the rule it must keep is written.
        the cell left out as ``miss:CELL``.
      - ``[[fault]]`` ``miss_left_out_of_the_delivered_file`` (the build with the
        clamp left inside the pulldown prints the miss and exits non-zero);
-       ``misses_just_past_each_bound_and_not_just_inside`` (src/playback.rs);
+       ``misses_just_past_each_bound_and_not_just_inside`` (src/playback/mod.rs);
        ``only_miss_rows_list_a_cell`` (src/build.rs)
    * - C3
      - One Vinl and Vinh per [Model] has no rule across corners and no check, so a
@@ -148,9 +149,23 @@ where the rule it must keep is written.
      - ``c_comp_counts_the_charge_to_the_window_end_only`` (src/tables.rs),
        ``c_comp_agrees_with_the_admittance`` as the factor-of-2 check.
        ``c_comp_window_is_the_driver_off_edge`` (src/benches.rs) holds the
-       ramp at ``DRIVER_OFF_EDGE``; the driver-off playback that must use the
-       same edge, and hiz_t50_err_pct, are not built yet
-       (``plan:playback:driver_off``), so the tie to it is still open
+       ramp at ``DRIVER_OFF_EDGE``, which the driver-off playback uses for its
+       source; ``an_ideal_capacitor_behind_the_source_crosses_where_the_hand_calculation_says``
+       (src/playback/driver_off.rs); the ``CELL_hiz_t50`` row of every cell
+       (0.54 to 2.08 at every corner, build of f301fb8); the
+       ``c_comp_loaded_twice`` fault
+   * - D2
+     - TriOut16mA falling into 50 ohm to Vcc/2 at typ has a 10% to 90% time of
+       526 ps, so a tail error just inside the 5% level bound is still about
+       12% of the edge: the edge figure binds before the level figure.
+     - high
+     - edge_err_pct is a gated figure of every driver cell beside t50_err_pct
+       and wave_err_pct, and the fixture choice takes the worst of the three.
+       It binds as the review said: it is the largest figure of every cell
+       that misses (14.2 to 19.8 against wave 5.7 to 10.8).
+     - ``figures_use_the_floor_and_the_edge_time`` (src/playback/timing.rs);
+       ``out4ma_edge`` in ``signoff/plivet.toml``; the four ``miss:`` rows of
+       ``signoff/pending``
    * - D3
      - pyibis-ami 10.1.0 maps [Rising Waveform] and [Falling Waveform] to a
        skip, so a check of "every table" would never decide the V-t tables or
@@ -191,7 +206,7 @@ where the rule it must keep is written.
        in its drive-strength notebook, for every driver cell. They gate, and the
        build leaves out a cell that misses them.
      - the ``CELL_sink`` and ``CELL_source`` rows of ``signoff/plivet.toml``;
-       ``misses_just_past_each_bound_and_not_just_inside`` (src/playback.rs)
+       ``misses_just_past_each_bound_and_not_just_inside`` (src/playback/mod.rs)
    * - B1
      - The pulldown took I(iovss) and the pullup I(iovdd). A driving state also
        returns current through the other rail (1.5 uA through iovdd on
@@ -258,7 +273,7 @@ where the rule it must keep is written.
      - A min or max cell of NA reads as the typ value of its row, as IBIS reads
        it, so every rule judges every column.
      - ``na_gnd_clamp_max.ibs``, ``na_rising_max.ibs``;
-       ``b_source_reads_na_as_typ_and_refuses_na_in_typ`` (src/playback.rs)
+       ``b_source_reads_na_as_typ_and_refuses_na_in_typ`` (src/playback/iv.rs)
    * - K7
      - pyibis-ami's own warnings (an Input model without Vinl and Vinh) were
        printed but gated nothing, and its logged warnings were hidden.
@@ -294,6 +309,77 @@ where the rule it must keep is written.
        digits can't write such rows. The case stays in as a known miss.
      - ``hidden_step.ibs`` (known miss); ``own:checker:close_rows`` in
        ``signoff/pending``
+
+The timing and driver-off playback changed the plan in six places, each
+reviewed here against the runs that found it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - no.
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - T1
+     - With V-t tables reduced to 0.2% of the swing, Out4mA at max played
+       back into 50 ohm to Vcc/2 with a 10% to 90% time of 142.0 ps against
+       the pad's 135.2 ps (edge_err_pct 5.044), because a 7 mV step of the
+       table moves a crossing on the edge's rounded tail by several ps.
+     - medium
+     - The tables are reduced to 0.05% of the swing (83 to 152 rows, against a
+       limit of 1000), and the fixtures were chosen again with the new tables.
+       The judged loads showed the fault, so the change is written here: it
+       tightens a tolerance of the tables for every cell and widens no bound.
+       Out4mA's worst edge figure is now 4.62 (max).
+     - the build of f301fb8 and the ``out4ma_edge`` row
+   * - T2
+     - A corner can't be left out of one [Model]: its min or max column would
+       be NA, which a simulator reads as the typ value, so a user would run the
+       min corner on typ tables without a word.
+     - medium
+     - The unit left out is the cell. A cell that misses at any corner is left
+       out of the delivered file and listed as ``miss:CELL``.
+     - ``a_miss_fails_the_build_unless_the_pending_list_names_it``
+       (tests/model.rs)
+   * - T3
+     - A timing row of a cell that misses would fail signoff, yet an accuracy
+       row may not stand on the pending list.
+     - high
+     - As signoff does for a Liberty cell that misses, the rows that miss are
+       left out of ``signoff/plivet.toml`` and listed by name in a comment
+       there, the cell is left out of the delivered file, and its figures stand
+       in ``signoff/pending``. Its rows that pass stay and gate the candidate
+       model. A cell listed as a miss that passes fails the build, so the list
+       can't outlive the miss.
+     - the ``listed_pass`` case of
+       ``a_miss_fails_the_build_unless_the_pending_list_names_it``
+   * - T4
+     - The falling [Ramp] was taken into 50 ohm to ground, where the pad falls
+       as the pullup turns off, not as the pulldown turns on.
+     - medium
+     - The rising ramp is measured into 50 ohm to ground and the falling ramp
+       into 50 ohm to Vcc, as the IBIS Quality Specification (3.0, 5.5.4)
+       pairs [Ramp] with the waveform of each edge.
+     - ``ramp_agrees_with_the_simulated_edge_into_its_load`` (tests/model.rs)
+   * - T5
+     - ``plivet fixtures`` wrote each corner's reference setup while other
+       pairs read it, and two of 40 pairs of Out4mA failed with "cell is not
+       in cells.spice".
+     - low
+     - The setup of each corner is written once, before the pairs run. A pair
+       that still fails is reported and left out of the choice.
+     - the run of 46181c6 (40 of 40 pairs played for every edge)
+   * - T6
+     - Two loads shown for information (50 ohm to ground and 3 pF) doubled the
+       transistor runs of the build's own playback, which only decides what is
+       delivered.
+     - low
+     - The build plays the judged loads; signoff's bench plays all five and
+       prints the information figures.
+     - ``misses_just_past_each_bound_and_not_just_inside`` (a miss on an
+       information load gates nothing)
 
 Two hazards of the plan are handled in every deck and have no row of their own:
 the diode cards (``spice/diode_fix.lib``, measured in ``doc/diode_fix.rst`` and

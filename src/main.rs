@@ -48,6 +48,13 @@ enum Command {
     DiodeFix,
     /// Sweep the In pad at min with sub! tied to ground and floating, and print the difference
     SubstrateTie,
+    /// Print when the output devices' gates of a driver cell switch on each edge into each playback load
+    GateTiming {
+        #[arg(long)]
+        cell: String,
+        #[arg(long)]
+        corner: String,
+    },
     /// Print the transistor pads' sink and source current at the drive-strength notebook's conditions
     DriveStrength,
     /// Check an IBIS file against the project's rules; exits non-zero on any finding
@@ -110,6 +117,7 @@ fn main() -> ExitCode {
         Command::Fixtures { cell } => report(plivet::tuning::run(&project, cell.as_deref())),
         Command::DiodeFix => report(plivet::measure::diode_fix_difference(&project)),
         Command::SubstrateTie => report(plivet::measure::substrate_tie_difference(&project)),
+        Command::GateTiming { cell, corner } => report(plivet::measure::gate_timing(&project, &cell, &corner)),
         Command::DriveStrength => report(plivet::measure::drive_strength(&project)),
         Command::Check { .. } | Command::Dump { .. } => unreachable!("handled before the project is opened"),
     }

@@ -181,3 +181,73 @@ mod tests {
         assert_eq!(largest_difference(&pad, &zero, &[0.0, -3e-6, 0.0]), (3e-6, 0.0));
     }
 }
+
+/// When the output devices' gates cross half of Vcc, and the pad its mid-swing,
+/// on each edge into each judged and information load, on the transistor pad at one corner. A gate whose
+/// timing moves with the load is what switching coefficients of time alone
+/// can't follow.
+pub fn gate_timing(project: &Project, cell_name: &str, corner_name: &str) -> Result<String, String> {
+    use crate::fixtures::{INFORMATION_LOADS, JUDGED_LOADS};
+    use crate::playback::{first_crossing, timing, Setting, INPUT_MIDPOINT, WINDOWS_NS};
+
+    project.write_netlists()?;
+    let runner = project.runner()?;
+    let (cell, corner) = playback::find(project, cell_name, corner_name)?;
+    if !cell.has_driver() {
+        return Err(format!("{} has no driver", cell.name));
+    }
+    let work = project.build.join("measure/gate_timing").join(&cell.name).join(&corner.name);
+    let files = playback::ReferenceFiles::own(project, corner, &work)?;
+    let reference = playback::reference_setup(project, cell, &files, &work)?;
+    let model = crate::ibis::Model {
+        name: cell.name.clone(),
+        model_type: cell.model_type.clone(),
+        polarity: None,
+        c_comp: crate::ibis::Typed::typ_only(0.0),
+        temperature_range: crate::ibis::Typed::typ_only(corner.temp),
+        voltage_range: crate::ibis::Typed::typ_only(corner.iovdd),
+        pulldown: None,
+        pullup: None,
+        gnd_clamp: None,
+        power_clamp: None,
+        ramp: None,
+        rising: Vec::new(),
+        falling: Vec::new(),
+        vinl: None,
+        vinh: None,
+    };
+    let setting = Setting { project, runner: &runner, cell, corner, model: &model, column: 0, vcc: corner.iovdd, reference: Some(reference) };
+
+    let mut report = format!("# {} at {}: ps from c2p's 50% point to ngate and pgate crossing half of Vcc and the pad its own mid-swing\n", cell.name, corner.name);
+    for rising in [true, false] {
+        for load in JUDGED_LOADS.into_iter().chain(INFORMATION_LOADS) {
+            let job = timing::pad_job(&setting, rising, load, WINDOWS_NS[1])?;
+            let written = "wrdata edge.txt v(pad)";
+            if !job.deck.contains(written) {
+                return Err(format!("{}: the deck has no line {written}", job.name));
+            }
+            let job = Job {
+                name: format!("{}_gates", job.name),
+                deck: job.deck.replace(written, "wrdata gates.txt v(xdut.ngate) v(xdut.pgate) v(pad)"),
+                outputs: vec![crate::runner::Output { file: "gates.txt".into(), min_rows: 2 }],
+            };
+            let result = runner.run(&job).map_err(|error| error.to_string())?;
+            let columns = benches::read_columns(&result.dir.join("gates.txt"), 3)?;
+            let pad = &columns[3];
+            let levels = [0.5 * corner.iovdd, 0.5 * corner.iovdd, 0.5 * (pad[0] + pad[pad.len() - 1])];
+            let at = |column: usize| -> Result<f64, String> {
+                Ok(1e12 * (first_crossing(&columns[0], &columns[column], levels[column - 1], INPUT_MIDPOINT)? - INPUT_MIDPOINT))
+            };
+            let _ = writeln!(
+                report,
+                "{} into {}: ngate {:.1}, pgate {:.1}, pad {:.1}",
+                if rising { "rise" } else { "fall" },
+                load.name(),
+                at(1)?,
+                at(2)?,
+                at(3)?
+            );
+        }
+    }
+    Ok(report)
+}

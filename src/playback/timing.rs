@@ -368,6 +368,11 @@ struct Pair {
     load: Load,
 }
 
+/// The transistor pad's deck of one edge into one load.
+pub fn pad_job(setting: &Setting, rising: bool, load: Load, window_ns: f64) -> Result<Job, String> {
+    edge_job(setting, rising, load, window_ns, Side::Pad)
+}
+
 fn edge_job(setting: &Setting, rising: bool, load: Load, window_ns: f64, side: Side) -> Result<Job, String> {
     let cell = setting.cell;
     let corner = setting.corner;
