@@ -1,11 +1,15 @@
 Results
 =======
 
-Figures of ``signoff run signoff/plivet.toml`` in ``.ci/run`` on a clean clone
-of commit ff90c17, 2026-12-20 (SIGNOFF PASS). signoff plays back the candidate
-file, ``build/ibis/candidate/sg13g2_io.ibs``. The build's own playback of the
-same file printed the same figures, and every model reached
-``build/ibis/sg13g2_io.ibs``.
+Figures of ``signoff run signoff/plivet.toml --only spec`` on commit 754d0d5
+(the fixtures of f301fb8), 2026-12-20. signoff plays back the candidate file,
+``build/ibis/candidate/sg13g2_io.ibs``, which holds all six models. The build's
+own playback of the same file printed the same figures on the judged loads.
+sg13g2_IOPadOut4mA and sg13g2_IOPadIn reached ``build/ibis/sg13g2_io.ibs``. The
+other four driver cells miss the timing bounds and are left out
+(``doc/timing_misses.rst``). The I-V, drive and receiver figures did not change
+with the timing work. Every figure of every edge, load and corner is in
+``doc/timing_figures.rst``.
 
 I-V playback
 ------------
@@ -66,6 +70,90 @@ sg13g2_IOPadIn          0.0000 / 100.00   0.0003 / 100.00   0.0000 / 100.00
 ======================  ================  ================  ================
 
 The bounds are at most 10 at Vinl and at least 90 at Vinh.
+
+Timing playback
+---------------
+
+The worst figure over both edges and the three judged loads (50 ohm to Vcc/2,
+1 pF, 10 pF). The bound of each is 5. A figure in bold misses.
+
+======================  ======  ===========  ============  ============  =================
+cell                    corner  t50_err_pct  wave_err_pct  edge_err_pct  voltage_err_pct
+======================  ======  ===========  ============  ============  =================
+sg13g2_IOPadOut4mA      typ     0.86         1.60          3.24          1.24
+sg13g2_IOPadOut4mA      min     1.11         1.66          3.41          1.76
+sg13g2_IOPadOut4mA      max     0.36         1.63          4.62          1.46
+sg13g2_IOPadOut16mA     typ     3.05         **6.82**      **15.94**     9.58
+sg13g2_IOPadOut16mA     min     3.21         **6.65**      **19.84**     13.45
+sg13g2_IOPadOut16mA     max     3.88         **8.27**      **14.54**     6.38
+sg13g2_IOPadOut30mA     typ     **6.05**     **10.78**     **16.55**     8.18
+sg13g2_IOPadOut30mA     min     4.45         **9.91**      **18.76**     11.31
+sg13g2_IOPadOut30mA     max     **6.56**     **10.19**     **14.23**     7.62
+sg13g2_IOPadTriOut16mA  typ     3.01         **6.16**      **15.01**     8.67
+sg13g2_IOPadTriOut16mA  min     2.69         **5.73**      **18.88**     12.50
+sg13g2_IOPadTriOut16mA  max     3.83         **7.67**      **14.34**     5.79
+sg13g2_IOPadInOut30mA   typ     **5.46**     **10.06**     **16.52**     8.25
+sg13g2_IOPadInOut30mA   min     4.08         **9.37**      **18.34**     11.24
+sg13g2_IOPadInOut30mA   max     **5.93**     **9.59**      **14.44**     7.72
+======================  ======  ===========  ============  ============  =================
+
+voltage_err_pct, the largest difference of the pad voltages after the input
+edge in percent of the swing, is printed and gates nothing. Into the two loads
+shown for information, Out4mA's worst figure is 2.11 (edge, 50 ohm to ground,
+min); the plan's study found a fixture pair of Out4mA that passed the judged
+loads and missed 50 ohm to ground by 54.7, and the pairs chosen now (100 ohm to
+ground with 100 ohm to Vcc/2 rising, 50 ohm to ground with 100 ohm to Vcc/2
+falling) include a fixture to ground. The cells that miss show up to 28.49
+(TriOut16mA, edge, 50 ohm to ground, min) on the information loads.
+
+Fixtures
+--------
+
+Chosen by ``plivet fixtures`` at commit 7f53a0a (``doc/fixtures.txt``), by the
+worst of t50, wave and edge error over 75 ohm to Vcc/2, 2 pF and 5 pF at the
+three corners:
+
+======================  ======================================  ======  ======================================  ======
+cell                    rising fixtures                         worst   falling fixtures                        worst
+======================  ======================================  ======  ======================================  ======
+sg13g2_IOPadOut4mA      100 ohm to gnd, 100 ohm to vcc/2        1.759   50 ohm to gnd, 100 ohm to vcc/2         2.580
+sg13g2_IOPadOut16mA     1000 ohm to gnd, 300 ohm to vcc         3.339   100 ohm to vcc/2, 100 ohm to vcc        11.397
+sg13g2_IOPadOut30mA     50 ohm to gnd, 100 ohm to vcc/2         5.084   300 ohm to gnd, 50 ohm to vcc           14.534
+sg13g2_IOPadTriOut16mA  1000 ohm to gnd, 300 ohm to vcc         3.312   100 ohm to vcc/2, 100 ohm to vcc        10.574
+sg13g2_IOPadInOut30mA   300 ohm to gnd, 300 ohm to vcc          5.224   300 ohm to gnd, 50 ohm to vcc           14.373
+======================  ======================================  ======  ======================================  ======
+
+Driver-off playback
+-------------------
+
+hiz_t50_err_pct, the worst of both directions behind 2 kohm with a 1 ns edge.
+The bound is 5.
+
+======================  ======  ======  ======
+cell                    typ     min     max
+======================  ======  ======  ======
+sg13g2_IOPadOut4mA      1.21    1.04    1.41
+sg13g2_IOPadOut16mA     0.87    1.15    0.65
+sg13g2_IOPadOut30mA     1.52    1.85    1.29
+sg13g2_IOPadTriOut16mA  0.86    1.16    0.63
+sg13g2_IOPadInOut30mA   1.58    2.08    1.61
+sg13g2_IOPadIn          1.49    1.34    0.54
+======================  ======  ======  ======
+
+The transistor pad crosses 185.0 ps to 397.7 ps after the source, so C_comp sets the crossing.
+With C_comp loaded twice (the ``c_comp_loaded_twice`` fault) the In pad's
+figure goes far past the bound.
+
+Kit delays
+----------
+
+``plivet liberty`` on the candidate file: 60 comparisons (five driver models,
+three corners, two edges, 1 pF and 10 pF) against the kit's IO Liberty at its
+smallest input transition. The median error is 9.40% against a bound of 25%,
+and the worst 15.88% (TriOut16mA, cell_fall into 1 pF, max). Every model delay
+is shorter than the kit's table: by 11.0% to 15.9% into 1 pF and by 3.8% to
+9.4% into 10 pF. The plan expected the plain netlist to run 3% to 15% faster
+than the kit's tables.
 
 Rules and peer parse
 --------------------
