@@ -60,3 +60,39 @@ A second run on commit 62f6ea6 took 974 s (cold build 264 s, spec rows 44 s,
 fault rows 505 s) and also ended with SIGNOFF PASS. The limit is 60 min. Each fault copy keeps ``build/cache``, so only what its
 patch changes runs again. The driver-length fault changes the netlist of every
 cell and re-runs every characterisation, which makes it the longest entry.
+
+Playback decks
+--------------
+
+We timed the behavioural deck of the timing playback against the transistor
+deck on the same load, for sg13g2_IOPadOut4mA at typ on its falling edge with
+a 20 ns window. Each pair ran as whole processes, ``ngspice -b deck.sp`` from
+the deck's folder with the kit's ``.spiceinit``, on one core, five counted runs
+after one warm-up, the two decks in turn and the ratio taken pair by pair. The
+decks were copied from the build's cache of commit 754d0d5 on 2026-12-20.
+
+=================  ===============  ===============  ==================  ======
+load               model deck (s)   transistor (s)   ratio, median       speed
+                                                     (min to max)
+=================  ===============  ===============  ==================  ======
+1 pF               0.121            2.312            0.0545 (0.0419 to   18x
+                                                     0.0646)
+50 ohm to Vcc/2    0.082            1.637            0.0501 (0.0401 to   20x
+                                                     0.0549)
+10 pF              0.126            2.525            0.0483 (0.0274 to   21x
+                                                     0.0536)
+=================  ===============  ===============  ==================  ======
+
+The times are median wall seconds and include ngspice's start and the loading
+of the kit's osdi modules, which is most of the model deck's 0.1 s, so the
+transient alone gains more. Other runs shared the machine, so the ratios are
+the figures to quote. The model decks into 1 pF and 10 pF print "singular
+matrix: check node pad" twice at their operating point and then run to the end
+with the same output as in the cache.
+
+``plivet fixtures`` for the five driver cells took 8 min 48 s on 8 cores with
+the code of commit 46181c6 and only Out4mA's runs in the cache. The eleven V-t
+runs of each edge and corner and 3600 behavioural runs on the tuning loads are
+most of it. With the V-t runs in the cache, the first run with the tables at
+0.05% of the swing (code of bb9d202, every pair played again) took 1 min 32 s,
+and the run of 7f53a0a that recorded the choice found every run in the cache.

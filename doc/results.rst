@@ -140,7 +140,8 @@ sg13g2_IOPadInOut30mA   1.58    2.08    1.61
 sg13g2_IOPadIn          1.49    1.34    0.54
 ======================  ======  ======  ======
 
-The transistor pad crosses 185.0 ps to 397.7 ps after the source, so C_comp sets the crossing.
+The transistor pad crosses 185.0 ps to 397.7 ps after the source, so C_comp
+sets the crossing.
 With C_comp loaded twice (the ``c_comp_loaded_twice`` fault) the In pad's
 figure goes far past the bound.
 
