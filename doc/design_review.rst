@@ -311,7 +311,7 @@ where the rule it must keep is written.
        ``signoff/pending``
 
 The timing and driver-off playback changed the plan in six places, each
-reviewed here against the runs that found it.
+written here with the run or test that found it.
 
 .. list-table::
    :header-rows: 1

@@ -199,22 +199,11 @@ pub fn gate_timing(project: &Project, cell_name: &str, corner_name: &str) -> Res
     let work = project.build.join("measure/gate_timing").join(&cell.name).join(&corner.name);
     let files = playback::ReferenceFiles::own(project, corner, &work)?;
     let reference = playback::reference_setup(project, cell, &files, &work)?;
+    // no table of the model is read, only the transistor deck is run
     let model = crate::ibis::Model {
-        name: cell.name.clone(),
-        model_type: cell.model_type.clone(),
-        polarity: None,
-        c_comp: crate::ibis::Typed::typ_only(0.0),
         temperature_range: crate::ibis::Typed::typ_only(corner.temp),
         voltage_range: crate::ibis::Typed::typ_only(corner.iovdd),
-        pulldown: None,
-        pullup: None,
-        gnd_clamp: None,
-        power_clamp: None,
-        ramp: None,
-        rising: Vec::new(),
-        falling: Vec::new(),
-        vinl: None,
-        vinh: None,
+        ..crate::ibis::Model::bare(&cell.name, &cell.model_type, crate::ibis::Typed::typ_only(0.0))
     };
     let setting = Setting { project, runner: &runner, cell, corner, model: &model, column: 0, vcc: corner.iovdd, reference: Some(reference) };
 

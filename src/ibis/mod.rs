@@ -131,6 +131,29 @@ pub struct Model {
     pub vinh: Option<f64>,
 }
 
+impl Model {
+    /// A model with its name, type and C_comp alone, and zero ranges, to be filled in.
+    pub fn bare(name: &str, model_type: &str, c_comp: Typed) -> Model {
+        Model {
+            name: name.to_string(),
+            model_type: model_type.to_string(),
+            polarity: None,
+            c_comp,
+            temperature_range: Typed::typ_only(0.0),
+            voltage_range: Typed::typ_only(0.0),
+            pulldown: None,
+            pullup: None,
+            gnd_clamp: None,
+            power_clamp: None,
+            ramp: None,
+            rising: Vec::new(),
+            falling: Vec::new(),
+            vinl: None,
+            vinh: None,
+        }
+    }
+}
+
 #[derive(Clone, Debug, PartialEq, Serialize)]
 pub struct Pin {
     pub name: String,

@@ -618,23 +618,9 @@ fn model(section: &Section) -> Result<ModelDraft, ParseError> {
         }
     }
 
-    let model = Model {
-        name: name.into(),
-        model_type: required(model_type, section.line, &format!("{context}: Model_type"))?,
-        polarity,
-        c_comp: required(c_comp, section.line, &format!("{context}: C_comp"))?,
-        temperature_range: Typed::typ_only(0.0),
-        voltage_range: Typed::typ_only(0.0),
-        pulldown: None,
-        pullup: None,
-        gnd_clamp: None,
-        power_clamp: None,
-        ramp: None,
-        rising: Vec::new(),
-        falling: Vec::new(),
-        vinl,
-        vinh,
-    };
+    let model_type = required(model_type, section.line, &format!("{context}: Model_type"))?;
+    let c_comp = required(c_comp, section.line, &format!("{context}: C_comp"))?;
+    let model = Model { polarity, vinl, vinh, ..Model::bare(name, &model_type, c_comp) };
     Ok(ModelDraft { line: section.line, model, temperature_range: None, voltage_range: None })
 }
 
