@@ -191,7 +191,11 @@ struct CellFile {
 
 pub fn load_cells(path: &Path) -> Result<Vec<Cell>, String> {
     let text = std::fs::read_to_string(path).map_err(|error| format!("{}: {error}", path.display()))?;
-    let file: CellFile = toml::from_str(&text).map_err(|error| format!("{}: {}", path.display(), error.to_string().trim()))?;
+    parse_cells(&text).map_err(|error| format!("{}: {error}", path.display()))
+}
+
+pub fn parse_cells(text: &str) -> Result<Vec<Cell>, String> {
+    let file: CellFile = toml::from_str(text).map_err(|error| error.to_string().trim().to_string())?;
     for cell in &file.cell {
         check_choice(&cell.name, "driver_off", &cell.driver_off, &["view", "enable", "none"])?;
         for (key, pair) in [("rising_fixtures", cell.rising_fixtures), ("falling_fixtures", cell.falling_fixtures)] {

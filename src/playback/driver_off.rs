@@ -1,7 +1,7 @@
 use std::fmt::Write as _;
 
 use super::iv::behavioural_subckt;
-use super::{deck_values, first_crossing, time_error_pct, Setting};
+use super::{crossing_if_any, deck_values, first_crossing, time_error_pct, Setting};
 use crate::benches::{self, render, template, State, DRIVER_OFF_EDGE, RAMP_START};
 use crate::runner::{Job, Output};
 
@@ -20,6 +20,7 @@ pub struct HizEdge {
     pub reference: f64, // seconds from the source's midpoint to the pad's
     pub model: f64,
     pub err_pct: f64,
+    pub unreached: bool, // the model never crossed mid-swing, and its crossing is the window's end
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -37,6 +38,13 @@ impl HizFigures {
     pub fn text(&self) -> String {
         let mut text = String::new();
         for edge in &self.edges {
+            if edge.unreached {
+                let _ = writeln!(
+                    text,
+                    "# driver off, pad {}: the model never crossed mid-swing within {WINDOW_NS} ns, taken at the window's end, so its figure is a lower bound",
+                    if edge.rising { "rising" } else { "falling" }
+                );
+            }
             let _ = writeln!(
                 text,
                 "# driver off, pad {} behind {R_SOURCE} ohm: t50 pad {:.1} ps model {:.1} ps ({:.3}%)",
@@ -122,8 +130,9 @@ pub fn run(setting: &Setting) -> Result<HizFigures, String> {
         let (start, end) = (pad[0], pad[pad.len() - 1]);
         let what = if rising { "rising" } else { "falling" };
         let reference = midpoint_delay(pad_time, pad, start, end).map_err(|error| format!("driver-off pad {what}: {error}"))?;
-        let found = midpoint_delay(model_time, model_pad, start, end).map_err(|error| format!("driver-off model {what}: {error}"))?;
-        edges.push(HizEdge { rising, reference, model: found, err_pct: time_error_pct(found, reference) });
+        let crossed = crossing_if_any(model_time, model_pad, 0.5 * (start + end), RAMP_START).map_err(|error| format!("driver-off model {what}: {error}"))?;
+        let found = crossed.unwrap_or(WINDOW_NS * 1e-9) - source_midpoint();
+        edges.push(HizEdge { rising, reference, model: found, err_pct: time_error_pct(found, reference), unreached: crossed.is_none() });
     }
     Ok(HizFigures::new(edges))
 }
@@ -197,7 +206,7 @@ mod tests {
 
     #[test]
     fn the_worst_edge_is_picked_in_either_order() {
-        let edge = |rising, err_pct| HizEdge { rising, reference: 200e-12, model: 200e-12, err_pct };
+        let edge = |rising, err_pct| HizEdge { rising, reference: 200e-12, model: 200e-12, err_pct, unreached: false };
         assert_eq!(HizFigures::new(vec![edge(true, 1.0), edge(false, 6.0)]).hiz_t50_err_pct, 6.0);
         assert_eq!(HizFigures::new(vec![edge(true, 6.0), edge(false, 1.0)]).hiz_t50_err_pct, 6.0);
         assert!(HizFigures::new(vec![edge(true, f64::NAN), edge(false, 1.0)]).hiz_t50_err_pct.is_nan());

@@ -37,6 +37,11 @@ pub fn time_error_pct(model: f64, reference: f64) -> f64 {
 
 /// The first time after `after` at which the waveform crosses `level`, in either direction.
 pub fn first_crossing(time: &[f64], value: &[f64], level: f64, after: f64) -> Result<f64, String> {
+    crossing_if_any(time, value, level, after)?.ok_or(format!("the waveform never crosses {level:.4} V after {after:e} s"))
+}
+
+/// The same, with None for a level the waveform never crosses; a garbled waveform fails.
+pub fn crossing_if_any(time: &[f64], value: &[f64], level: f64, after: f64) -> Result<Option<f64>, String> {
     if time.len() != value.len() || time.len() < 2 {
         return Err("the waveform has fewer than two points or columns of unequal length".to_string());
     }
@@ -54,16 +59,16 @@ pub fn first_crossing(time: &[f64], value: &[f64], level: f64, after: f64) -> Re
         (after, value[start - 1] + (value[start] - value[start - 1]) * share)
     };
     if previous.1 == level {
-        return Ok(previous.0);
+        return Ok(Some(previous.0));
     }
     for k in start..time.len() {
         let (t, v) = (time[k], value[k]);
         if (previous.1 - level) * (v - level) <= 0.0 && t > previous.0 {
-            return Ok(previous.0 + (t - previous.0) * (level - previous.1) / (v - previous.1));
+            return Ok(Some(previous.0 + (t - previous.0) * (level - previous.1) / (v - previous.1)));
         }
         previous = (t, v);
     }
-    Err(format!("the waveform never crosses {level:.4} V after {after:e} s"))
+    Ok(None)
 }
 
 /// What every kind of playback of one model at one corner needs.
@@ -326,6 +331,7 @@ mod tests {
             wave_level: 0.9,
             edge_err_pct: edge,
             voltage_err_pct: 1.0,
+            unreached: Vec::new(),
         };
         let mut edges = vec![one(true, crate::fixtures::JUDGED_LOADS[2])];
         // a miss on a load for information alone gates nothing
@@ -334,7 +340,7 @@ mod tests {
     }
 
     fn hiz(err_pct: f64) -> driver_off::HizFigures {
-        driver_off::HizFigures::new(vec![driver_off::HizEdge { rising: true, reference: 200e-12, model: 200e-12, err_pct }])
+        driver_off::HizFigures::new(vec![driver_off::HizEdge { rising: true, reference: 200e-12, model: 200e-12, err_pct, unreached: false }])
     }
 
     fn figures(iv_err_pct: f64, sink_ma: f64, source_ma: f64, p2c: (f64, f64)) -> Figures {

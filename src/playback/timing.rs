@@ -4,7 +4,7 @@ use nalgebra::{Matrix2, Vector2};
 use rayon::prelude::*;
 
 use super::iv::b_source;
-use super::{deck_values, first_crossing, time_error_pct, Setting, INPUT_MIDPOINT, WINDOWS_NS};
+use super::{crossing_if_any, deck_values, first_crossing, time_error_pct, Setting, INPUT_MIDPOINT, WINDOWS_NS};
 use crate::benches::{self, edge_inputs, render, template, State};
 use crate::fixtures::{Load, INFORMATION_LOADS, JUDGED_LOADS};
 use crate::ibis::{Model, VtTable};
@@ -238,6 +238,30 @@ pub fn level_times(time: &[f64], pad: &[f64], start: f64, end: f64) -> Result<[f
     Ok(found)
 }
 
+/// The same with None for a level the waveform never reaches; a garbled waveform fails.
+pub fn levels_reached(time: &[f64], pad: &[f64], start: f64, end: f64) -> Result<[Option<f64>; 9], String> {
+    let mut found = [None; 9];
+    for (slot, fraction) in found.iter_mut().zip(LEVELS) {
+        *slot = crossing_if_any(time, pad, start + fraction * (end - start), INPUT_MIDPOINT)?.map(|t| t - INPUT_MIDPOINT);
+    }
+    Ok(found)
+}
+
+/// A level the model never reaches is taken at the end of its last window, so
+/// its error is a lower bound, far past the bound for any load whose pad
+/// crosses well inside that window.
+pub fn at_window_end(reached: [Option<f64>; 9], window_end: f64) -> ([f64; 9], Vec<f64>) {
+    let mut unreached = Vec::new();
+    let mut times = [0.0; 9];
+    for ((slot, found), fraction) in times.iter_mut().zip(reached).zip(LEVELS) {
+        *slot = found.unwrap_or_else(|| {
+            unreached.push(fraction);
+            window_end - INPUT_MIDPOINT
+        });
+    }
+    (times, unreached)
+}
+
 /// The figures of one edge into one load.
 #[derive(Clone, Debug, PartialEq)]
 pub struct EdgeFigures {
@@ -250,6 +274,7 @@ pub struct EdgeFigures {
     pub wave_level: f64, // the fraction of the swing where wave_err_pct was found
     pub edge_err_pct: f64,
     pub voltage_err_pct: f64, // the largest difference of the pad voltages, in percent of the swing
+    pub unreached: Vec<f64>, // levels the model never reached, taken at its window's end
 }
 
 pub fn edge_time(times: &[f64; 9]) -> f64 {
@@ -274,6 +299,7 @@ pub fn compare(rising: bool, load: Load, reference: [f64; 9], model: [f64; 9], v
         wave_level,
         edge_err_pct: time_error_pct(edge_time(&model), edge_time(&reference)),
         voltage_err_pct,
+        unreached: Vec::new(),
     }
 }
 
@@ -314,6 +340,16 @@ impl TimingFigures {
         let mut text = String::new();
         for figures in &self.edges {
             let judged = if JUDGED_LOADS.contains(&figures.load) { "" } else { " (information)" };
+            if !figures.unreached.is_empty() {
+                let levels: Vec<String> = figures.unreached.iter().map(|fraction| format!("{:.0}%", 100.0 * fraction)).collect();
+                let _ = writeln!(
+                    text,
+                    "# {} into {}{judged}: the model never reached {} of the swing, taken at its window's end, so its figures are lower bounds",
+                    if figures.rising { "rise" } else { "fall" },
+                    figures.load.name(),
+                    levels.join(", ")
+                );
+            }
             let _ = writeln!(
                 text,
                 "# {} into {}{judged}: t50 pad {:.1} ps model {:.1} ps ({:.3}%), t1090 pad {:.1} ps model {:.1} ps ({:.3}%), worst level {:.0}% ({:.3}%), voltage {:.3}% of the swing",
@@ -449,19 +485,24 @@ pub fn play_model(setting: &Setting, rising: bool, load: Load, subckt: &(String,
 
 /// Each edge of the model into each of `loads`, against the transistor pad.
 pub fn run_loads(setting: &Setting, loads: &[Load]) -> Result<TimingFigures, String> {
+    run_edges(setting, &[true, false], loads)
+}
+
+/// The edges asked for (true for rising) into each of `loads`.
+pub fn run_edges(setting: &Setting, edges: &[bool], loads: &[Load]) -> Result<TimingFigures, String> {
     // COEFFICIENTS AND DECKS
-    let subckts = [edge_subckt(setting, true)?, edge_subckt(setting, false)?];
+    let mut subckts = Vec::new();
+    for &rising in edges {
+        subckts.push((rising, edge_subckt(setting, rising)?));
+    }
 
     // PAIRS OF RUNS
-    let pairs: Vec<Pair> = [true, false]
-        .into_iter()
-        .flat_map(|rising| loads.iter().map(move |&load| Pair { rising, load }))
-        .collect();
+    let pairs: Vec<Pair> = edges.iter().flat_map(|&rising| loads.iter().map(move |&load| Pair { rising, load })).collect();
     let figures: Vec<Result<EdgeFigures, String>> = setting.runner.pool().install(|| {
         pairs
             .par_iter()
             .map(|pair| {
-                let (setup, name) = &subckts[if pair.rising { 0 } else { 1 }];
+                let (_, (setup, name)) = subckts.iter().find(|(rising, _)| *rising == pair.rising).expect("a subcircuit of each edge");
                 run_pair(setting, pair, setup, name)
             })
             .collect()
@@ -471,26 +512,41 @@ pub fn run_loads(setting: &Setting, loads: &[Load]) -> Result<TimingFigures, Str
 }
 
 fn run_pair(setting: &Setting, pair: &Pair, setup: &String, name: &String) -> Result<EdgeFigures, String> {
-    let what = format!("{} into {}", if pair.rising { "rise" } else { "fall" }, pair.load.name());
+    let what = format!("{}/{} {} into {}", setting.cell.name, setting.corner.name, if pair.rising { "rise" } else { "fall" }, pair.load.name());
+
+    // REFERENCE
+    // The first window in which the transistor pad crosses every level.
+    let mut found = None;
     let mut last_error = String::new();
     for window in WINDOWS_NS {
-        let jobs = [edge_job(setting, pair.rising, pair.load, window, Side::Pad)?, edge_job(setting, pair.rising, pair.load, window, Side::Model(setup, name))?];
-        let mut results = setting.runner.run_all(&jobs).into_iter();
-        let reference = read_record(results.next().expect("two runs"))?;
-        let model = read_record(results.next().expect("two runs"))?;
-        let (start, end) = (reference.pad[0], reference.settled);
-        let times = level_times(&reference.time, &reference.pad, start, end)
-            .map_err(|error| format!("pad: {error}"))
-            .and_then(|found| Ok((found, level_times(&model.time, &model.pad, start, end).map_err(|error| format!("model: {error}"))?)));
-        match times {
-            Ok((reference_times, model_times)) => {
-                let voltage = voltage_error_pct((&reference.time, &reference.pad), (&model.time, &model.pad), end - start)?;
-                return Ok(compare(pair.rising, pair.load, reference_times, model_times, voltage));
+        let reference = read_record(setting.runner.run(&edge_job(setting, pair.rising, pair.load, window, Side::Pad)?))?;
+        match level_times(&reference.time, &reference.pad, reference.pad[0], reference.settled) {
+            Ok(times) => {
+                found = Some((window, reference, times));
+                break;
             }
             Err(error) => last_error = error,
         }
     }
-    Err(format!("{}/{} {what}: {last_error} within {} ns", setting.cell.name, setting.corner.name, WINDOWS_NS[WINDOWS_NS.len() - 1]))
+    let (reference_window, reference, reference_times) = found.ok_or(format!("{what}: pad: {last_error} within {} ns", WINDOWS_NS[WINDOWS_NS.len() - 1]))?;
+    let (start, end) = (reference.pad[0], reference.settled);
+
+    // MODEL
+    // From the reference's window, doubled while a level is not reached.
+    let mut played = None;
+    for window in WINDOWS_NS.into_iter().filter(|&window| window >= reference_window) {
+        let model = read_record(setting.runner.run(&edge_job(setting, pair.rising, pair.load, window, Side::Model(setup, name))?))?;
+        let reached = levels_reached(&model.time, &model.pad, start, end).map_err(|error| format!("{what}: model: {error}"))?;
+        let complete = reached.iter().all(Option::is_some);
+        played = Some((window, model, reached));
+        if complete {
+            break;
+        }
+    }
+    let (window, model, reached) = played.expect("the reference's window is one of the windows");
+    let (model_times, unreached) = at_window_end(reached, window * 1e-9);
+    let voltage = voltage_error_pct((&reference.time, &reference.pad), (&model.time, &model.pad), end - start)?;
+    Ok(EdgeFigures { unreached, ..compare(pair.rising, pair.load, reference_times, model_times, voltage) })
 }
 
 // TESTS
@@ -719,6 +775,27 @@ mod tests {
         let model = level_times(&time, &falling, 0.0, 3.3).unwrap();
         let figures = compare(true, JUDGED_LOADS[1], reference, model, 0.0);
         assert!(figures.t50_err_pct.is_finite() && figures.t50_err_pct > 5.0, "{}", figures.t50_err_pct);
+    }
+
+    #[test]
+    fn a_model_that_settles_short_of_a_level_gets_a_finite_figure_past_the_bound() {
+        // the model settles at 85% of the pad's swing, so 90% is never reached
+        let time: Vec<f64> = (0..=200).map(|k| k as f64 * 100e-12).collect();
+        let pad: Vec<f64> = time.iter().map(|&t| 3.3 * smooth(t, 50e-12, 2e-9)).collect();
+        let model: Vec<f64> = time.iter().map(|&t| 0.85 * 3.3 * smooth(t, 50e-12, 2e-9)).collect();
+        let reference = level_times(&time, &pad, 0.0, 3.3).unwrap();
+        let reached = levels_reached(&time, &model, 0.0, 3.3).unwrap();
+        assert!(reached[..8].iter().all(Option::is_some) && reached[8].is_none());
+        let (times, unreached) = at_window_end(reached, 20e-9);
+        assert_eq!(unreached, [0.9]);
+        let figures = compare(true, JUDGED_LOADS[1], reference, times, 0.0);
+        assert!(figures.wave_err_pct.is_finite() && figures.wave_err_pct > 5.0, "{}", figures.wave_err_pct);
+        assert!(figures.edge_err_pct.is_finite() && figures.edge_err_pct > 5.0, "{}", figures.edge_err_pct);
+
+        // a garbled model waveform still fails
+        let mut garbled = model.clone();
+        garbled[50] = f64::NAN;
+        assert!(levels_reached(&time, &garbled, 0.0, 3.3).is_err());
     }
 
     #[test]
