@@ -381,6 +381,70 @@ written here with the run or test that found it.
      - ``misses_just_past_each_bound_and_not_just_inside`` (a miss on an
        information load gates nothing)
 
+A review of the timing and driver-off playback by a reader with no part in it
+found five more, each shown with a run or a test in a clone of 754d0d5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - no.
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - T7
+     - A model that never reached one of the transistor pad's levels made the
+       whole bench exit with an error, so its I-V figures were lost too. With
+       the ``pullup_against_ground`` patch, Out4mA at typ printed only "fall
+       into 1 pF: model: 10% of the swing: the waveform never crosses 2.9700 V",
+       and the row that fault names had no value: a crash, which is no catch.
+     - high
+     - A level the model never reaches within its last window (160 ns for the
+       edges, 10 ns for the driver-off decks) is taken at that window's end.
+       The figure is then a lower bound, finite and far past the bound, and the
+       bench says so on a comment line. A garbled waveform still fails.
+     - ``a_model_that_settles_short_of_a_level_gets_a_finite_figure_past_the_bound``
+       (src/playback/timing.rs); the ``pullup_against_ground`` fault in CI
+   * - T8
+     - The rewrite of ``cells.toml`` ended a cell at the next line that was
+       exactly ``[[cell]]``. A header with a comment gave the next cell this
+       cell's pairs, a value over several lines left its tail behind, and keys
+       above ``name`` were written twice.
+     - medium
+     - A cell runs from its table header to the next header, a key's value to
+       its closing bracket, and the new text is read back and must hold the
+       chosen pairs before it is written.
+     - ``the_record_holds_in_other_layouts`` (src/tuning.rs)
+   * - T9
+     - With the C_comp current left in the waveforms (the solve given 0 F) and
+       the deck's C_comp kept, Out4mA at typ still passed every row (t50 1.54,
+       wave 2.32, edge 4.25, hiz 1.21): the judged loads dwarf 0.1 pF, and the
+       deck form of the fault is what ``hiz_t50_err_pct`` sees.
+     - low
+     - A third fault plants this form, and the test that plays a model made
+       with 2 pF of C_comp back into its own fixtures must fail on it (16.2%
+       off at 10% of the swing).
+     - ``[[fault]] c_comp_left_in_the_waveforms``
+   * - T10
+     - When only the model lacked a level, both decks ran again at every doubled
+       window, so the transistor deck of Out4mA ran at 80 ns and 160 ns at min.
+     - low
+     - The transistor deck doubles its window until it crosses every level, and
+       the model's deck starts from that window and doubles on its own.
+     - the build of 754d0d5's successor in CI (run times in
+       ``doc/measurements.rst``)
+   * - T11
+     - A fixture pair that failed on one edge was dropped from the other edge's
+       ranking, and ``plivet fixtures --cell X`` rewrote ``doc/fixtures.txt``
+       with X alone.
+     - low
+     - Each edge is tuned on its own runs, and only a run over every driver cell
+       writes the report. Neither changed the choice: 40 of 40 pairs played on
+       every edge.
+     - the run of ``plivet fixtures`` in a clone of 64574ca
+       (``doc/measurements.rst``)
+
 Two hazards of the plan are handled in every deck and have no row of their own:
 the diode cards (``spice/diode_fix.lib``, measured in ``doc/diode_fix.rst`` and
 compared with the kit's cards by ``diode_fix_is_the_kit_cards_less_nbv``) and the

@@ -96,3 +96,7 @@ runs of each edge and corner and 3600 behavioural runs on the tuning loads are
 most of it. With the V-t runs in the cache, the first run with the tables at
 0.05% of the swing (code of bb9d202, every pair played again) took 1 min 32 s,
 and the run of 7f53a0a that recorded the choice found every run in the cache.
+A run in a clone of commit 64574ca (each edge tuned on its own runs, and the
+model's window doubled on its own) with the same cache made the same choice
+with the same worst figures for every cell and edge; only the commit in the
+comments of ``cells.toml`` changed, and the clone's file was not kept.

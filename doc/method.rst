@@ -218,8 +218,12 @@ edge and drive the same load. An operating point with c2p at its final level
 gives the transistor pad's settled level, and the swing runs from the pad's
 first point to it. Each level (10%, 20% ... 90% of that swing) is timed from
 c2p's 50% point (10 ps) to its first crossing after it in either direction, so a
-model that switches the wrong way gives a finite figure. The window starts at
-20 ns and doubles at most three times until both decks cross every level.
+model that switches the wrong way gives a finite figure. The transistor deck's
+window starts at 20 ns and doubles at most three times until the pad crosses
+every level, and the model's deck starts from that window and doubles on its
+own. A level the model never reaches within 160 ns is taken at the window's
+end, so its figure is a lower bound and far past the bound, and the bench says
+so on a comment line. The driver-off decks do the same at their 10 ns window.
 
 ===================  ==================================================  ===========
 figure               definition                                          bound
@@ -256,10 +260,10 @@ different voltages: 40 pairs. The command runs the V-t bench into all eleven
 fixtures at the three corners, writes one file for each pair, plays every pair
 back into the tuning loads (75 ohm to Vcc/2, 2 pF and 5 pF), and keeps the pair
 whose largest t50, wave or edge error over the three loads and three corners is
-least. It never plays a judged load. Its report is ``doc/fixtures.txt``. The
-command took 8 min 48 s on 8 cores for the five driver cells (run of 46181c6
-with the V-t runs of a5e615a in the cache, whose own first run took the same
-runs). CI does not run it.
+least. Each edge is scored on its own runs, and it never plays a judged load.
+A run over every driver cell writes its report to ``doc/fixtures.txt``, and
+the choice in ``cells.toml`` names the commit it was made at (7f53a0a). The
+run times are in ``doc/measurements.rst``. CI does not run it.
 
 Kit delays
 ~~~~~~~~~~

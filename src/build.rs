@@ -60,10 +60,17 @@ pub fn settling_window(first: f64, doublings: u32, mut settled: impl FnMut(f64) 
 }
 
 pub fn characterise(project: &Project, runner: &Runner) -> (Vec<(Cell, Vec<CornerData>)>, Vec<Failure>) {
+    // Every cell at once, so a cell's last runs don't leave the pool idle.
+    let found: Vec<Result<Vec<CornerData>, Vec<String>>> = runner.pool().install(|| {
+        project
+            .cells
+            .par_iter()
+            .map(|cell| EdgeBench::of(cell).map_err(|error| vec![error]).and_then(|edges| characterise_cell(project, runner, cell, &edges)))
+            .collect()
+    });
     let mut done = Vec::new();
     let mut failures = Vec::new();
-    for cell in &project.cells {
-        let found = EdgeBench::of(cell).map_err(|error| vec![error]).and_then(|edges| characterise_cell(project, runner, cell, &edges));
+    for (cell, found) in project.cells.iter().zip(found) {
         match found {
             Ok(data) => done.push((cell.clone(), data)),
             Err(messages) => failures.extend(messages.into_iter().map(|message| Failure { cell: cell.name.clone(), message })),
