@@ -1,6 +1,6 @@
 # plivet
 
-Plivet writes IBIS models for the IHP sg13g2 IO pads from its own ngspice runs of the kit's netlists, and plays each written model back against the transistor pad. The model file is `build/ibis/sg13g2_io.ibs`, with typ, min and max columns, for sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA, sg13g2_IOPadOut30mA, sg13g2_IOPadTriOut16mA, sg13g2_IOPadInOut30mA and sg13g2_IOPadIn. A model that misses a playback figure at any corner is left out of that file and named by the build; every model is also in `build/ibis/candidate/sg13g2_io.ibs`, which the sign-off plays back.
+Plivet writes IBIS models for the IHP sg13g2 IO pads from its own ngspice runs of the kit's netlists, and plays each written model back against the transistor pad. The model file is `build/ibis/sg13g2_io.ibs`, with typ, min and max columns, for sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA, sg13g2_IOPadOut30mA, sg13g2_IOPadTriOut16mA, sg13g2_IOPadInOut30mA and sg13g2_IOPadIn. A model that misses a playback figure at any corner is left out of that file and named by the build; every model is also in `build/ibis/candidate/sg13g2_io.ibs`, which the sign-off plays back. Today the delivered file holds sg13g2_IOPadOut4mA and sg13g2_IOPadIn: the other four driver models miss the timing bounds on their gate-limited falling edges, and `signoff/pending` lists each with its figures (`doc/timing_misses.rst`).
 
 ## Commands
 
@@ -25,7 +25,7 @@ and as the `peer` bench of `signoff/plivet.toml`.
 
 The timing playback solves the switching coefficients of each edge from the two waveforms the file holds for it, and plays each driver model into 50 ohm to Vcc/2, 1 pF and 10 pF against the transistor pad. The two fixtures of each edge were chosen per cell by `plivet fixtures` on loads that nothing judges (75 ohm to Vcc/2, 2 pF and 5 pF) and are recorded in `cells.toml`; CI does not rerun it (8 to 9 minutes on 8 cores). `plivet liberty --ibis FILE` compares the c2p-to-pad delays of every driver model into 1 pF and 10 pF with the kit's IO Liberty at each corner and prints the median and worst error.
 
-`plivet playback --cell CELL --corner CORNER` runs under `signoff`, which gives it the kit's header and netlist. Three commands make the measurements of `doc/`: `plivet diode-fix` (the diode workaround, `doc/diode_fix.rst`), `plivet substrate-tie` (the `sub!` tie of the In pad, `doc/substrate_tie.rst`) and `plivet drive-strength` (the transistor pads at the kit's drive-strength conditions, `doc/kit_reference.rst`).
+`plivet playback --cell CELL --corner CORNER` runs under `signoff`, which gives it the kit's header and netlist. Four commands make the measurements of `doc/`: `plivet diode-fix` (the diode workaround, `doc/diode_fix.rst`), `plivet substrate-tie` (the `sub!` tie of the In pad, `doc/substrate_tie.rst`), `plivet drive-strength` (the transistor pads at the kit's drive-strength conditions, `doc/kit_reference.rst`) and `plivet gate-timing --cell CELL --corner CORNER` (when the output gates switch on each playback load, `doc/timing_misses.rst`).
 
 ## Tools the project needs
 
@@ -56,7 +56,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/plivet.toml` is sig
 
 | path | contents |
 | --- | --- |
-| `src/main.rs` | commands build, playback, fixtures, liberty, check, dump, diode-fix, substrate-tie and drive-strength |
+| `src/main.rs` | commands build, playback, fixtures, liberty, check, dump, diode-fix, substrate-tie, drive-strength and gate-timing |
 | `src/project.rs` | the project: kit, corners, cells, build folders and the runner |
 | `src/kit.rs` | kit paths, corners, cells and their kit ports, netlist closure, driver-off view |
 | `src/benches.rs`, `decks/` | bench definitions and SPICE deck templates |
