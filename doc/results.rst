@@ -1,8 +1,9 @@
 Results
 =======
 
-Figures of ``signoff run signoff/plivet.toml --only spec`` on commit 754d0d5
-(the fixtures of f301fb8), 2026-12-20. signoff plays back the candidate file,
+Figures of signoff's spec rows in ``.ci/run`` on a clean clone of commit
+9465ac5, 2026-12-20 (35 of 35 rows passed); ``signoff run --only spec`` on
+commit 754d0d5 printed the same figures to the last digit. signoff plays back the candidate file,
 ``build/ibis/candidate/sg13g2_io.ibs``, which holds all six models. The build's
 own playback of the same file printed the same figures on the judged loads.
 sg13g2_IOPadOut4mA and sg13g2_IOPadIn reached ``build/ibis/sg13g2_io.ibs``. The
