@@ -174,7 +174,8 @@ pub fn reference_setup(project: &Project, cell: &Cell, files: &ReferenceFiles, w
     if cell.driver_off == "view" {
         let view = kit::driver_off_view(subckt)?;
         let path = work.join("driver_off_view.spi");
-        let text = format!("* {} driver-off view, derived by plivet from {}\n{}", cell.name, files.netlist.display(), view.text());
+        // The text names no path, so the run's cache key holds no project root.
+        let text = format!("* {} driver-off view, derived by plivet from the netlist of this deck\n{}", cell.name, view.text());
         std::fs::write(&path, text).map_err(|error| format!("{}: {error}", path.display()))?;
         let _ = writeln!(setup, ".include \"{}\"", path.display());
     }
@@ -409,6 +410,25 @@ mod tests {
         assert_eq!(misses(&cell, &typ, &without), ["no receiver figures"]);
         without.iv.sink_ma = None;
         assert_eq!(misses(&receiver_cell(false, Some(30.0)), &typ, &without), ["no sink_ma"]);
+    }
+
+    #[test]
+    fn the_driver_off_view_names_no_project_path() {
+        // the cache key hashes each included file as it is, so a path in it would
+        // give every copy of the project its own transistor runs
+        let project = Project::open(Path::new(env!("CARGO_MANIFEST_DIR"))).unwrap();
+        let cell = project.cells.iter().find(|cell| cell.driver_off == "view").unwrap();
+        let mut texts = Vec::new();
+        for copy in ["first_copy", "second_copy"] {
+            let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("target/tmp/driver_off_view").join(copy);
+            std::fs::create_dir_all(&folder).unwrap();
+            let files = ReferenceFiles::own(&project, &project.corners[0], &folder.join("reference")).unwrap();
+            reference_setup(&project, cell, &files, &folder).unwrap();
+            let text = std::fs::read_to_string(folder.join("driver_off_view.spi")).unwrap();
+            assert!(!text.contains(env!("CARGO_MANIFEST_DIR")), "{}", text.lines().next().unwrap());
+            texts.push(text);
+        }
+        assert_eq!(texts[0], texts[1]);
     }
 
     #[test]
