@@ -445,6 +445,30 @@ found five more, each shown with a run or a test in a clone of 754d0d5.
      - the run of ``plivet fixtures`` in a clone of 64574ca
        (``doc/measurements.rst``)
 
+One more came from the CI run of 9465ac5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - no.
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - T12
+     - The driver-off view that the transistor deck includes named the netlist
+       it came from by its path under the project root. The cache hashes each
+       included file as it is, so every copy of the project (signoff's fault
+       copies, the scratch builds of the tests) ran the Out pads' transistor
+       decks again: in the fault copy of ``pullup_against_ground``, Out4mA's
+       pad decks ran fresh while the TriOut and InOut cells' came from the
+       cache.
+     - low
+     - The view's text names no path. The plan's rule that a cache key holds no
+       absolute project root now covers the included files too.
+     - ``the_driver_off_view_names_no_project_path`` (src/playback/mod.rs)
+
 Two hazards of the plan are handled in every deck and have no row of their own:
 the diode cards (``spice/diode_fix.lib``, measured in ``doc/diode_fix.rst`` and
 compared with the kit's cards by ``diode_fix_is_the_kit_cards_less_nbv``) and the
