@@ -461,9 +461,9 @@ One more came from the CI run of 9465ac5.
        it came from by its path under the project root. The cache hashes each
        included file as it is, so every copy of the project (signoff's fault
        copies, the scratch builds of the tests) ran the Out pads' transistor
-       decks again: in the fault copy of ``pullup_against_ground``, Out4mA's
-       pad decks ran fresh while the TriOut and InOut cells' came from the
-       cache.
+       decks again: in the fault copy of ``pullup_against_ground``, the pad
+       decks of Out4mA and Out16mA ran fresh (until the run was stopped), while
+       those of TriOut16mA, InOut30mA and In came from the cache.
      - low
      - The view's text names no path. The plan's rule that a cache key holds no
        absolute project root now covers the included files too.
