@@ -428,12 +428,7 @@ pub fn build(project: &Project) -> Result<Summary, String> {
             })
             .collect()
     });
-    let mut figures = figures.into_iter();
-    let corner_count = project.corners.len();
-    let mut played = std::iter::from_fn(|| {
-        let chunk: Vec<Result<playback::Figures, String>> = figures.by_ref().take(corner_count).collect();
-        (!chunk.is_empty()).then_some(chunk)
-    });
+    let mut played = figures.chunks(project.corners.len());
     let mut passing = Vec::new();
     for model in models {
         let cell = project.cells.iter().find(|cell| cell.name == model.name).expect("a model is a cell's");
