@@ -198,7 +198,7 @@ pub fn gate_timing(project: &Project, cell_name: &str, corner_name: &str) -> Res
     }
     let work = project.build.join("measure/gate_timing").join(&cell.name).join(&corner.name);
     let files = playback::ReferenceFiles::own(project, corner, &work)?;
-    let reference = playback::reference_setup(project, cell, &files, &work)?;
+    let reference = playback::reference_setup(project, cell, &files)?;
     // no table of the model is read, only the transistor deck is run
     let model = crate::ibis::Model {
         temperature_range: crate::ibis::Typed::typ_only(corner.temp),

@@ -94,7 +94,7 @@ fn choose_cell(project: &Project, runner: &Runner, cell: &Cell) -> Result<CellCh
     for corner in &project.corners {
         let work = folder.join("reference").join(&corner.name);
         let files = ReferenceFiles::own(project, corner, &work)?;
-        references.push(playback::reference_setup(project, cell, &files, &work)?);
+        references.push(playback::reference_setup(project, cell, &files)?);
     }
     let cases: Vec<(usize, &Corner, bool)> = (0..all.len())
         .flat_map(|index| project.corners.iter().flat_map(move |corner| [true, false].map(|rising| (index, corner, rising))))

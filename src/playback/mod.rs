@@ -160,26 +160,67 @@ fn read_netlist(path: &Path, depth: usize) -> Result<String, String> {
 }
 
 /// The setup lines of the transistor deck: the diode fix ahead of the header,
-/// the netlist, and the driver-off view derived from that netlist.
-pub fn reference_setup(project: &Project, cell: &Cell, files: &ReferenceFiles, work: &Path) -> Result<String, String> {
-    let netlist = Netlist::parse(&read_netlist(&files.netlist, 0)?)?;
+/// the netlist, and the driver-off view derived from that netlist. Each is
+/// included from a copy named by its content, so the deck, and so its cache
+/// key, is the same wherever signoff or the build put the originals.
+pub fn reference_setup(project: &Project, cell: &Cell, files: &ReferenceFiles) -> Result<String, String> {
+    let whole = read_netlist(&files.netlist, 0)?;
+    let netlist = Netlist::parse(&whole)?;
     let subckt = netlist.get(&cell.name).ok_or(format!("cell {} is not in {}", cell.name, files.netlist.display()))?;
+    let header = std::fs::read_to_string(&files.header).map_err(|error| format!("{}: {error}", files.header.display()))?;
+    let header = absolute_includes(&header, files.header.parent().unwrap_or(Path::new(".")));
 
     let mut setup = format!(
         ".include \"{}\"\n.include \"{}\"\n.global sub!\n.include \"{}\"\n",
         project.root.join("spice/diode_fix.lib").display(),
-        files.header.display(),
-        files.netlist.display()
+        content_copy(project, &header, "header.spice")?.display(),
+        content_copy(project, &whole, "netlist.spi")?.display()
     );
     if cell.driver_off == "view" {
         let view = kit::driver_off_view(subckt)?;
-        let path = work.join("driver_off_view.spi");
-        // The text names no path, so the run's cache key holds no project root.
         let text = format!("* {} driver-off view, derived by plivet from the netlist of this deck\n{}", cell.name, view.text());
-        std::fs::write(&path, text).map_err(|error| format!("{}: {error}", path.display()))?;
-        let _ = writeln!(setup, ".include \"{}\"", path.display());
+        let _ = writeln!(setup, ".include \"{}\"", content_copy(project, &text, "view.spi")?.display());
     }
     Ok(setup)
+}
+
+/// The lines of a header with each relative .lib or .include path made absolute.
+fn absolute_includes(text: &str, folder: &Path) -> String {
+    let mut whole = String::new();
+    for line in text.lines() {
+        let lower = line.trim_start().to_ascii_lowercase();
+        let mut words: Vec<String> = line.split_whitespace().map(str::to_string).collect();
+        let is_include = lower.starts_with(".include") || lower.starts_with(".inc ") || lower.starts_with(".lib ");
+        if is_include && words.len() >= 2 {
+            let target = words[1].trim_matches(['"', '\'']).to_string();
+            if !Path::new(&target).is_absolute() {
+                words[1] = format!("\"{}\"", folder.join(&target).display());
+                whole.push_str(&words.join(" "));
+                whole.push('\n');
+                continue;
+            }
+        }
+        whole.push_str(line);
+        whole.push('\n');
+    }
+    whole
+}
+
+/// A copy of `text` in build/reference, named by a digest of its content.
+fn content_copy(project: &Project, text: &str, suffix: &str) -> Result<PathBuf, String> {
+    use sha2::{Digest, Sha256};
+    let digest = Sha256::digest(text.as_bytes());
+    let name: String = digest.iter().take(12).map(|byte| format!("{byte:02x}")).collect();
+    let folder = project.build.join("reference");
+    std::fs::create_dir_all(&folder).map_err(|error| format!("{}: {error}", folder.display()))?;
+    let path = folder.join(format!("{name}.{suffix}"));
+    if !path.exists() {
+        // written aside and renamed, so a reader never sees half a file
+        let temporary = folder.join(format!(".{name}.{suffix}.{}", std::process::id()));
+        std::fs::write(&temporary, text).map_err(|error| format!("{}: {error}", temporary.display()))?;
+        std::fs::rename(&temporary, &path).map_err(|error| format!("{}: {error}", path.display()))?;
+    }
+    Ok(path)
 }
 
 /// The template values every playback deck shares.
@@ -256,7 +297,7 @@ pub fn playback(
 ) -> Result<Figures, String> {
     let (model, column, vcc) = read_model(cell, corner, ibis_path)?;
     std::fs::create_dir_all(work).map_err(|error| format!("{}: {error}", work.display()))?;
-    let reference = reference_setup(project, cell, files, work)?;
+    let reference = reference_setup(project, cell, files)?;
     let setting = Setting { project, runner, cell, corner, model: &model, column, vcc, reference: Some(reference) };
 
     let iv = iv::run(&setting)?;
@@ -413,22 +454,32 @@ mod tests {
     }
 
     #[test]
-    fn the_driver_off_view_names_no_project_path() {
-        // the cache key hashes each included file as it is, so a path in it would
-        // give every copy of the project its own transistor runs
+    fn the_transistor_deck_is_the_same_wherever_its_files_lie() {
+        // the cache key hashes the deck and each included file as they are, so
+        // a path in either would give every copy of the project its own runs
         let project = Project::open(Path::new(env!("CARGO_MANIFEST_DIR"))).unwrap();
-        let cell = project.cells.iter().find(|cell| cell.driver_off == "view").unwrap();
-        let mut texts = Vec::new();
-        for copy in ["first_copy", "second_copy"] {
-            let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("target/tmp/driver_off_view").join(copy);
-            std::fs::create_dir_all(&folder).unwrap();
-            let files = ReferenceFiles::own(&project, &project.corners[0], &folder.join("reference")).unwrap();
-            reference_setup(&project, cell, &files, &folder).unwrap();
-            let text = std::fs::read_to_string(folder.join("driver_off_view.spi")).unwrap();
-            assert!(!text.contains(env!("CARGO_MANIFEST_DIR")), "{}", text.lines().next().unwrap());
-            texts.push(text);
+        for cell in &project.cells {
+            let mut setups = Vec::new();
+            for copy in ["first_copy", "second_copy"] {
+                let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("target/tmp/reference_copies").join(copy);
+                let files = ReferenceFiles::own(&project, &project.corners[0], &folder).unwrap();
+                setups.push(reference_setup(&project, cell, &files).unwrap());
+            }
+            assert_eq!(setups[0], setups[1], "{}", cell.name);
+            assert!(!setups[0].contains("first_copy"), "{}", setups[0]);
+            for line in setups[0].lines().filter(|line| line.starts_with(".include")) {
+                let path = line.trim_start_matches(".include").trim().trim_matches('"');
+                let text = std::fs::read_to_string(path).unwrap();
+                assert!(!text.contains("first_copy") && !text.contains("target/tmp"), "{path}");
+            }
         }
-        assert_eq!(texts[0], texts[1]);
+    }
+
+    #[test]
+    fn a_relative_include_of_a_header_is_made_absolute() {
+        let text = ".lib models/corner.lib mos_tt\n.include \"/abs/x.lib\"\n.temp 25\n";
+        let made = absolute_includes(text, Path::new("/nokit/header"));
+        assert_eq!(made, ".lib \"/nokit/header/models/corner.lib\" mos_tt\n.include \"/abs/x.lib\"\n.temp 25\n");
     }
 
     #[test]
@@ -438,9 +489,9 @@ mod tests {
         std::fs::create_dir_all(&folder).unwrap();
         let files = ReferenceFiles::own(&project, &project.corners[1], &folder).unwrap();
         for cell in &project.cells {
-            let setup = reference_setup(&project, cell, &files, &folder).unwrap();
+            let setup = reference_setup(&project, cell, &files).unwrap();
             let global = setup.find(".global sub!").unwrap();
-            let netlist = setup.find(&files.netlist.display().to_string()).unwrap();
+            let netlist = setup.find(".netlist.spi").unwrap();
             assert!(global < netlist, "{}", cell.name);
         }
     }
