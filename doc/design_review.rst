@@ -465,9 +465,17 @@ One more came from the CI run of 9465ac5.
        decks of Out4mA and Out16mA ran fresh (until the run was stopped), while
        those of TriOut16mA, InOut30mA and In came from the cache.
      - low
-     - The view's text names no path. The plan's rule that a cache key holds no
-       absolute project root now covers the included files too.
-     - ``the_driver_off_view_names_no_project_path`` (src/playback/mod.rs)
+     - The view's text names no path. signoff also writes its header and
+       netlist in a folder of each run (a fault's run has its own), so the
+       transistor deck includes the header, the netlist and the view from
+       copies in ``build/reference`` named by a digest of their content. The
+       deck is then the same wherever the originals lie, and signoff's fault
+       runs take the spec run's transistor runs from the cache. The plan's rule
+       that a cache key holds no absolute project root now covers the included
+       files too.
+     - ``the_transistor_deck_is_the_same_wherever_its_files_lie``,
+       ``a_relative_include_of_a_header_is_made_absolute``
+       (src/playback/mod.rs)
 
 Two hazards of the plan are handled in every deck and have no row of their own:
 the diode cards (``spice/diode_fix.lib``, measured in ``doc/diode_fix.rst`` and

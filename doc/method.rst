@@ -194,6 +194,12 @@ with a table miss. signoff runs the same
 playback on the candidate file with its own header and netlist, so the error of
 a cell left out is still measured.
 
+The transistor deck includes signoff's header and netlist, and the driver-off
+view derived from that netlist, from copies in ``build/reference`` named by a
+digest of their content. signoff writes its files in a folder of each run, and
+the copies keep the deck, and so its cache key, the same in every run and in
+every fault copy of the project.
+
 The figures of each cell and corner are in ``doc/results.rst``.
 
 Timing playback
