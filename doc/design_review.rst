@@ -476,6 +476,18 @@ One more came from the CI run of 9465ac5.
      - ``the_transistor_deck_is_the_same_wherever_its_files_lie``,
        ``a_relative_include_of_a_header_is_made_absolute``
        (src/playback/mod.rs)
+   * - T13
+     - Each fault copy rebuilt every cell: the driver-length fault ran the
+       characterisation of all six cells again, and the swapped-pullup fault
+       played all five broken driver models out to 160 ns, though each row a
+       fault must fail judges one cell. In the CI run of 9d9d6c8 these two
+       builds were still running 10 minutes after the spec rows had passed.
+     - medium
+     - ``plivet build --cell CELL`` builds the named cells alone, and each
+       ``[[fault]]`` builds the cell its row judges (Out4mA, or the In pad for
+       the C_comp fault). The clean project is still built whole by CI.
+     - ``only_keeps_the_named_cells_and_refuses_an_unknown_one``
+       (src/project.rs); the fault rows of the final CI run
 
 Two hazards of the plan are handled in every deck and have no row of their own:
 the diode cards (``spice/diode_fix.lib``, measured in ``doc/diode_fix.rst`` and

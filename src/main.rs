@@ -21,7 +21,11 @@ struct Arguments {
 #[derive(Subcommand)]
 enum Command {
     /// Simulate every cell at every corner and write build/ibis/sg13g2_io.ibs
-    Build,
+    Build {
+        /// Build these cells alone (a planted fault's copy needs only the cell its row judges)
+        #[arg(long)]
+        cell: Vec<String>,
+    },
     /// Play a written model back against the transistor pad and print its figures
     Playback {
         #[arg(long)]
@@ -83,7 +87,7 @@ fn main() -> ExitCode {
     };
 
     match arguments.command {
-        Command::Build => match build::build(&project) {
+        Command::Build { cell } => match project.only(&cell).and_then(|project| build::build(&project)) {
             Ok(summary) => {
                 print!("{}", summary.text);
                 if summary.failed { ExitCode::FAILURE } else { ExitCode::SUCCESS }

@@ -24,6 +24,20 @@ impl Project {
         Ok(Project { root: root.to_path_buf(), build: root.join("build"), kit, corners, cells })
     }
 
+    /// The project with the named cells alone; no name keeps every cell.
+    pub fn only(self, names: &[String]) -> Result<Project, String> {
+        if names.is_empty() {
+            return Ok(self);
+        }
+        for name in names {
+            if !self.cells.iter().any(|cell| &cell.name == name) {
+                return Err(format!("cell {name} is not in cells.toml"));
+            }
+        }
+        let cells = self.cells.into_iter().filter(|cell| names.contains(&cell.name)).collect();
+        Ok(Project { cells, ..self })
+    }
+
     pub fn netlist_path(&self, cell: &Cell) -> PathBuf {
         self.build.join("netlists").join(format!("{}.spi", cell.name))
     }
@@ -68,5 +82,24 @@ impl Project {
 
     pub fn context<'a>(&'a self, cell: &'a Cell, corner: &'a Corner) -> Context<'a> {
         Context { root: &self.root, kit: &self.kit, cell, corner, netlist: self.netlist_path(cell) }
+    }
+}
+
+// TESTS
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn only_keeps_the_named_cells_and_refuses_an_unknown_one() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let all = Project::open(root).unwrap().cells.len();
+        assert_eq!(Project::open(root).unwrap().only(&[]).unwrap().cells.len(), all);
+        let names = ["sg13g2_IOPadIn".to_string()];
+        let one = Project::open(root).unwrap().only(&names).unwrap();
+        assert_eq!(one.cells.iter().map(|cell| cell.name.as_str()).collect::<Vec<_>>(), ["sg13g2_IOPadIn"]);
+        let unknown = Project::open(root).unwrap().only(&["nokit".to_string()]);
+        assert!(unknown.err().is_some_and(|error| error.contains("nokit")));
     }
 }

@@ -11,6 +11,8 @@ On a fresh machine with the kit under `$PDK_ROOT` (`ihp-sg13g2`) and ngspice 45 
 | build the models | `cargo run --release -- build` |
 | pass the tests | `tests/peer/setup.sh && cargo test --release` |
 
+`plivet build --cell CELL` (repeatable) builds the named cells alone, as the planted faults' copies do for the cell whose row they must fail.
+
 `tests/peer/setup.sh` makes the Python venv `build/peer-venv` with pyibis-ami 10.1.0 (from PyPI) for the peer parse, and does nothing when it is already there.
 
 `plivet check FILE` checks an IBIS file against the project's rules (row limits, the span of each table at each column's Vcc, clamps off at 0 V, a monotonic pin current in each driver state, V-t end points on their fixture's load line, and free text without bracketed keywords). It names the model, table, column and rule of each finding and exits non-zero on any. The build runs it on both written files, and a model that breaks a rule is left out of the delivered file like a playback miss. `plivet dump FILE` prints the project's parse of a file as JSON.
