@@ -336,7 +336,9 @@ pub struct Summary {
     pub failed: bool,
 }
 
-pub fn build(project: &Project) -> Result<Summary, String> {
+/// Characterises every cell, writes and checks the candidate file, and, unless
+/// `candidate_only`, plays it back and writes the delivered file.
+pub fn build(project: &Project, candidate_only: bool) -> Result<Summary, String> {
     project.write_netlists()?;
     for stale in [project.ibis_path(), project.candidate_path()] {
         let _ = std::fs::remove_file(stale);
@@ -410,6 +412,9 @@ pub fn build(project: &Project) -> Result<Summary, String> {
         failed = true;
     }
     let _ = writeln!(text, "check of {}: {} findings", candidate.display(), findings.len());
+    if candidate_only {
+        return Ok(Summary { text, failed });
+    }
 
     // PLAYBACK OF THE CANDIDATE
     // Every model at every corner at once, so the pool stays full.
@@ -424,7 +429,7 @@ pub fn build(project: &Project) -> Result<Summary, String> {
             .map(|&(cell, corner)| {
                 let folder = project.playback_folder(cell, corner);
                 playback::ReferenceFiles::own(project, corner, &folder.join("reference"))
-                    .and_then(|files| playback::playback(project, &runner, cell, corner, &candidate, &files, &folder, false))
+                    .and_then(|files| playback::playback(project, &runner, cell, corner, &candidate, &files, &folder, false, playback::Parts::ALL))
             })
             .collect()
     });
@@ -508,13 +513,15 @@ pub fn parse_listed_misses(text: &str) -> Vec<String> {
 }
 
 fn one_line(figures: &playback::Figures) -> String {
-    let iv = &figures.iv;
-    let mut line = format!("iv_err_pct {:.4}", iv.iv_err_pct);
-    if let (Some(sink), Some(source)) = (iv.sink_ma, iv.source_ma) {
-        let _ = write!(line, ", sink_ma {sink:.4}, source_ma {source:.4}");
-    }
-    if let Some(receiver) = &iv.receiver {
-        let _ = write!(line, ", p2c_at_vinl_pct {:.4}, p2c_at_vinh_pct {:.4}", receiver.p2c_at_vinl_pct, receiver.p2c_at_vinh_pct);
+    let mut line = String::from("no I-V figures");
+    if let Some(iv) = &figures.iv {
+        line = format!("iv_err_pct {:.4}", iv.iv_err_pct);
+        if let (Some(sink), Some(source)) = (iv.sink_ma, iv.source_ma) {
+            let _ = write!(line, ", sink_ma {sink:.4}, source_ma {source:.4}");
+        }
+        if let Some(receiver) = &iv.receiver {
+            let _ = write!(line, ", p2c_at_vinl_pct {:.4}, p2c_at_vinh_pct {:.4}", receiver.p2c_at_vinl_pct, receiver.p2c_at_vinh_pct);
+        }
     }
     if let Some(timing) = &figures.timing {
         let _ = write!(

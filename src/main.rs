@@ -25,6 +25,9 @@ enum Command {
         /// Build these cells alone (a planted fault's copy needs only the cell its row judges)
         #[arg(long)]
         cell: Vec<String>,
+        /// Stop once the candidate file is written and checked, before playback
+        #[arg(long)]
+        candidate: bool,
     },
     /// Play a written model back against the transistor pad and print its figures
     Playback {
@@ -35,6 +38,9 @@ enum Command {
         /// The IBIS file to read back (default: build/ibis/sg13g2_io.ibs)
         #[arg(long)]
         ibis: Option<PathBuf>,
+        /// all, iv (the I-V sweeps, drive and receiver) or transient (timing and driver off)
+        #[arg(long, default_value = "all")]
+        part: String,
     },
     /// Compare the c2p to pad delays of every driver model with the kit's IO Liberty
     Liberty {
@@ -87,14 +93,14 @@ fn main() -> ExitCode {
     };
 
     match arguments.command {
-        Command::Build { cell } => match project.only(&cell).and_then(|project| build::build(&project)) {
+        Command::Build { cell, candidate } => match project.only(&cell).and_then(|project| build::build(&project, candidate)) {
             Ok(summary) => {
                 print!("{}", summary.text);
                 if summary.failed { ExitCode::FAILURE } else { ExitCode::SUCCESS }
             }
             Err(error) => fail(&error),
         },
-        Command::Playback { cell, corner, ibis } => {
+        Command::Playback { cell, corner, ibis, part } => {
             let ibis = ibis.unwrap_or_else(|| project.ibis_path());
             let run = || -> Result<String, String> {
                 let (cell, corner) = playback::find(&project, &cell, &corner)?;
@@ -103,8 +109,9 @@ fn main() -> ExitCode {
                     Some(dir) if !dir.is_empty() => PathBuf::from(dir),
                     _ => project.playback_folder(cell, corner),
                 };
+                let parts = playback::Parts::parse(&part)?;
                 let runner = project.runner()?;
-                Ok(playback::playback(&project, &runner, cell, corner, &ibis, &files, &work, true)?.text())
+                Ok(playback::playback(&project, &runner, cell, corner, &ibis, &files, &work, true, parts)?.text())
             };
             match run() {
                 Ok(figures) => {

@@ -26,7 +26,7 @@ fn built() -> &'static Built {
     static BUILT: OnceLock<Built> = OnceLock::new();
     BUILT.get_or_init(|| {
         let project = Project::open(root()).expect("project");
-        let summary = build::build(&project).expect("build");
+        let summary = build::build(&project, false).expect("build");
         assert!(!summary.failed, "{}", summary.text);
         let runner = project.runner().expect("runner");
         let (cells, failures) = build::characterise(&project, &runner);
@@ -457,8 +457,8 @@ fn playback_figures_agree_with_the_transistor_sweeps() {
             // the build's own playback folder, so the cache serves the decks
             let folder = built.project.playback_folder(cell, corner);
             let files = plivet::playback::ReferenceFiles::own(&built.project, corner, &folder.join("reference")).unwrap();
-            let figures = plivet::playback::playback(&built.project, &runner, cell, corner, &built.project.candidate_path(), &files, &folder, false).unwrap();
-            let iv = &figures.iv;
+            let figures = plivet::playback::playback(&built.project, &runner, cell, corner, &built.project.candidate_path(), &files, &folder, false, plivet::playback::Parts::ALL).unwrap();
+            let iv = figures.iv.as_ref().unwrap();
             let label = format!("{} {}", cell.name, corner.name);
 
             let sweeps = &data[column].sweeps;

@@ -252,14 +252,35 @@ pub fn find<'a>(project: &'a Project, cell_name: &str, corner_name: &str) -> Res
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct Figures {
-    pub iv: IvFigures,
+    pub iv: Option<IvFigures>,
     pub timing: Option<timing::TimingFigures>,
     pub driver_off: Option<driver_off::HizFigures>,
 }
 
+/// The kinds of playback a run makes: the I-V sweeps with the drive and receiver
+/// checks, and the transients (timing and driver off).
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Parts {
+    pub iv: bool,
+    pub transient: bool,
+}
+
+impl Parts {
+    pub const ALL: Parts = Parts { iv: true, transient: true };
+
+    pub fn parse(text: &str) -> Result<Parts, String> {
+        match text {
+            "all" => Ok(Parts::ALL),
+            "iv" => Ok(Parts { iv: true, transient: false }),
+            "transient" => Ok(Parts { iv: false, transient: true }),
+            other => Err(format!("--part {other} is not all, iv or transient")),
+        }
+    }
+}
+
 impl Figures {
     pub fn text(&self) -> String {
-        let mut text = self.iv.text();
+        let mut text = self.iv.as_ref().map(IvFigures::text).unwrap_or_default();
         if let Some(timing) = &self.timing {
             text.push_str(&timing.text());
         }
@@ -294,16 +315,17 @@ pub fn playback(
     files: &ReferenceFiles,
     work: &Path,
     information: bool,
+    parts: Parts,
 ) -> Result<Figures, String> {
     let (model, column, vcc) = read_model(cell, corner, ibis_path)?;
     std::fs::create_dir_all(work).map_err(|error| format!("{}: {error}", work.display()))?;
     let reference = reference_setup(project, cell, files)?;
     let setting = Setting { project, runner, cell, corner, model: &model, column, vcc, reference: Some(reference) };
 
-    let iv = iv::run(&setting)?;
+    let iv = if parts.iv { Some(iv::run(&setting)?) } else { None };
     let loads: Vec<Load> = if information { JUDGED_LOADS.into_iter().chain(INFORMATION_LOADS).collect() } else { JUDGED_LOADS.to_vec() };
-    let timing = if cell.has_driver() { Some(timing::run_loads(&setting, &loads)?) } else { None };
-    let driver_off = Some(driver_off::run(&setting)?);
+    let timing = if parts.transient && cell.has_driver() { Some(timing::run_loads(&setting, &loads)?) } else { None };
+    let driver_off = if parts.transient { Some(driver_off::run(&setting)?) } else { None };
     Ok(Figures { iv, timing, driver_off })
 }
 
@@ -316,7 +338,11 @@ pub fn misses(cell: &Cell, corner: &Corner, figures: &Figures) -> Vec<String> {
             found.push(format!("{name} {value:.4} against at most {bound}"));
         }
     };
-    at_most(&mut found, "iv_err_pct", figures.iv.iv_err_pct, IV_BOUND_PCT);
+    let Some(iv) = &figures.iv else {
+        found.push("no I-V figures".to_string());
+        return found;
+    };
+    at_most(&mut found, "iv_err_pct", iv.iv_err_pct, IV_BOUND_PCT);
     if cell.has_driver() {
         match &figures.timing {
             Some(timing) => {
@@ -332,7 +358,7 @@ pub fn misses(cell: &Cell, corner: &Corner, figures: &Figures) -> Vec<String> {
         None => found.push("no driver-off figures".to_string()),
     }
     if cell.receiver {
-        match &figures.iv.receiver {
+        match &iv.receiver {
             Some(receiver) => {
                 if !(receiver.p2c_at_vinl_pct <= P2C_AT_VINL_MAX_PCT) {
                     found.push(format!("p2c_at_vinl_pct {:.4} against at most {P2C_AT_VINL_MAX_PCT}", receiver.p2c_at_vinl_pct));
@@ -345,7 +371,7 @@ pub fn misses(cell: &Cell, corner: &Corner, figures: &Figures) -> Vec<String> {
         }
     }
     if let (Some(kit), "typ") = (cell.drive_ma, corner.column.as_str()) {
-        for (name, value) in [("sink_ma", figures.iv.sink_ma), ("source_ma", figures.iv.source_ma)] {
+        for (name, value) in [("sink_ma", iv.sink_ma), ("source_ma", iv.source_ma)] {
             match value {
                 Some(value) if (value - kit).abs() <= DRIVE_TOLERANCE * kit => {}
                 Some(value) => found.push(format!("{name} {value:.4} against the kit's {kit} within {}%", 100.0 * DRIVE_TOLERANCE)),
@@ -387,13 +413,13 @@ mod tests {
 
     fn figures(iv_err_pct: f64, sink_ma: f64, source_ma: f64, p2c: (f64, f64)) -> Figures {
         Figures {
-            iv: IvFigures {
+            iv: Some(IvFigures {
                 errors: Vec::new(),
                 iv_err_pct,
                 sink_ma: Some(sink_ma),
                 source_ma: Some(source_ma),
                 receiver: Some(ReceiverFigures { vinl: 0.55, vinh: 0.64, p2c_at_vinl_pct: p2c.0, p2c_at_vinh_pct: p2c.1 }),
-            },
+            }),
             timing: Some(timing(5.0, 5.0, 5.0)),
             driver_off: Some(hiz(5.0)),
         }
@@ -437,6 +463,7 @@ mod tests {
             (Figures { timing: None, ..figures(1.0, 30.0, 30.0, (0.0, 100.0)) }, "no timing figures"),
             (Figures { driver_off: Some(hiz(5.0001)), ..figures(1.0, 30.0, 30.0, (0.0, 100.0)) }, "hiz_t50_err_pct"),
             (Figures { driver_off: None, ..figures(1.0, 30.0, 30.0, (0.0, 100.0)) }, "no driver-off figures"),
+            (Figures { iv: None, ..figures(1.0, 30.0, 30.0, (0.0, 100.0)) }, "no I-V figures"),
         ] {
             let found = misses(&cell, &typ, &case);
             assert_eq!(found.len(), 1, "{found:?}");
@@ -447,9 +474,9 @@ mod tests {
         // the kit's current is a typ figure; a receiver cell without its figures misses
         assert!(misses(&cell, &corner("min"), &figures(1.0, 18.0, 18.0, (0.0, 100.0))).is_empty());
         let mut without = figures(1.0, 30.0, 30.0, (0.0, 100.0));
-        without.iv.receiver = None;
+        without.iv.as_mut().unwrap().receiver = None;
         assert_eq!(misses(&cell, &typ, &without), ["no receiver figures"]);
-        without.iv.sink_ma = None;
+        without.iv.as_mut().unwrap().sink_ma = None;
         assert_eq!(misses(&receiver_cell(false, Some(30.0)), &typ, &without), ["no sink_ma"]);
     }
 
@@ -519,6 +546,15 @@ mod tests {
         assert!(first_crossing(&time, &[0.0, 0.5, 0.9], 0.7, 30.0).unwrap_err().contains("ends before"));
         assert!(first_crossing(&time, &[0.0, f64::NAN, 0.9], 0.7, 0.0).is_err());
         assert!(first_crossing(&time, &[0.0, 0.5], 0.2, 0.0).is_err());
+    }
+
+    #[test]
+    fn a_part_is_all_iv_or_transient() {
+        assert_eq!(Parts::parse("all").unwrap(), Parts::ALL);
+        assert_eq!(Parts::parse("iv").unwrap(), Parts { iv: true, transient: false });
+        assert_eq!(Parts::parse("transient").unwrap(), Parts { iv: false, transient: true });
+        assert!(Parts::parse("timing").is_err());
+        assert!(Parts::parse("").is_err());
     }
 
     #[test]
