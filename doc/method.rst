@@ -194,6 +194,12 @@ with a table miss. signoff runs the same
 playback on the candidate file with its own header and netlist, so the error of
 a cell left out is still measured.
 
+signoff runs two benches of each cell, ``CELL`` with the I-V sweeps, the drive
+strength and the receiver, and ``CELL_transient`` with the timing and
+driver-off decks (``plivet playback --part iv`` and ``--part transient``). A
+planted fault runs the bench of its row alone, so a broken model whose transient
+crawls can't hold up an I-V row.
+
 The transistor deck includes signoff's header and netlist, and the driver-off
 view derived from that netlist, from copies in ``build/reference`` named by a
 digest of their content. signoff writes its files in a folder of each run, and
