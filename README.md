@@ -27,7 +27,7 @@ and as the `peer` bench of `signoff/plivet.toml`.
 
 The timing playback solves the switching coefficients of each edge from the two waveforms the file holds for it, and plays each driver model into 50 ohm to Vcc/2, 1 pF and 10 pF against the transistor pad. The two fixtures of each edge were chosen per cell by `plivet fixtures` on loads that nothing judges (75 ohm to Vcc/2, 2 pF and 5 pF) and are recorded in `cells.toml`; CI does not rerun it (8 to 9 minutes on 8 cores). `plivet liberty --ibis FILE` compares the c2p-to-pad delays of every driver model into 1 pF and 10 pF with the kit's IO Liberty at each corner and prints the median and worst error.
 
-`plivet playback --cell CELL --corner CORNER [--part iv|transient]` runs under `signoff`, as two benches of each cell (the I-V sweeps with the drive and receiver checks, and the timing and driver-off transients), and, which gives it the kit's header and netlist. Four commands make the measurements of `doc/`: `plivet diode-fix` (the diode workaround, `doc/diode_fix.rst`), `plivet substrate-tie` (the `sub!` tie of the In pad, `doc/substrate_tie.rst`), `plivet drive-strength` (the transistor pads at the kit's drive-strength conditions, `doc/kit_reference.rst`) and `plivet gate-timing --cell CELL --corner CORNER` (when the output gates switch on each playback load, `doc/timing_misses.rst`).
+`plivet playback --cell CELL --corner CORNER [--part iv|transient]` runs under `signoff`, which gives it the kit's header and netlist, as two benches of each cell: the I-V sweeps with the drive and receiver checks, and the timing and driver-off transients. Four commands make the measurements of `doc/`: `plivet diode-fix` (the diode workaround, `doc/diode_fix.rst`), `plivet substrate-tie` (the `sub!` tie of the In pad, `doc/substrate_tie.rst`), `plivet drive-strength` (the transistor pads at the kit's drive-strength conditions, `doc/kit_reference.rst`) and `plivet gate-timing --cell CELL --corner CORNER` (when the output gates switch on each playback load, `doc/timing_misses.rst`).
 
 ## Tools the project needs
 
