@@ -445,7 +445,7 @@ found five more, each shown with a run or a test in a clone of 754d0d5.
      - the run of ``plivet fixtures`` in a clone of 64574ca
        (``doc/measurements.rst``)
 
-One more came from the CI run of 9465ac5.
+Three more came from the CI runs of 9465ac5 and 9d9d6c8.
 
 .. list-table::
    :header-rows: 1
@@ -488,6 +488,21 @@ One more came from the CI run of 9465ac5.
        the C_comp fault). The clean project is still built whole by CI.
      - ``only_keeps_the_named_cells_and_refuses_an_unknown_one``
        (src/project.rs); the fault rows of the final CI run
+   * - T14
+     - One bench printed a cell's I-V and transient figures together. With the
+       pullup tabulated against ground, the behavioural deck of Out4mA at min
+       falling into 10 pF crawled for more than 9 minutes (CI run of 9d9d6c8),
+       so the fault's build, and the bench of the I-V row it must fail, would
+       wait on a transient that row does not need.
+     - high
+     - Each cell has two benches, ``CELL`` (``--part iv``) and
+       ``CELL_transient``, and a fault runs the bench of its row alone. The
+       fault copies build up to the checked candidate file
+       (``plivet build --candidate``), which is all the bench reads. A crawling
+       transient still holds its worker (``own:runner:stalled_ngspice``).
+     - ``a_part_is_all_iv_or_transient`` (src/playback/mod.rs); a copy with the
+       patch gave iv_err_pct 498.9 at typ through ``signoff sim`` in 70 s; the
+       fault rows of the final CI run
 
 Two hazards of the plan are handled in every deck and have no row of their own:
 the diode cards (``spice/diode_fix.lib``, measured in ``doc/diode_fix.rst`` and
