@@ -474,8 +474,10 @@ Three more came from the CI runs of 9465ac5 and 9d9d6c8.
        that a cache key holds no absolute project root now covers the included
        files too.
      - ``the_transistor_deck_is_the_same_wherever_its_files_lie``,
-       ``a_relative_include_of_a_header_is_made_absolute``
-       (src/playback/mod.rs)
+       ``a_relative_include_of_a_header_is_made_absolute``,
+       ``many_threads_copy_one_text_at_once`` (src/playback/mod.rs; the last
+       failed three runs of three while the copy was written aside under a name
+       of the process alone, which two threads of one build shared)
    * - T13
      - Each fault copy rebuilt every cell: the driver-length fault ran the
        characterisation of all six cells again, and the swapped-pullup fault

@@ -215,8 +215,11 @@ fn content_copy(project: &Project, text: &str, suffix: &str) -> Result<PathBuf, 
     std::fs::create_dir_all(&folder).map_err(|error| format!("{}: {error}", folder.display()))?;
     let path = folder.join(format!("{name}.{suffix}"));
     if !path.exists() {
-        // written aside and renamed, so a reader never sees half a file
-        let temporary = folder.join(format!(".{name}.{suffix}.{}", std::process::id()));
+        // written aside under a name of this process and call, and renamed, so a
+        // reader never sees half a file and two writers never share one
+        static WRITES: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
+        let write = WRITES.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+        let temporary = folder.join(format!(".{name}.{suffix}.{}.{write}", std::process::id()));
         std::fs::write(&temporary, text).map_err(|error| format!("{}: {error}", temporary.display()))?;
         std::fs::rename(&temporary, &path).map_err(|error| format!("{}: {error}", path.display()))?;
     }
@@ -500,6 +503,20 @@ mod tests {
                 assert!(!text.contains("first_copy") && !text.contains("target/tmp"), "{path}");
             }
         }
+    }
+
+    #[test]
+    fn many_threads_copy_one_text_at_once() {
+        use rayon::prelude::*;
+        let project = Project::open(Path::new(env!("CARGO_MANIFEST_DIR"))).unwrap();
+        let text = format!("* a text copied at once by many threads, {:?}\n", std::time::SystemTime::now());
+        let paths: Vec<Result<PathBuf, String>> = (0..64).into_par_iter().map(|_| content_copy(&project, &text, "test.spice")).collect();
+        let first = paths[0].clone().unwrap();
+        for path in paths {
+            assert_eq!(path.unwrap(), first);
+        }
+        assert_eq!(std::fs::read_to_string(&first).unwrap(), text);
+        std::fs::remove_file(first).unwrap();
     }
 
     #[test]
