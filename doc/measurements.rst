@@ -56,6 +56,31 @@ delivered file).
 The run on commit 8cba250 (the checker after its review) took 1138 s (18 min
 58 s): cold build 297 s, spec rows 51 s, fault rows 575 s, SIGNOFF PASS.
 
+The run on commit 1e113d4 (the timing and driver-off playback, fixtures,
+kit delays and eight faults) took 1933 s (32 min 13 s) on 2026-12-20 and ended
+with SIGNOFF PASS:
+
+==============================================  ==========
+step                                            wall
+==============================================  ==========
+cold build of the six cells                     672 s
+peer venv                                       26 s
+``signoff run``: the 35 spec rows               682 s
+``signoff run``: the eight ``[[fault]]`` rows   336 s
+crates, the tests and the rest                  217 s
+==============================================  ==========
+
+The cold build made 513 fresh runs and took 1317 s of ngspice CPU, 1.02 times
+the ideal on 2 cores. The build's own playback of the judged loads and the two
+[Ramp] runs of each driver cell are what it added. The spec rows run every
+transistor deck again under signoff's header. Each fault builds the cell its row
+judges up to the candidate file and takes every transistor run from the cache,
+so each of its benches took 1 s to 2 s (the faults' builds are the rest). Two
+runs before it were stopped: 9d9d6c8, whose fault copies ran the transistor
+decks again and rebuilt every cell (review rows T12 to T14), and 23d2e3d.
+Other runs shared the machine during the CI run of 9d9d6c8, whose cold build
+took 1471 s.
+
 A second run on commit 62f6ea6 took 974 s (cold build 264 s, spec rows 44 s,
 fault rows 505 s) and also ended with SIGNOFF PASS. The limit is 60 min. Each fault copy keeps ``build/cache``, so only what its
 patch changes runs again. The driver-length fault changes the netlist of every

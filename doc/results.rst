@@ -2,8 +2,9 @@ Results
 =======
 
 Figures of signoff's spec rows in ``.ci/run`` on a clean clone of commit
-9465ac5, 2026-12-20 (35 of 35 rows passed); ``signoff run --only spec`` on
-commit 754d0d5 printed the same figures to the last digit. signoff plays back the candidate file,
+1e113d4, 2026-12-20 (35 of 35 rows passed, SIGNOFF PASS). The CI run of
+9465ac5 and ``signoff run --only spec`` on commit 754d0d5 printed the same
+figures to the last digit. signoff plays back the candidate file,
 ``build/ibis/candidate/sg13g2_io.ibs``, which holds all six models. The build's
 own playback of the same file printed the same figures on the judged loads.
 sg13g2_IOPadOut4mA and sg13g2_IOPadIn reached ``build/ibis/sg13g2_io.ibs``. The
@@ -159,6 +160,10 @@ than the kit's tables.
 
 Rules and peer parse
 --------------------
+
+In the CI run of 1e113d4 the ``peer`` bench compared 531 values of the
+delivered file (Out4mA and In) and 2629 of the candidate, 3160 in all, with 0
+missing, 0 mismatches and 0 peer warnings.
 
 ``plivet check`` finds nothing in either written file: all six models pass
 every rule of ``doc/method.rst``. The ``peer`` bench read both files with

@@ -3,8 +3,9 @@
 
     doc/timing_figures.py RUN_NAME [SIGNOFF_FOLDER] > doc/timing_figures.rst
 
-SIGNOFF_FOLDER defaults to build/signoff/plivet. Every line the bench printed
-for an edge into a load is read; a line that does not parse stops the script.
+SIGNOFF_FOLDER defaults to build/signoff/plivet. Every line the transient bench
+of each cell printed for an edge into a load is read; a line that does not parse
+stops the script.
 """
 
 import re
@@ -21,7 +22,7 @@ HIZ = re.compile(r"^# driver off, pad (rising|falling) behind 2000 ohm: t50 pad 
 
 
 def read(folder, bench, corner):
-    path = folder / "spec" / bench / corner / "command.log"
+    path = folder / "spec" / f"{bench}_transient" / corner / "command.log"
     edges, hiz = [], []
     for line in path.read_text().splitlines():
         if line.startswith("# rise") or line.startswith("# fall"):

@@ -8,8 +8,8 @@ sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA. Each stands in
 at every corner, and every cell passes the driver-off playback.
 
 The figures below are from signoff's spec rows in ``.ci/run`` on a clean clone
-of commit 9465ac5 on 2026-12-20 (the same to the last digit as the run of
-754d0d5), the worst over the three judged loads
+of commit 1e113d4 on 2026-12-20 (the same to the last digit as the runs of
+9465ac5 and 754d0d5), the worst over the three judged loads
 (50 ohm to Vcc/2, 1 pF, 10 pF). The bound of each is 5.
 
 =====================  ======  =====================  =====================  =====================
