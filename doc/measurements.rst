@@ -75,11 +75,12 @@ the ideal on 2 cores. The build's own playback of the judged loads and the two
 [Ramp] runs of each driver cell are what it added. The spec rows run every
 transistor deck again under signoff's header. Each fault builds the cell its row
 judges up to the candidate file and takes every transistor run from the cache,
-so each of its benches took 1 s to 2 s (the faults' builds are the rest). Two
-runs before it were stopped: 9d9d6c8, whose fault copies ran the transistor
-decks again and rebuilt every cell (review rows T12 to T14), and 23d2e3d.
-Other runs shared the machine during the CI run of 9d9d6c8, whose cold build
-took 1471 s.
+so each of its benches took 1 s to 2 s (the faults' builds are the rest).
+Earlier runs of the same work were stopped before their end once they had shown
+what to mend. The spec rows of 9ee5f12 and 9465ac5 passed, 35 of 35. The fault
+copies of 9d9d6c8 ran the transistor decks again and rebuilt every cell (review
+rows T12 to T14); other runs shared the machine then, and its cold build took
+1471 s.
 
 A second run on commit 62f6ea6 took 974 s (cold build 264 s, spec rows 44 s,
 fault rows 505 s) and also ended with SIGNOFF PASS. The limit is 60 min. Each fault copy keeps ``build/cache``, so only what its
