@@ -76,6 +76,12 @@ the ideal on 2 cores. The build's own playback of the judged loads and the two
 transistor deck again under signoff's header. Each fault builds the cell its row
 judges up to the candidate file and takes every transistor run from the cache,
 so each of its benches took 1 s to 2 s (the faults' builds are the rest).
+A run on commit b53df9e, with documents alone changed since 1e113d4, took
+1623 s (27 min 3 s) and ended with SIGNOFF PASS: cold build 648 s, peer venv
+23 s, spec rows 461 s, fault rows 288 s, and 203 s for the crates, the tests
+and the rest. The same commands on the same machine gave 1933 s and 1623 s, so
+the two runs differ by 16%.
+
 Earlier runs of the same work were stopped before their end once they had shown
 what to mend. The spec rows of 9ee5f12 and 9465ac5 passed, 35 of 35. The fault
 copies of 9d9d6c8 ran the transistor decks again and rebuilt every cell (review
