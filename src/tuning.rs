@@ -96,16 +96,13 @@ fn choose_cell(project: &Project, runner: &Runner, cell: &Cell) -> Result<CellCh
         let files = ReferenceFiles::own(project, corner, &work)?;
         references.push(playback::reference_setup(project, cell, &files)?);
     }
-    let cases: Vec<(usize, &Corner, bool)> = (0..all.len())
-        .flat_map(|index| project.corners.iter().flat_map(move |corner| [true, false].map(|rising| (index, corner, rising))))
+    let cases: Vec<(usize, usize, bool)> = (0..all.len())
+        .flat_map(|index| (0..project.corners.len()).flat_map(move |corner| [true, false].map(|rising| (index, corner, rising))))
         .collect();
     let played: Vec<Result<timing::TimingFigures, String>> = runner.pool().install(|| {
         cases
             .par_iter()
-            .map(|&(index, corner, rising)| {
-                let position = project.corners.iter().position(|found| found.name == corner.name).expect("a corner of the project");
-                tune(project, runner, cell, corner, rising, &files[index], &references[position])
-            })
+            .map(|&(index, corner, rising)| tune(project, runner, cell, &project.corners[corner], rising, &files[index], &references[corner]))
             .collect()
     });
 
@@ -121,6 +118,7 @@ fn choose_cell(project: &Project, runner: &Runner, cell: &Cell) -> Result<CellCh
             let mut error = None;
             let runs = cases.iter().zip(&played).filter(|((found, _, edge), _)| *found == index && *edge == rising);
             for ((_, corner, _), figures) in runs {
+                let corner = &project.corners[*corner];
                 match figures {
                     Ok(figures) => {
                         for edge in &figures.edges {

@@ -176,21 +176,11 @@ mod tests {
         // clamps that carry no current, and 0.1 pF
         let none = IvTable::from_columns(vec![-vcc, 2.0 * vcc], [vec![0.0, 0.0], vec![0.0, 0.0], vec![0.0, 0.0]]);
         let model = Model {
-            name: cell.name.clone(),
-            model_type: "Input".into(),
-            polarity: None,
-            c_comp: Typed::all([0.1e-12; 3]),
             temperature_range: Typed::all([25.0; 3]),
             voltage_range: Typed::all([vcc; 3]),
-            pulldown: None,
-            pullup: None,
             gnd_clamp: Some(none.clone()),
             power_clamp: Some(none),
-            ramp: None,
-            rising: Vec::new(),
-            falling: Vec::new(),
-            vinl: None,
-            vinh: None,
+            ..Model::bare(&cell.name, "Input", Typed::all([0.1e-12; 3]))
         };
         let setting = Setting { project: &project, runner: &runner, cell, corner, model: &model, column: 0, vcc, reference: None };
 

@@ -229,11 +229,11 @@ pub fn switching_subckt(model: &Model, column: usize, coefficients: &Coefficient
 
 /// The times of the 10% to 90% levels of the swing from `start` to `end`, after the input's midpoint.
 pub fn level_times(time: &[f64], pad: &[f64], start: f64, end: f64) -> Result<[f64; 9], String> {
+    let reached = levels_reached(time, pad, start, end)?;
     let mut found = [0.0; 9];
-    for (slot, fraction) in found.iter_mut().zip(LEVELS) {
-        *slot = first_crossing(time, pad, start + fraction * (end - start), INPUT_MIDPOINT)
-            .map_err(|error| format!("{:.0}% of the swing: {error}", 100.0 * fraction))?
-            - INPUT_MIDPOINT;
+    for ((slot, time), fraction) in found.iter_mut().zip(reached).zip(LEVELS) {
+        let level = start + fraction * (end - start);
+        *slot = time.ok_or(format!("{:.0}% of the swing: the waveform never crosses {level:.4} V after {INPUT_MIDPOINT:e} s", 100.0 * fraction))?;
     }
     Ok(found)
 }
@@ -635,21 +635,15 @@ mod tests {
         };
         let vt = |wave: &Waveform| VtTable::from_columns(wave.r_fixture, [wave.v_fixture; 3], wave.time.clone(), [wave.voltage.clone(), wave.voltage.clone(), wave.voltage.clone()]);
         Model {
-            name: "synthetic".into(),
-            model_type: "Output".into(),
             polarity: Some("Non-Inverting".into()),
-            c_comp: crate::ibis::Typed::all([c_comp; 3]),
             temperature_range: crate::ibis::Typed::all([25.0; 3]),
             voltage_range: crate::ibis::Typed::all([vcc; 3]),
             pulldown: Some(table(&driver.pulldown)),
             pullup: Some(table(&driver.pullup)),
             gnd_clamp: Some(table(&driver.gnd_clamp)),
             power_clamp: Some(table(&driver.power_clamp)),
-            ramp: None,
             rising: waves.iter().map(vt).collect(),
-            falling: Vec::new(),
-            vinl: None,
-            vinh: None,
+            ..Model::bare("synthetic", "Output", crate::ibis::Typed::all([c_comp; 3]))
         }
     }
 
