@@ -4,6 +4,7 @@ pub mod fixtures;
 pub mod ibis;
 pub mod kit;
 pub mod liberty;
+pub mod macro_model;
 pub mod measure;
 pub mod playback;
 pub mod project;

@@ -135,15 +135,40 @@ pub fn solve(driver: &Driver, c_comp: f64, waves: [&Waveform; 2]) -> Result<Coef
         let (before, after) = (k.saturating_sub(1), (k + 1).min(count - 1));
         (pad[after] - pad[before]) / (time[after] - time[before])
     };
+    let mut rows: [Vec<Row>; 2] = [Vec::with_capacity(count), Vec::with_capacity(count)];
+    for (run, wave) in waves.iter().enumerate() {
+        for k in 0..count {
+            let pad = pads[run][k];
+            let required = (wave.v_fixture - pad) / wave.r_fixture - c_comp * slope(&pads[run], k) - driver.clamps(pad);
+            rows[run].push(Row { up: driver.pullup(pad), down: driver.pulldown(pad), required });
+        }
+    }
+    solve_rows(time, &rows)
+}
+
+/// One run's equation at one time point: Ku up + Kd down = required.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Row {
+    pub up: f64,
+    pub down: f64,
+    pub required: f64,
+}
+
+/// Ku and Kd at each time point from the equations of two runs on common time
+/// points; where the pair is too near singular the coefficients hold.
+pub fn solve_rows(time: Vec<f64>, rows: &[Vec<Row>; 2]) -> Result<Coefficients, String> {
+    let count = time.len();
+    if rows.iter().any(|run| run.len() != count) || count == 0 {
+        return Err("the two runs' equations and the time points differ in count".to_string());
+    }
     let mut systems = Vec::with_capacity(count);
     for k in 0..count {
         let mut matrix = Matrix2::zeros();
         let mut right = Vector2::zeros();
-        for (row, wave) in waves.iter().enumerate() {
-            let pad = pads[row][k];
-            matrix[(row, 0)] = driver.pullup(pad);
-            matrix[(row, 1)] = driver.pulldown(pad);
-            right[row] = (wave.v_fixture - pad) / wave.r_fixture - c_comp * slope(&pads[row], k) - driver.clamps(pad);
+        for (run, equations) in rows.iter().enumerate() {
+            matrix[(run, 0)] = equations[k].up;
+            matrix[(run, 1)] = equations[k].down;
+            right[run] = equations[k].required;
         }
         systems.push((matrix, right));
     }
