@@ -23,5 +23,6 @@ op
 wrdata settled.txt v(pad)
 tran 1p {{window}} 0 5p
 wrdata edge.txt v(pad)
+{{probes}}
 .endc
 .end

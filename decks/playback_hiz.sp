@@ -19,5 +19,6 @@ xdut {{ports}} {{subckt}}
 set num_threads=1
 tran 1p {{window}} 0 5p
 wrdata hiz.txt v(pad)
+{{probes}}
 .endc
 .end

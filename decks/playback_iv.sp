@@ -18,5 +18,6 @@ xdut {{ports}} {{subckt}}
 set num_threads=1
 dc vpad {{from}} {{to}} 0.01
 wrdata iv.txt i(vpad)
+{{probes}}
 .endc
 .end

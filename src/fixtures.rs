@@ -124,7 +124,7 @@ impl Load {
 pub const JUDGED_LOADS: [Load; 3] = [Load::Resistor(Fixture::new(50.0, Level::Half)), Load::Capacitor(1e-12), Load::Capacitor(10e-12)];
 
 /// Loads that are printed for the user and judge nothing.
-pub const INFORMATION_LOADS: [Load; 2] = [Load::Resistor(Fixture::new(50.0, Level::Ground)), Load::Capacitor(3e-12)];
+pub const INFORMATION_LOADS: [Load; 3] = [Load::Resistor(Fixture::new(50.0, Level::Ground)), Load::Capacitor(3e-12), Load::Resistor(Fixture::new(100.0, Level::Vcc))];
 
 /// Loads the fixtures are chosen on, none of them judged.
 pub const TUNING_LOADS: [Load; 3] = [Load::Resistor(Fixture::new(75.0, Level::Half)), Load::Capacitor(2e-12), Load::Capacitor(5e-12)];

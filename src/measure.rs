@@ -205,7 +205,7 @@ pub fn gate_timing(project: &Project, cell_name: &str, corner_name: &str) -> Res
         voltage_range: crate::ibis::Typed::typ_only(corner.iovdd),
         ..crate::ibis::Model::bare(&cell.name, &cell.model_type, crate::ibis::Typed::typ_only(0.0))
     };
-    let setting = Setting { project, runner: &runner, cell, corner, model: &model, column: 0, vcc: corner.iovdd, reference: Some(reference) };
+    let setting = Setting::new(project, &runner, cell, corner, crate::playback::Form::Table { model: &model, column: 0 }, corner.iovdd, Some(reference));
 
     let mut report = format!("# {} at {}: ps from c2p's 50% point to ngate and pgate crossing half of Vcc and the pad its own mid-swing\n", cell.name, corner.name);
     for rising in [true, false] {

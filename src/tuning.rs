@@ -7,7 +7,7 @@ use crate::benches::EdgeBench;
 use crate::build::{self, Choice};
 use crate::fixtures::{choose, pairs, Fixture, Score, TUNING_LOADS};
 use crate::kit::{Cell, Corner};
-use crate::playback::{self, timing, ReferenceFiles, Setting};
+use crate::playback::{self, timing, Form, ReferenceFiles, Setting};
 use crate::project::Project;
 use crate::runner::Runner;
 
@@ -151,7 +151,7 @@ fn choose_cell(project: &Project, runner: &Runner, cell: &Cell) -> Result<CellCh
 
 fn tune(project: &Project, runner: &Runner, cell: &Cell, corner: &Corner, rising: bool, file: &Path, reference: &str) -> Result<timing::TimingFigures, String> {
     let (model, column, vcc) = playback::read_model(cell, corner, file)?;
-    let setting = Setting { project, runner, cell, corner, model: &model, column, vcc, reference: Some(reference.to_string()) };
+    let setting = Setting::new(project, runner, cell, corner, Form::Table { model: &model, column }, vcc, Some(reference.to_string()));
     timing::run_edges(&setting, &[rising], &TUNING_LOADS)
 }
 

@@ -1,15 +1,36 @@
 use std::fmt::Write as _;
 
 use super::iv::behavioural_subckt;
-use super::{crossing_if_any, deck_values, first_crossing, time_error_pct, Setting};
+use super::{crossing_if_any, deck_values, first_crossing, time_error_pct, Form, Setting};
 use crate::benches::{self, render, template, State, DRIVER_OFF_EDGE, RAMP_START};
 use crate::runner::{Job, Output};
 
 pub const R_SOURCE: f64 = 2000.0;
 pub const WINDOW_NS: f64 = 10.0;
 
+/// The source that drives the pad with the driver off.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Source {
+    pub ohms: f64,
+    pub edge: f64, // seconds from 0% to 100%
+    pub window_ns: f64,
+    pub slug: &'static str,
+}
+
+/// 2 kohm with a 1 ns edge: the pad's time constant is then 90 ps to 700 ps, so C_comp dominates.
+pub const SLOW: Source = Source { ohms: R_SOURCE, edge: DRIVER_OFF_EDGE, window_ns: WINDOW_NS, slug: "hiz" };
+
+/// 50 ohm with a 50 ps edge, which sees only part of the diodes' charge behind their series resistance.
+pub const FAST: Source = Source { ohms: 50.0, edge: 50e-12, window_ns: 2.0, slug: "hiz_fast" };
+
+impl Source {
+    pub fn midpoint(&self) -> f64 {
+        RAMP_START + 0.5 * self.edge
+    }
+}
+
 pub fn source_midpoint() -> f64 {
-    RAMP_START + 0.5 * DRIVER_OFF_EDGE
+    SLOW.midpoint()
 }
 
 // FIGURES
@@ -25,75 +46,103 @@ pub struct HizEdge {
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct HizFigures {
+    pub source: Source,
     pub edges: Vec<HizEdge>,
     pub hiz_t50_err_pct: f64,
 }
 
 impl HizFigures {
     pub fn new(edges: Vec<HizEdge>) -> HizFigures {
-        let hiz_t50_err_pct = super::timing::worst(edges.iter().map(|edge| edge.err_pct));
-        HizFigures { edges, hiz_t50_err_pct }
+        HizFigures::behind(SLOW, edges)
     }
 
-    pub fn text(&self) -> String {
+    pub fn behind(source: Source, edges: Vec<HizEdge>) -> HizFigures {
+        let hiz_t50_err_pct = super::timing::worst(edges.iter().map(|edge| edge.err_pct));
+        HizFigures { source, edges, hiz_t50_err_pct }
+    }
+
+    /// The figure's lines; `prefix` goes before the figure's name (for information).
+    pub fn text_as(&self, prefix: &str) -> String {
         let mut text = String::new();
+        let source = self.source;
         for edge in &self.edges {
             if edge.unreached {
                 let _ = writeln!(
                     text,
-                    "# driver off, pad {}: the model never crossed mid-swing within {WINDOW_NS} ns, taken at the window's end, so its figure is a lower bound",
-                    if edge.rising { "rising" } else { "falling" }
+                    "# driver off, pad {}: the model never crossed mid-swing within {} ns, taken at the window's end, so its figure is a lower bound",
+                    if edge.rising { "rising" } else { "falling" },
+                    source.window_ns
                 );
             }
             let _ = writeln!(
                 text,
-                "# driver off, pad {} behind {R_SOURCE} ohm: t50 pad {:.1} ps model {:.1} ps ({:.3}%)",
+                "# driver off, pad {} behind {} ohm with a {} ps edge: t50 pad {:.1} ps model {:.1} ps ({:.3}%)",
                 if edge.rising { "rising" } else { "falling" },
+                source.ohms,
+                source.edge * 1e12,
                 edge.reference * 1e12,
                 edge.model * 1e12,
                 edge.err_pct
             );
         }
-        let _ = writeln!(text, "hiz_t50_err_pct = {:.4}", self.hiz_t50_err_pct);
+        let _ = writeln!(text, "{prefix}{}_t50_err_pct = {:.4}", source.slug, self.hiz_t50_err_pct);
         text
+    }
+
+    pub fn text(&self) -> String {
+        self.text_as("")
     }
 }
 
 /// The pad's midpoint crossing after the source's, on the swing from the first to the last point.
 pub fn midpoint_delay(time: &[f64], pad: &[f64], start: f64, end: f64) -> Result<f64, String> {
-    Ok(first_crossing(time, pad, 0.5 * (start + end), RAMP_START)? - source_midpoint())
+    midpoint_delay_behind(SLOW, time, pad, start, end)
+}
+
+pub fn midpoint_delay_behind(source: Source, time: &[f64], pad: &[f64], start: f64, end: f64) -> Result<f64, String> {
+    Ok(first_crossing(time, pad, 0.5 * (start + end), RAMP_START)? - source.midpoint())
 }
 
 // RUNS
 
-fn hiz_job(setting: &Setting, rising: bool, side: &str, setup: String, subckt: String, inputs: String) -> Result<Job, String> {
+fn hiz_job(setting: &Setting, source: Source, rising: bool, side: &str, setup: String, subckt: String, inputs: String) -> Result<Job, String> {
     let (from, to) = if rising { (0.0, setting.vcc) } else { (setting.vcc, 0.0) };
     let direction = if rising { "rising" } else { "falling" };
+    let (title, (probes, mut outputs)) = if side == "pad" { ("of the transistor pad", (String::new(), Vec::new())) } else { (setting.form.title(), setting.form.probes()) };
     let mut values = deck_values(setting.cell, setting.corner, setting.vcc, setup, inputs, subckt);
     values.extend([
-        ("side", format!("of the {}", if side == "model" { "IBIS model" } else { "transistor pad" })),
+        ("side", title.to_string()),
         ("direction", direction.to_string()),
-        ("r_source", format!("{R_SOURCE}")),
-        ("edge", format!("{DRIVER_OFF_EDGE:e}")),
+        ("r_source", format!("{}", source.ohms)),
+        ("edge", format!("{:e}", source.edge)),
         ("from", format!("{from}")),
         ("to", format!("{to}")),
         ("start", format!("{RAMP_START:e}")),
-        ("end", format!("{:e}", RAMP_START + DRIVER_OFF_EDGE)),
-        ("window", format!("{WINDOW_NS}n")),
+        ("end", format!("{:e}", RAMP_START + source.edge)),
+        ("window", format!("{}n", source.window_ns)),
+        ("probes", probes),
     ]);
+    outputs.insert(0, Output { file: "hiz.txt".into(), min_rows: (source.window_ns * 1e3 / 5.0) as usize });
     Ok(Job {
-        name: format!("{}/{}/hiz_{side}_{direction}", setting.cell.name, setting.corner.name),
+        name: format!("{}/{}/{}_{side}_{direction}", setting.cell.name, setting.corner.name, source.slug),
         deck: render(&template(&setting.project.root, "playback_hiz.sp")?, &values)?,
-        outputs: vec![Output { file: "hiz.txt".into(), min_rows: (WINDOW_NS * 1e3 / 5.0) as usize }],
+        outputs,
     })
 }
 
-/// The behavioural subcircuit with the driver off, and its name.
+/// The model's subcircuit with the driver off, and its name.
 fn off_subckt(setting: &Setting) -> Result<(String, String), String> {
-    let model = setting.model;
-    let c_comp = model.c_comp.need(setting.column, &format!("C_comp of {}", model.name))?;
-    let name = format!("{}_ibis_hiz", setting.cell.name);
-    Ok((behavioural_subckt(model, setting.column, State::Off, &name, &benches::ports(setting.cell), Some(c_comp))?, name))
+    match setting.form {
+        Form::Table { model, column } => {
+            let c_comp = model.c_comp.need(column, &format!("C_comp of {}", model.name))?;
+            let name = format!("{}_ibis_hiz", setting.cell.name);
+            Ok((behavioural_subckt(model, column, State::Off, &name, &benches::ports(setting.cell), Some(c_comp))?, name))
+        }
+        Form::Macro(deck) => {
+            let name = format!("{}_macro_off", setting.cell.name);
+            Ok((deck.subckt(setting.cell, &name, setting.cell.driver_off == "view"), name))
+        }
+    }
 }
 
 fn read_record(result: Result<crate::runner::JobResult, crate::runner::RunError>) -> Result<(Vec<f64>, Vec<f64>), String> {
@@ -102,26 +151,46 @@ fn read_record(result: Result<crate::runner::JobResult, crate::runner::RunError>
     Ok((columns[0].clone(), columns[1].clone()))
 }
 
-/// The model alone behind the source, for one direction.
+/// The model alone behind the slow source, for one direction.
 pub fn play_model(setting: &Setting, rising: bool) -> Result<(Vec<f64>, Vec<f64>), String> {
+    play_model_behind(setting, SLOW, rising)
+}
+
+pub fn play_model_behind(setting: &Setting, source: Source, rising: bool) -> Result<(Vec<f64>, Vec<f64>), String> {
     let (inputs, _) = benches::state_inputs(setting.cell, setting.corner, State::Off)?;
     let (setup, name) = off_subckt(setting)?;
-    read_record(setting.runner.run(&hiz_job(setting, rising, "model", setup, name, inputs)?))
+    let result = setting.runner.run(&hiz_job(setting, source, rising, setting.form.side(), setup, name, inputs)?).map_err(|error| error.to_string())?;
+    super::gate_excursion(setting, &result.dir)?;
+    read_record(Ok(result))
 }
 
 /// The model with its driver off against the transistor pad in the same state,
 /// behind a 2 kohm source with a 1 ns edge in both directions.
 pub fn run(setting: &Setting) -> Result<HizFigures, String> {
+    run_behind(setting, SLOW)
+}
+
+/// The same behind any source.
+pub fn run_behind(setting: &Setting, source: Source) -> Result<HizFigures, String> {
     let reference = setting.reference.as_ref().ok_or("no transistor pad to compare with".to_string())?;
     let (inputs, subckt) = benches::state_inputs(setting.cell, setting.corner, State::Off)?;
     let (model_setup, name) = off_subckt(setting)?;
 
     let mut jobs = Vec::new();
     for rising in [true, false] {
-        jobs.push(hiz_job(setting, rising, "pad", reference.clone(), subckt.clone(), inputs.clone())?);
-        jobs.push(hiz_job(setting, rising, "model", model_setup.clone(), name.clone(), inputs.clone())?);
+        jobs.push(hiz_job(setting, source, rising, "pad", reference.clone(), subckt.clone(), inputs.clone())?);
+        jobs.push(hiz_job(setting, source, rising, setting.form.side(), model_setup.clone(), name.clone(), inputs.clone())?);
     }
-    let records: Vec<(Vec<f64>, Vec<f64>)> = setting.runner.run_all(&jobs).into_iter().map(read_record).collect::<Result<_, _>>()?;
+    let results = setting.runner.run_all(&jobs);
+    let mut records = Vec::new();
+    for (position, result) in results.into_iter().enumerate() {
+        if position % 2 == 1 {
+            if let Ok(found) = &result {
+                super::gate_excursion(setting, &found.dir)?;
+            }
+        }
+        records.push(read_record(result)?);
+    }
 
     let mut edges = Vec::new();
     for (position, rising) in [true, false].into_iter().enumerate() {
@@ -129,12 +198,12 @@ pub fn run(setting: &Setting) -> Result<HizFigures, String> {
         let (model_time, model_pad) = &records[2 * position + 1];
         let (start, end) = (pad[0], pad[pad.len() - 1]);
         let what = if rising { "rising" } else { "falling" };
-        let reference = midpoint_delay(pad_time, pad, start, end).map_err(|error| format!("driver-off pad {what}: {error}"))?;
+        let reference = midpoint_delay_behind(source, pad_time, pad, start, end).map_err(|error| format!("driver-off pad {what}: {error}"))?;
         let crossed = crossing_if_any(model_time, model_pad, 0.5 * (start + end), RAMP_START).map_err(|error| format!("driver-off model {what}: {error}"))?;
-        let found = crossed.unwrap_or(WINDOW_NS * 1e-9) - source_midpoint();
+        let found = crossed.unwrap_or(source.window_ns * 1e-9) - source.midpoint();
         edges.push(HizEdge { rising, reference, model: found, err_pct: time_error_pct(found, reference), unreached: crossed.is_none() });
     }
-    Ok(HizFigures::new(edges))
+    Ok(HizFigures::behind(source, edges))
 }
 
 // TESTS
@@ -182,7 +251,7 @@ mod tests {
             power_clamp: Some(none),
             ..Model::bare(&cell.name, "Input", Typed::all([0.1e-12; 3]))
         };
-        let setting = Setting { project: &project, runner: &runner, cell, corner, model: &model, column: 0, vcc, reference: None };
+        let setting = Setting::new(&project, &runner, cell, corner, super::Form::Table { model: &model, column: 0 }, vcc, None);
 
         // 2 kohm and 0.1 pF: tau is 200 ps, and the pad crosses 194.0 ps after the source
         let expected = ideal_delay(R_SOURCE, 0.1e-12, DRIVER_OFF_EDGE);
@@ -191,6 +260,38 @@ mod tests {
             let (time, pad) = play_model(&setting, rising).unwrap();
             let found = midpoint_delay(&time, &pad, pad[0], pad[pad.len() - 1]).unwrap();
             assert!((found - expected).abs() < 0.01 * expected, "rising {rising}: {found:e} against {expected:e}");
+        }
+    }
+
+    #[test]
+    fn an_ideal_capacitor_behind_the_fast_source_crosses_where_the_hand_calculation_says() {
+        let project = Project::open(std::path::Path::new(env!("CARGO_MANIFEST_DIR"))).unwrap();
+        let runner = project.runner().unwrap();
+        let cell = project.cells.iter().find(|cell| !cell.has_driver()).unwrap();
+        let corner = &project.corners[0];
+        let vcc = corner.iovdd;
+        let none = IvTable::from_columns(vec![-vcc, 2.0 * vcc], [vec![0.0, 0.0], vec![0.0, 0.0], vec![0.0, 0.0]]);
+        let model = Model {
+            temperature_range: Typed::all([25.0; 3]),
+            voltage_range: Typed::all([vcc; 3]),
+            gnd_clamp: Some(none.clone()),
+            power_clamp: Some(none),
+            ..Model::bare(&cell.name, "Input", Typed::all([0.1e-12; 3]))
+        };
+        let setting = Setting::new(&project, &runner, cell, corner, super::Form::Table { model: &model, column: 0 }, vcc, None);
+
+        // 50 ohm and 0.1 pF: tau is 5 ps against a 50 ps ramp, so the pad
+        // trails the source's midpoint by very nearly tau
+        let expected = ideal_delay(FAST.ohms, 0.1e-12, FAST.edge);
+        assert!((expected - 5.0e-12).abs() < 0.05e-12, "{expected:e}");
+        for rising in [true, false] {
+            let (time, pad) = play_model_behind(&setting, FAST, rising).unwrap();
+            let found = midpoint_delay_behind(FAST, &time, &pad, pad[0], pad[pad.len() - 1]).unwrap();
+            assert!((found - expected).abs() < 0.2e-12, "rising {rising}: {found:e} against {expected:e}");
+
+            // a doubled capacitor or a source midpoint taken from the slow edge is far outside
+            assert!((ideal_delay(FAST.ohms, 0.2e-12, FAST.edge) - found).abs() > 2e-12);
+            assert!((midpoint_delay(&time, &pad, pad[0], pad[pad.len() - 1]).unwrap() - expected).abs() > 100e-12);
         }
     }
 

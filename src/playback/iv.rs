@@ -1,7 +1,7 @@
 use std::fmt::Write as _;
 use std::path::Path;
 
-use super::{deck_values, Setting};
+use super::{deck_values, Form, Setting};
 use crate::benches::{self, render, template, State};
 use crate::ibis::{IvTable, Model};
 use crate::runner::{Job, Output};
@@ -103,9 +103,11 @@ pub fn p2c_percent(path: &Path, pad: f64, vdd: f64) -> Result<f64, String> {
 
 fn sweep_job(setting: &Setting, state: State, side: &str, setup: String, subckt: String, inputs: String) -> Result<Job, String> {
     let (from, to) = (-setting.vcc, 2.0 * setting.vcc);
+    let (title, (probes, mut outputs)) = if side == "pad" { ("of the transistor pad", (String::new(), Vec::new())) } else { (setting.form.title(), setting.form.probes()) };
     let mut values = deck_values(setting.cell, setting.corner, setting.vcc, setup, inputs, subckt);
     values.extend([
-        ("side", format!("of the {}", if side == "model" { "IBIS model" } else { "transistor pad" })),
+        ("side", title.to_string()),
+        ("probes", probes),
         ("state", state.name().to_string()),
         ("from", format!("{from}")),
         ("to", format!("{to}")),
@@ -113,7 +115,10 @@ fn sweep_job(setting: &Setting, state: State, side: &str, setup: String, subckt:
     Ok(Job {
         name: format!("{}/{}/playback_{side}_{}", setting.cell.name, setting.corner.name, state.name()),
         deck: render(&template(&setting.project.root, "playback_iv.sp")?, &values)?,
-        outputs: vec![Output { file: "iv.txt".into(), min_rows: 2 }],
+        outputs: {
+            outputs.insert(0, Output { file: "iv.txt".into(), min_rows: 2 });
+            outputs
+        },
     })
 }
 
@@ -165,7 +170,7 @@ impl IvFigures {
 }
 
 pub fn run(setting: &Setting) -> Result<IvFigures, String> {
-    let (cell, corner, model) = (setting.cell, setting.corner, setting.model);
+    let (cell, corner) = (setting.cell, setting.corner);
     let reference = setting.reference.as_ref().ok_or("no transistor pad to compare with".to_string())?;
 
     // SWEEPS
@@ -173,18 +178,29 @@ pub fn run(setting: &Setting) -> Result<IvFigures, String> {
     let mut jobs = Vec::new();
     for &state in states {
         let (inputs, subckt) = benches::state_inputs(cell, corner, state)?;
-        let behavioural = format!("{}_ibis_{}", cell.name, state.name());
-        let model_setup = behavioural_subckt(model, setting.column, state, &behavioural, &benches::ports(cell), None)?;
-        jobs.push(sweep_job(setting, state, "model", model_setup, behavioural, inputs.clone())?);
+        let (model_setup, name) = match setting.form {
+            Form::Table { model, column } => {
+                let name = format!("{}_ibis_{}", cell.name, state.name());
+                (behavioural_subckt(model, column, state, &name, &benches::ports(cell), None)?, name)
+            }
+            Form::Macro(deck) => {
+                let name = format!("{}_macro_{}", cell.name, state.name());
+                (deck.subckt(cell, &name, state == State::Off && cell.driver_off == "view"), name)
+            }
+        };
+        jobs.push(sweep_job(setting, state, setting.form.side(), model_setup, name, inputs.clone())?);
         jobs.push(sweep_job(setting, state, "pad", reference.clone(), subckt, inputs)?);
     }
 
     // RECEIVER
     // The transistor pad is held at the file's Vinl and Vinh with the driver off.
-    let thresholds = match (cell.receiver, model.vinl, model.vinh) {
-        (false, _, _) => None,
-        (true, Some(vinl), Some(vinh)) => Some((vinl, vinh)),
-        (true, _, _) => return Err(format!("[Model] {} has no Vinl or no Vinh", cell.name)),
+    // The thresholds are the table model's; the macro-model has none of its own.
+    let thresholds = match (cell.receiver, setting.form) {
+        (false, _) | (true, Form::Macro(_)) => None,
+        (true, Form::Table { model, .. }) => match (model.vinl, model.vinh) {
+            (Some(vinl), Some(vinh)) => Some((vinl, vinh)),
+            _ => return Err(format!("[Model] {} has no Vinl or no Vinh", cell.name)),
+        },
     };
     if let Some((vinl, vinh)) = thresholds {
         let (inputs, subckt) = benches::state_inputs(cell, corner, State::Off)?;
@@ -203,8 +219,11 @@ pub fn run(setting: &Setting) -> Result<IvFigures, String> {
     // COMPARISON
     let mut results = results.into_iter();
     let mut sweeps = Vec::new();
-    for result in results.by_ref().take(2 * states.len()) {
+    for (position, result) in results.by_ref().take(2 * states.len()).enumerate() {
         let result = result.map_err(|error| error.to_string())?;
+        if position % 2 == 0 {
+            super::gate_excursion(setting, &result.dir)?;
+        }
         let columns = benches::read_columns(&result.dir.join("iv.txt"), 1)?;
         let current: Vec<f64> = columns[1].iter().map(|current| -current).collect();
         sweeps.push((columns[0].clone(), current));

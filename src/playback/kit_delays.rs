@@ -4,7 +4,7 @@ use std::path::{Path, PathBuf};
 use rayon::prelude::*;
 
 use super::timing::{edge_subckt, play_model};
-use super::{first_crossing, read_model, Setting, INPUT_MIDPOINT};
+use super::{first_crossing, read_model, Form, Setting, INPUT_MIDPOINT};
 use crate::fixtures::Load;
 use crate::kit::Corner;
 use crate::liberty::{self, Library};
@@ -104,7 +104,7 @@ pub fn compare(project: &Project, ibis_path: &Path) -> Result<Vec<Comparison>, S
             .map(|&(cell, corner, rising, load_pf)| {
                 let (cell, corner) = (&project.cells[cell], &project.corners[corner]);
                 let (model, column, vcc) = read_model(cell, corner, ibis_path)?;
-                let setting = Setting { project, runner: &runner, cell, corner, model: &model, column, vcc, reference: None };
+                let setting = Setting::new(project, &runner, cell, corner, Form::Table { model: &model, column }, vcc, None);
                 let record = play_model(&setting, rising, Load::Capacitor(load_pf * 1e-12), &edge_subckt(&setting, rising)?)?;
                 let level = 0.5 * (record.pad[0] + record.settled);
                 let delay = first_crossing(&record.time, &record.pad, level, INPUT_MIDPOINT)? - INPUT_MIDPOINT;

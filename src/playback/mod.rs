@@ -6,7 +6,7 @@ use crate::fixtures::{Load, INFORMATION_LOADS, JUDGED_LOADS};
 use crate::ibis::{self, Model};
 use crate::kit::{self, Cell, Corner, Netlist};
 use crate::project::Project;
-use crate::runner::Runner;
+use crate::runner::{Output, Runner};
 
 pub mod driver_off;
 pub mod iv;
@@ -77,10 +77,167 @@ pub struct Setting<'a> {
     pub runner: &'a Runner,
     pub cell: &'a Cell,
     pub corner: &'a Corner,
-    pub model: &'a Model,
-    pub column: usize,
+    pub form: Form<'a>,
     pub vcc: f64,
     pub reference: Option<String>, // the transistor deck's setup lines
+    pub excursion: std::sync::Mutex<Option<Excursion>>, // of a macro-model's gates over its decks
+}
+
+impl<'a> Setting<'a> {
+    pub fn new(project: &'a Project, runner: &'a Runner, cell: &'a Cell, corner: &'a Corner, form: Form<'a>, vcc: f64, reference: Option<String>) -> Setting<'a> {
+        Setting { project, runner, cell, corner, form, vcc, reference, excursion: std::sync::Mutex::new(None) }
+    }
+
+    /// The gates' excursion over every macro-model deck run so far.
+    pub fn excursion(&self) -> Option<Excursion> {
+        *self.excursion.lock().unwrap_or_else(|poisoned| poisoned.into_inner())
+    }
+}
+
+// MODEL FORMS
+// Each deck of the playback places either form in the pad's stead through the
+// same subcircuit ports, so the transistor decks are the same for both.
+
+/// The model a playback judges: a column of an IBIS model, or a macro-model's module.
+#[derive(Clone, Copy)]
+pub enum Form<'a> {
+    Table { model: &'a Model, column: usize },
+    Macro(&'a MacroDeck),
+}
+
+impl<'a> Form<'a> {
+    /// The IBIS model and column, for the parts that only the table model has.
+    pub fn table(&self) -> Result<(&'a Model, usize), String> {
+        match *self {
+            Form::Table { model, column } => Ok((model, column)),
+            Form::Macro(deck) => Err(format!("{} is a macro-model, which has no IBIS tables", deck.module)),
+        }
+    }
+
+    /// A short word for the model side of a deck's title and job name.
+    pub fn side(&self) -> &'static str {
+        match self {
+            Form::Table { .. } => "model",
+            Form::Macro(_) => "macro",
+        }
+    }
+
+    pub fn title(&self) -> &'static str {
+        match self {
+            Form::Table { .. } => "of the IBIS model",
+            Form::Macro(_) => "of the macro-model",
+        }
+    }
+
+    /// The control lines that write each gate of a macro-model deck, and the file they write.
+    pub fn probes(&self) -> (String, Vec<Output>) {
+        match self {
+            Form::Macro(deck) if deck.has_driver => (
+                format!("wrdata {GATES_FILE} v(n.xdut.{MACRO_INSTANCE}#ngate) v(n.xdut.{MACRO_INSTANCE}#pgate)"),
+                vec![Output { file: GATES_FILE.into(), min_rows: 1 }],
+            ),
+            _ => (String::new(), Vec::new()),
+        }
+    }
+}
+
+pub const MACRO_INSTANCE: &str = "nmacro";
+pub const GATES_FILE: &str = "gates.txt";
+
+/// A compiled macro-model module of one cell at one corner.
+#[derive(Clone, Debug, PartialEq)]
+pub struct MacroDeck {
+    pub module: String,
+    pub osdi: PathBuf,
+    pub has_driver: bool,
+    pub enable: bool,
+    pub gate_axis: (f64, f64), // gate to iovss, the tables' whole gate axis
+}
+
+impl MacroDeck {
+    /// The deck's setup and the wrapper subcircuit with the cell's ports; `off`
+    /// holds the driver off as an enable held low would.
+    pub fn subckt(&self, cell: &Cell, name: &str, off: bool) -> String {
+        let mut text = format!(".control\npre_osdi {}\n.endc\n.subckt {name} {}\n", self.osdi.display(), benches::ports(cell));
+        let mut ports = vec!["pad", "iovdd", "iovss"];
+        if self.has_driver {
+            ports.push("c2p");
+        }
+        if self.enable {
+            ports.push("c2p_en");
+        }
+        let parameter = if self.has_driver { format!(" off={}", if off { 1 } else { 0 }) } else { String::new() };
+        let _ = writeln!(text, "{MACRO_INSTANCE} {} {}_model{parameter}", ports.join(" "), self.module);
+        let _ = writeln!(text, ".model {}_model {}", self.module, self.module);
+        let _ = writeln!(text, ".ends {name}");
+        text
+    }
+}
+
+// GATE EXCURSION
+
+/// The lowest and highest voltage of each gate over a set of decks.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Excursion {
+    pub ngate: (f64, f64),
+    pub pgate: (f64, f64),
+}
+
+impl Excursion {
+    pub fn of(columns: &[Vec<f64>]) -> Result<Excursion, String> {
+        let range = |values: &[f64]| -> Result<(f64, f64), String> {
+            if values.is_empty() || values.iter().any(|value| !value.is_finite()) {
+                return Err("a gate waveform is empty or holds a value that is not a number".to_string());
+            }
+            Ok((values.iter().copied().fold(f64::INFINITY, f64::min), values.iter().copied().fold(f64::NEG_INFINITY, f64::max)))
+        };
+        match columns {
+            [_, ngate, pgate] => Ok(Excursion { ngate: range(ngate)?, pgate: range(pgate)? }),
+            _ => Err(format!("expected the time and two gate columns, found {} columns", columns.len())),
+        }
+    }
+
+    pub fn merge(self, other: Excursion) -> Excursion {
+        let both = |a: (f64, f64), b: (f64, f64)| (a.0.min(b.0), a.1.max(b.1));
+        Excursion { ngate: both(self.ngate, other.ngate), pgate: both(self.pgate, other.pgate) }
+    }
+
+    /// Fails where a gate leaves the tables' gate axis.
+    pub fn check(&self, axis: (f64, f64)) -> Result<(), String> {
+        for (gate, (low, high)) in [("ngate", self.ngate), ("pgate", self.pgate)] {
+            if !(low >= axis.0 && high <= axis.1) {
+                return Err(format!(
+                    "{gate} runs from {low:.4} V to {high:.4} V, outside the tables' gate axis {:.4} V to {:.4} V",
+                    axis.0, axis.1
+                ));
+            }
+        }
+        Ok(())
+    }
+
+    pub fn text(&self) -> String {
+        format!(
+            "# gate excursion over the decks: ngate {:.4} V to {:.4} V, pgate {:.4} V to {:.4} V\nngate_low_v = {:.4}\nngate_high_v = {:.4}\npgate_low_v = {:.4}\npgate_high_v = {:.4}\n",
+            self.ngate.0, self.ngate.1, self.pgate.0, self.pgate.1, self.ngate.0, self.ngate.1, self.pgate.0, self.pgate.1
+        )
+    }
+}
+
+/// Reads the gates a macro-model deck wrote, checks them against the tables'
+/// axis and adds them to `seen`.
+pub fn gate_excursion(setting: &Setting, dir: &Path) -> Result<(), String> {
+    let Form::Macro(deck) = setting.form else { return Ok(()) };
+    if !deck.has_driver {
+        return Ok(());
+    }
+    let found = Excursion::of(&benches::read_columns(&dir.join(GATES_FILE), 2)?)?;
+    found.check(deck.gate_axis).map_err(|error| format!("{}: {error}", dir.display()))?;
+    let mut seen = setting.excursion.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+    *seen = Some(match *seen {
+        Some(before) => before.merge(found),
+        None => found,
+    });
+    Ok(())
 }
 
 // REFERENCE
@@ -258,6 +415,9 @@ pub struct Figures {
     pub iv: Option<IvFigures>,
     pub timing: Option<timing::TimingFigures>,
     pub driver_off: Option<driver_off::HizFigures>,
+    pub fast_driver_off: Option<driver_off::HizFigures>,
+    pub fast_is_information: bool, // the table model's single C_comp can't hold the fast source, so its figure informs
+    pub excursion: Option<Excursion>,
 }
 
 /// The kinds of playback a run makes: the I-V sweeps with the drive and receiver
@@ -289,6 +449,12 @@ impl Figures {
         }
         if let Some(driver_off) = &self.driver_off {
             text.push_str(&driver_off.text());
+        }
+        if let Some(fast) = &self.fast_driver_off {
+            text.push_str(&fast.text_as(if self.fast_is_information { "information_" } else { "" }));
+        }
+        if let Some(excursion) = &self.excursion {
+            text.push_str(&excursion.text());
         }
         text
     }
@@ -323,13 +489,37 @@ pub fn playback(
     let (model, column, vcc) = read_model(cell, corner, ibis_path)?;
     std::fs::create_dir_all(work).map_err(|error| format!("{}: {error}", work.display()))?;
     let reference = reference_setup(project, cell, files)?;
-    let setting = Setting { project, runner, cell, corner, model: &model, column, vcc, reference: Some(reference) };
+    let setting = Setting::new(project, runner, cell, corner, Form::Table { model: &model, column }, vcc, Some(reference));
+    play(&setting, information, parts)
+}
 
-    let iv = if parts.iv { Some(iv::run(&setting)?) } else { None };
+/// Plays a cell's macro-model back at one corner with the table model's decks, loads and figures.
+pub fn playback_macro(
+    project: &Project,
+    runner: &Runner,
+    cell: &Cell,
+    corner: &Corner,
+    deck: &MacroDeck,
+    files: &ReferenceFiles,
+    work: &Path,
+    information: bool,
+    parts: Parts,
+) -> Result<Figures, String> {
+    std::fs::create_dir_all(work).map_err(|error| format!("{}: {error}", work.display()))?;
+    let reference = reference_setup(project, cell, files)?;
+    let setting = Setting::new(project, runner, cell, corner, Form::Macro(deck), corner.iovdd, Some(reference));
+    play(&setting, information, parts)
+}
+
+/// The decks of one form; the fast driver-off source judges the macro-model and informs on the table model.
+fn play(setting: &Setting, information: bool, parts: Parts) -> Result<Figures, String> {
+    let is_macro = matches!(setting.form, Form::Macro(_));
+    let iv = if parts.iv { Some(iv::run(setting)?) } else { None };
     let loads: Vec<Load> = if information { JUDGED_LOADS.into_iter().chain(INFORMATION_LOADS).collect() } else { JUDGED_LOADS.to_vec() };
-    let timing = if parts.transient && cell.has_driver() { Some(timing::run_loads(&setting, &loads)?) } else { None };
-    let driver_off = if parts.transient { Some(driver_off::run(&setting)?) } else { None };
-    Ok(Figures { iv, timing, driver_off })
+    let timing = if parts.transient && setting.cell.has_driver() { Some(timing::run_loads(setting, &loads)?) } else { None };
+    let driver_off = if parts.transient { Some(driver_off::run(setting)?) } else { None };
+    let fast_driver_off = if parts.transient && (is_macro || information) { Some(driver_off::run_behind(setting, driver_off::FAST)?) } else { None };
+    Ok(Figures { iv, timing, driver_off, fast_driver_off, fast_is_information: !is_macro, excursion: setting.excursion() })
 }
 
 /// Each gated figure that misses its bound at this corner, with its value. A
@@ -385,6 +575,38 @@ pub fn misses(cell: &Cell, corner: &Corner, figures: &Figures) -> Vec<String> {
     found
 }
 
+/// Each gated figure of a macro-model that misses its bound at this corner: the
+/// I-V sweeps, the timing and both driver-off sources.
+pub fn macro_misses(cell: &Cell, figures: &Figures) -> Vec<String> {
+    let mut found = Vec::new();
+    let at_most = |found: &mut Vec<String>, name: &str, value: f64, bound: f64| {
+        if !(value <= bound) {
+            found.push(format!("{name} {value:.4} against at most {bound}"));
+        }
+    };
+    match &figures.iv {
+        Some(iv) => at_most(&mut found, "iv_err_pct", iv.iv_err_pct, IV_BOUND_PCT),
+        None => found.push("no I-V figures".to_string()),
+    }
+    if cell.has_driver() {
+        match &figures.timing {
+            Some(timing) => {
+                at_most(&mut found, "t50_err_pct", timing.worst(|edge| edge.t50_err_pct), TIMING_BOUND_PCT);
+                at_most(&mut found, "wave_err_pct", timing.worst(|edge| edge.wave_err_pct), TIMING_BOUND_PCT);
+                at_most(&mut found, "edge_err_pct", timing.worst(|edge| edge.edge_err_pct), TIMING_BOUND_PCT);
+            }
+            None => found.push("no timing figures".to_string()),
+        }
+    }
+    for (name, figure) in [("hiz_t50_err_pct", &figures.driver_off), ("hiz_fast_t50_err_pct", &figures.fast_driver_off)] {
+        match figure {
+            Some(driver_off) => at_most(&mut found, name, driver_off.hiz_t50_err_pct, TIMING_BOUND_PCT),
+            None => found.push(format!("no {name}")),
+        }
+    }
+    found
+}
+
 // TESTS
 
 #[cfg(test)]
@@ -425,7 +647,75 @@ mod tests {
             }),
             timing: Some(timing(5.0, 5.0, 5.0)),
             driver_off: Some(hiz(5.0)),
+            fast_driver_off: Some(fast_hiz(5.0)),
+            fast_is_information: true,
+            excursion: None,
         }
+    }
+
+    fn fast_hiz(err_pct: f64) -> driver_off::HizFigures {
+        driver_off::HizFigures::behind(driver_off::FAST, vec![driver_off::HizEdge { rising: false, reference: 30e-12, model: 30e-12, err_pct, unreached: false }])
+    }
+
+    #[test]
+    fn a_macro_model_misses_just_past_each_bound_and_not_just_inside() {
+        let cell = receiver_cell(true, Some(30.0));
+        let clean = Figures { fast_is_information: false, ..figures(5.0, 30.0, 30.0, (10.0, 90.0)) };
+        assert!(macro_misses(&cell, &clean).is_empty());
+
+        // the table model's own rows judge nothing here
+        assert!(macro_misses(&cell, &Figures { fast_is_information: false, ..figures(1.0, 40.0, 10.0, (50.0, 50.0)) }).is_empty());
+        for (case, says) in [
+            (Figures { fast_driver_off: Some(fast_hiz(5.0001)), ..clean.clone() }, "hiz_fast_t50_err_pct"),
+            (Figures { fast_driver_off: Some(fast_hiz(f64::NAN)), ..clean.clone() }, "hiz_fast_t50_err_pct"),
+            (Figures { fast_driver_off: None, ..clean.clone() }, "no hiz_fast_t50_err_pct"),
+            (Figures { driver_off: Some(hiz(5.0001)), ..clean.clone() }, "hiz_t50_err_pct"),
+            (Figures { driver_off: None, ..clean.clone() }, "no hiz_t50_err_pct"),
+            (Figures { timing: Some(timing(5.0001, 1.0, 1.0)), ..clean.clone() }, "t50_err_pct"),
+            (Figures { timing: Some(timing(1.0, 5.0001, 1.0)), ..clean.clone() }, "wave_err_pct"),
+            (Figures { timing: Some(timing(1.0, 1.0, 5.0001)), ..clean.clone() }, "edge_err_pct"),
+            (Figures { timing: None, ..clean.clone() }, "no timing figures"),
+            (figures_with_iv(5.0001), "iv_err_pct"),
+        ] {
+            let found = macro_misses(&cell, &case);
+            assert_eq!(found.len(), 1, "{found:?}");
+            assert!(found[0].starts_with(says), "{found:?}");
+        }
+    }
+
+    fn figures_with_iv(iv_err_pct: f64) -> Figures {
+        Figures { fast_is_information: false, ..figures(iv_err_pct, 30.0, 30.0, (10.0, 90.0)) }
+    }
+
+    #[test]
+    fn a_gate_just_past_the_tables_axis_fails_and_one_just_inside_passes() {
+        let axis = (-0.5, 3.8);
+        let excursion = |ngate: (f64, f64), pgate: (f64, f64)| Excursion { ngate, pgate };
+        assert!(excursion((-0.4999, 3.7999), (-0.5, 3.8)).check(axis).is_ok());
+        for case in [
+            excursion((-0.5001, 3.3), (0.0, 3.3)),
+            excursion((0.0, 3.8001), (0.0, 3.3)),
+            excursion((0.0, 3.3), (-0.5001, 3.3)),
+            excursion((0.0, 3.3), (0.0, 3.8001)),
+            excursion((f64::NAN, 3.3), (0.0, 3.3)),
+        ] {
+            assert!(case.check(axis).is_err(), "{case:?}");
+        }
+    }
+
+    #[test]
+    fn the_excursion_keeps_the_lowest_and_highest_in_either_order() {
+        let first = Excursion::of(&[vec![0.0, 1.0, 2.0], vec![0.1, -0.2, 3.0], vec![3.3, 0.5, 3.4]]).unwrap();
+        assert_eq!(first, Excursion { ngate: (-0.2, 3.0), pgate: (0.5, 3.4) });
+        let second = Excursion { ngate: (-0.3, 2.0), pgate: (0.6, 3.5) };
+        let merged = Excursion { ngate: (-0.3, 3.0), pgate: (0.5, 3.5) };
+        assert_eq!(first.merge(second), merged);
+        assert_eq!(second.merge(first), merged);
+
+        // a missing gate column or a garbled value fails
+        assert!(Excursion::of(&[vec![0.0], vec![0.1]]).is_err());
+        assert!(Excursion::of(&[vec![0.0], vec![f64::NAN], vec![0.0]]).is_err());
+        assert!(Excursion::of(&[vec![], vec![], vec![]]).is_err());
     }
 
     fn receiver_cell(receiver: bool, drive_ma: Option<f64>) -> Cell {

@@ -4,7 +4,7 @@ use nalgebra::{Matrix2, Vector2};
 use rayon::prelude::*;
 
 use super::iv::b_source;
-use super::{crossing_if_any, deck_values, first_crossing, time_error_pct, Setting, INPUT_MIDPOINT, WINDOWS_NS};
+use super::{crossing_if_any, deck_values, first_crossing, time_error_pct, Form, Setting, INPUT_MIDPOINT, WINDOWS_NS};
 use crate::benches::{self, edge_inputs, render, template, State};
 use crate::fixtures::{Load, INFORMATION_LOADS, JUDGED_LOADS};
 use crate::ibis::{Model, VtTable};
@@ -439,17 +439,19 @@ fn edge_job(setting: &Setting, rising: bool, load: Load, window_ns: f64, side: S
     let corner = setting.corner;
     let (before, after) = if rising { (0.0, corner.vdd) } else { (corner.vdd, 0.0) };
     let edge = if rising { "rise" } else { "fall" };
-    let (setup, subckt, label) = match side {
-        Side::Model(setup, name) => (setup.clone(), name.clone(), "model"),
+    let (setup, subckt, label, title) = match side {
+        Side::Model(setup, name) => (setup.clone(), name.clone(), setting.form.side(), setting.form.title()),
         Side::Pad => {
             let reference = setting.reference.as_ref().ok_or("no transistor pad to compare with".to_string())?;
             let (_, subckt) = benches::state_inputs(cell, corner, State::Low)?;
-            (reference.clone(), subckt, "pad")
+            (reference.clone(), subckt, "pad", "of the transistor pad")
         }
     };
+    let (probes, mut outputs) = if label == "pad" { (String::new(), Vec::new()) } else { setting.form.probes() };
     let mut values = deck_values(cell, corner, setting.vcc, setup, edge_inputs(cell, corner), subckt);
     values.extend([
-        ("side", if label == "model" { "of the IBIS model" } else { "of the transistor pad" }.to_string()),
+        ("side", title.to_string()),
+        ("probes", probes),
         ("edge", if rising { "rises" } else { "falls" }.to_string()),
         ("load", load.name()),
         ("load_lines", load.deck_lines(setting.vcc)),
@@ -460,7 +462,10 @@ fn edge_job(setting: &Setting, rising: bool, load: Load, window_ns: f64, side: S
     Ok(Job {
         name: format!("{}/{}/timing_{label}_{edge}_{}/{window_ns}ns", cell.name, corner.name, load.slug()),
         deck: render(&template(&setting.project.root, "playback_edge.sp")?, &values)?,
-        outputs: vec![Output { file: "settled.txt".into(), min_rows: 1 }, Output { file: "edge.txt".into(), min_rows: (window_ns * 1e3 / 5.0) as usize }],
+        outputs: {
+            outputs.splice(0..0, [Output { file: "settled.txt".into(), min_rows: 1 }, Output { file: "edge.txt".into(), min_rows: (window_ns * 1e3 / 5.0) as usize }]);
+            outputs
+        },
     })
 }
 
@@ -476,7 +481,17 @@ pub struct Record {
 }
 
 fn read_record(result: Result<crate::runner::JobResult, crate::runner::RunError>) -> Result<Record, String> {
+    read_folder(&result.map_err(|error| error.to_string())?)
+}
+
+/// A model run's record, with a macro-model's gates checked against its tables' axis.
+fn read_model_record(setting: &Setting, result: Result<crate::runner::JobResult, crate::runner::RunError>) -> Result<Record, String> {
     let result = result.map_err(|error| error.to_string())?;
+    super::gate_excursion(setting, &result.dir)?;
+    read_folder(&result)
+}
+
+fn read_folder(result: &crate::runner::JobResult) -> Result<Record, String> {
     let wave = benches::read_columns(&result.dir.join("edge.txt"), 1)?;
     let settled = benches::read_columns(&result.dir.join("settled.txt"), 1)?;
     Ok(Record { time: wave[0].clone(), pad: wave[1].clone(), settled: settled[1][0] })
@@ -484,14 +499,20 @@ fn read_record(result: Result<crate::runner::JobResult, crate::runner::RunError>
 
 /// The behavioural subcircuit of one edge, and its name.
 pub fn edge_subckt(setting: &Setting, rising: bool) -> Result<(String, String), String> {
-    let model = setting.model;
-    let driver = Driver::from_model(model, setting.column, setting.vcc)?;
-    let c_comp = model.c_comp.need(setting.column, &format!("C_comp of {}", model.name))?;
-    let [first, second] = edge_waveforms(model, setting.column, rising)?;
+    let (model, column) = match setting.form {
+        Form::Table { model, column } => (model, column),
+        Form::Macro(deck) => {
+            let name = format!("{}_macro", setting.cell.name);
+            return Ok((deck.subckt(setting.cell, &name, false), name));
+        }
+    };
+    let driver = Driver::from_model(model, column, setting.vcc)?;
+    let c_comp = model.c_comp.need(column, &format!("C_comp of {}", model.name))?;
+    let [first, second] = edge_waveforms(model, column, rising)?;
     let what = if rising { "rising" } else { "falling" };
     let coefficients = solve(&driver, c_comp, [&first, &second]).map_err(|error| format!("{} {what}: {error}", model.name))?;
     let name = format!("{}_ibis_{}", setting.cell.name, if rising { "rise" } else { "fall" });
-    Ok((switching_subckt(model, setting.column, &coefficients, c_comp, &name, &benches::ports(setting.cell))?, name))
+    Ok((switching_subckt(model, column, &coefficients, c_comp, &name, &benches::ports(setting.cell))?, name))
 }
 
 /// The model alone on one edge into one load, at the first window in which it
@@ -499,7 +520,7 @@ pub fn edge_subckt(setting: &Setting, rising: bool) -> Result<(String, String), 
 pub fn play_model(setting: &Setting, rising: bool, load: Load, subckt: &(String, String)) -> Result<Record, String> {
     for window in WINDOWS_NS {
         let job = edge_job(setting, rising, load, window, Side::Model(&subckt.0, &subckt.1))?;
-        let record = read_record(setting.runner.run(&job))?;
+        let record = read_model_record(setting, setting.runner.run(&job))?;
         let level = record.pad[0] + LEVELS[8] * (record.settled - record.pad[0]);
         if first_crossing(&record.time, &record.pad, level, INPUT_MIDPOINT).is_ok() {
             return Ok(record);
@@ -560,7 +581,7 @@ fn run_pair(setting: &Setting, pair: &Pair, setup: &String, name: &String) -> Re
     // From the reference's window, doubled while a level is not reached.
     let mut played = None;
     for window in WINDOWS_NS.into_iter().filter(|&window| window >= reference_window) {
-        let model = read_record(setting.runner.run(&edge_job(setting, pair.rising, pair.load, window, Side::Model(setup, name))?))?;
+        let model = read_model_record(setting, setting.runner.run(&edge_job(setting, pair.rising, pair.load, window, Side::Model(setup, name))?))?;
         let reached = levels_reached(&model.time, &model.pad, start, end).map_err(|error| format!("{what}: model: {error}"))?;
         let complete = reached.iter().all(Option::is_some);
         played = Some((window, model, reached));
@@ -687,7 +708,7 @@ mod tests {
         let fixtures = [Fixture::new(50.0, Level::Ground), Fixture::new(100.0, Level::Vcc)];
         let waves: Vec<Waveform> = fixtures.iter().map(|fixture| synthetic_waveform(&driver, c_comp, fixture.ohms, fixture.level.volts(vcc))).collect();
         let model = synthetic_model(vcc, c_comp, &waves);
-        let setting = Setting { project: &project, runner: &runner, cell, corner, model: &model, column: 0, vcc, reference: None };
+        let setting = Setting::new(&project, &runner, cell, corner, super::Form::Table { model: &model, column: 0 }, vcc, None);
         let subckt = edge_subckt(&setting, true).unwrap();
         assert_eq!(subckt.0.matches("\nccomp ").count(), 1, "{}", subckt.0);
 
