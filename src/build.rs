@@ -488,10 +488,53 @@ pub fn build(project: &Project, candidate_only: bool) -> Result<Summary, String>
         let _ = writeln!(text, "check of {}: {} findings", delivered.display(), findings.len());
     }
 
+    // MACRO-MODEL
+    // Every cell's module, with the candidate file's clamps, judged by the same playback.
+    let (report, macro_failed) = crate::macro_model::flow::run(project, &runner, &candidate)?;
+    text.push_str(&report);
+    failed |= macro_failed;
+
     let (fresh, cached) = runner.progress();
     let _ = writeln!(
         text,
         "runs: {fresh} fresh, {cached} cached; wall {:.1} s; ngspice CPU {:.1} s",
+        started.elapsed().as_secs_f64(),
+        children_cpu_seconds() - cpu_before
+    );
+    Ok(Summary { text, failed })
+}
+
+/// The macro-models of the project's cells from the candidate file's clamps:
+/// written and compiled, and unless `modules_only` played back and judged.
+pub fn macro_models(project: &Project, modules_only: bool) -> Result<Summary, String> {
+    project.write_netlists()?;
+    let runner = project.runner()?;
+    let started = std::time::Instant::now();
+    let cpu_before = children_cpu_seconds();
+    let candidate = project.candidate_path();
+    let mut text = String::new();
+    let failed = if modules_only {
+        let made = crate::macro_model::flow::make(project, &runner, &candidate)?;
+        let mut failed = false;
+        for one in &made {
+            match &one.result {
+                Ok(report) => text.push_str(report),
+                Err(error) => {
+                    let _ = writeln!(text, "FAILED macro-model {} {}: {error}", one.cell, one.corner);
+                    failed = true;
+                }
+            }
+        }
+        failed
+    } else {
+        let (report, failed) = crate::macro_model::flow::run(project, &runner, &candidate)?;
+        text.push_str(&report);
+        failed
+    };
+    let (fresh, cached) = runner.progress();
+    let _ = writeln!(
+        text,
+        "macro-model runs: {fresh} fresh, {cached} cached; wall {:.1} s; ngspice and openvaf CPU {:.1} s",
         started.elapsed().as_secs_f64(),
         children_cpu_seconds() - cpu_before
     );

@@ -41,6 +41,18 @@ enum Command {
         /// all, iv (the I-V sweeps, drive and receiver) or transient (timing and driver off)
         #[arg(long, default_value = "all")]
         part: String,
+        /// table (the IBIS file's model) or macro (the module in build/macro/)
+        #[arg(long, default_value = "table")]
+        form: String,
+    },
+    /// Characterise the blocks of each cell, write and compile its Verilog-A macro-model per corner, and play each back
+    Macro {
+        /// These cells alone (a planted fault's copy needs only the cell its row judges)
+        #[arg(long)]
+        cell: Vec<String>,
+        /// Stop once the modules are written and compiled, before playback
+        #[arg(long)]
+        modules: bool,
     },
     /// Compare the c2p to pad delays of every driver model with the kit's IO Liberty
     Liberty {
@@ -100,7 +112,7 @@ fn main() -> ExitCode {
             }
             Err(error) => fail(&error),
         },
-        Command::Playback { cell, corner, ibis, part } => {
+        Command::Playback { cell, corner, ibis, part, form } => {
             let ibis = ibis.unwrap_or_else(|| project.ibis_path());
             let run = || -> Result<String, String> {
                 let (cell, corner) = playback::find(&project, &cell, &corner)?;
@@ -111,7 +123,14 @@ fn main() -> ExitCode {
                 };
                 let parts = playback::Parts::parse(&part)?;
                 let runner = project.runner()?;
-                Ok(playback::playback(&project, &runner, cell, corner, &ibis, &files, &work, true, parts)?.text())
+                match form.as_str() {
+                    "table" => Ok(playback::playback(&project, &runner, cell, corner, &ibis, &files, &work, true, parts)?.text()),
+                    "macro" => {
+                        let deck = plivet::macro_model::flow::load(&project, cell, corner)?;
+                        Ok(playback::playback_macro(&project, &runner, cell, corner, &deck, &files, &work, true, parts)?.text())
+                    }
+                    other => Err(format!("--form {other} is not table or macro")),
+                }
             };
             match run() {
                 Ok(figures) => {
@@ -121,6 +140,13 @@ fn main() -> ExitCode {
                 Err(error) => fail(&error),
             }
         }
+        Command::Macro { cell, modules } => match project.only(&cell).and_then(|project| build::macro_models(&project, modules)) {
+            Ok(summary) => {
+                print!("{}", summary.text);
+                if summary.failed { ExitCode::FAILURE } else { ExitCode::SUCCESS }
+            }
+            Err(error) => fail(&error),
+        },
         Command::Liberty { ibis } => {
             let ibis = ibis.unwrap_or_else(|| project.ibis_path());
             report(playback::kit_delays::compare(&project, &ibis).and_then(|comparisons| playback::kit_delays::text(&comparisons)))

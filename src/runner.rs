@@ -162,6 +162,9 @@ impl Runner {
         let mut seen = HashSet::new();
         self.feed_includes(&mut hasher, &job.deck, None, &job.name, &mut seen)?;
 
+        // libraries the deck loads
+        self.feed_deck_osdi(&mut hasher, &job.deck, &job.name)?;
+
         // simulator setup
         feed(&mut hasher, "spiceinit", self.spiceinit.as_bytes());
         for (path, digest) in &self.osdi {
@@ -225,6 +228,21 @@ impl Runner {
             let text = String::from_utf8_lossy(&contents);
             let source = path.display().to_string();
             self.feed_includes(hasher, &text, path.parent(), &source, seen)?;
+        }
+        Ok(())
+    }
+
+    fn feed_deck_osdi(&self, hasher: &mut Sha256, deck: &str, from: &str) -> Result<(), String> {
+        for name in osdi_names(deck) {
+            if !Path::new(&name).is_absolute() {
+                return Err(format!(
+                    "{from} loads {name} by a relative path; the deck runs in a scratch folder"
+                ));
+            }
+            let contents =
+                fs::read(&name).map_err(|error| format!("{from} loads {name}: {error}"))?;
+            feed(hasher, "deck osdi path", tokenise(&name, &self.root).as_bytes());
+            feed(hasher, "deck osdi", &contents);
         }
         Ok(())
     }

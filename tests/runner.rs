@@ -132,6 +132,42 @@ fn key_follows_the_osdi_binaries() {
 }
 
 #[test]
+fn key_follows_the_deck_osdi_libraries() {
+    let folder = scratch("deck_osdi");
+    let settings = fake_kit(&folder);
+    let kit_osdi = real_settings(&folder)
+        .pdk_root
+        .join("ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi");
+    let library = folder.join("build/osdi/module.osdi");
+    fs::create_dir_all(library.parent().unwrap()).unwrap();
+    fs::copy(&kit_osdi, &library).unwrap();
+    let deck = format!(
+        "* macro\n.control\npre_osdi {}\n.endc\nr1 a 0 1k\n.end\n",
+        library.display()
+    );
+    let macro_job = job("macro", deck, "out.txt", 1);
+    let runner = Runner::new(settings).unwrap();
+
+    let before = runner.key(&macro_job).unwrap();
+    assert_eq!(runner.key(&macro_job).unwrap(), before);
+    flip_byte(&library);
+    assert_ne!(runner.key(&macro_job).unwrap(), before);
+
+    let relative = job(
+        "relative",
+        ".control\npre_osdi build/osdi/module.osdi\n.endc\n.end\n".to_string(),
+        "out.txt",
+        1,
+    );
+    let error = runner.key(&relative).unwrap_err();
+    assert!(error.contains("relative path"), "{error}");
+
+    fs::remove_file(&library).unwrap();
+    let error = runner.key(&macro_job).unwrap_err();
+    assert!(error.contains("module.osdi"), "{error}");
+}
+
+#[test]
 fn key_follows_nested_includes() {
     let folder = scratch("nested");
     let settings = fake_kit(&folder);

@@ -4,6 +4,8 @@ pub mod blocks;
 pub mod characterise;
 pub mod charges;
 pub mod compile;
+pub mod flow;
+pub mod model;
 pub mod pad_network;
 pub mod predriver;
 pub mod surface;
