@@ -11,6 +11,7 @@ use rayon::prelude::*;
 use sha2::{Digest, Sha256};
 
 const ROOT_TOKEN: &str = "${PLIVET_ROOT}";
+static RUNNERS: AtomicUsize = AtomicUsize::new(0);
 const DECK: &str = "deck.sp";
 const LOG: &str = "ngspice.log";
 const SPICEINIT: &str = ".spiceinit";
@@ -74,6 +75,7 @@ pub struct Runner {
     fresh: AtomicUsize,
     cached: AtomicUsize,
     main_folder: Mutex<()>,
+    instance: usize, // keeps the main-thread run folders of two runners in one process apart
 }
 
 impl Runner {
@@ -148,6 +150,7 @@ impl Runner {
             fresh: AtomicUsize::new(0),
             cached: AtomicUsize::new(0),
             main_folder: Mutex::new(()),
+            instance: RUNNERS.fetch_add(1, Ordering::SeqCst),
         })
     }
 
@@ -276,7 +279,7 @@ impl Runner {
                     .main_folder
                     .lock()
                     .unwrap_or_else(|poisoned| poisoned.into_inner());
-                self.run_fresh(job, &key, &entry, "w-main")
+                self.run_fresh(job, &key, &entry, &format!("w-main{}", self.instance))
             }
         };
 

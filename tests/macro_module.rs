@@ -4,7 +4,7 @@ use std::time::{Duration, Instant};
 
 use plivet::macro_model::compile::{compile, compile_with, find_openvaf};
 use plivet::macro_model::verilog::module_text;
-use plivet::macro_model::{Curve, Device, MacroModel, OutputDevice, PadNetwork, Predriver, Surface};
+use plivet::macro_model::{curve_at, Beyond, Curve, Device, MacroModel, OutputDevice, PadNetwork, Predriver, Surface};
 use plivet::runner::{Job, Output, Runner, Settings};
 
 const VDD: f64 = 1.2;
@@ -303,6 +303,25 @@ fn pad_module_reads_its_clamps() {
     assert!(close(-columns[2][0], power, 1e-6), "{} against {power}", -columns[2][0]);
 }
 
+#[test]
+fn long_clamp_curves_read_as_curve_at_along_a_sweep() {
+    let folder = scratch("clamp_sweep");
+    let mut model = pad_only("clamp_sweep");
+    let ground: Vec<f64> = (0..45).map(|k| -1.5 + 0.035 * k as f64 + 0.002 * (k % 4) as f64).collect();
+    model.gnd_clamp = curve(&ground, &ground.iter().map(|v| -0.02 * (-v * 3.0).exp() + 0.001 * v).collect::<Vec<f64>>());
+    let power: Vec<f64> = (0..38).map(|k| -1.4 + 0.04 * k as f64 + 0.003 * (k % 3) as f64).collect();
+    model.power_clamp = curve(&power, &power.iter().map(|v| 0.03 * (-v * 2.5).exp() - 0.002 * v).collect::<Vec<f64>>());
+
+    // A sweep point converges on the step's prediction within reltol, so reltol is tightened.
+    let body = ".option reltol=1e-9\nvpad pad 0 0\nn1 pad pu 0 drv\n.control\ndc vpad -1.7 5.0 0.0125\nwrdata out.txt i(vpad)\n.endc";
+    let columns = simulate(&folder, &model, body);
+    assert_eq!(columns[0].len(), 537);
+    for (&pad, &current) in columns[0].iter().zip(&columns[1]) {
+        let expected = curve_at(&model.gnd_clamp, pad, Beyond::Hold) + curve_at(&model.power_clamp, VCC - pad, Beyond::Hold);
+        assert!((-current - expected).abs() <= 1e-7 * expected.abs() + 1e-15, "at {pad}: {} against {expected}", -current);
+    }
+}
+
 // EDGES IN TIME
 
 struct Waves {
@@ -351,6 +370,7 @@ fn gate_delays(waves: &Waves, rising: bool, after: f64) -> (f64, f64) {
 }
 
 fn assert_delay(measured: f64, expected: f64, what: &str) {
+    eprintln!("{what}: {:.2} ps, table {:.2} ps", measured / PS, expected / PS);
     assert!((measured - expected).abs() < 2.0 * PS, "{what}: {:.2} ps against {:.2} ps", measured / PS, expected / PS);
 }
 
@@ -568,6 +588,7 @@ fn realistic_module_compiles() {
 
     let folder = scratch("realistic");
     let text = module_text(&model).unwrap();
+    fs::write(folder.join("realistic.va"), &text).unwrap();
     let start = Instant::now();
     compile(&folder, "realistic", &text).unwrap();
     eprintln!("realistic module: {} lines, {} bytes, openvaf {:.1} s", text.lines().count(), text.len(), start.elapsed().as_secs_f64());

@@ -271,3 +271,29 @@ fn divider_runs_once_then_hits_the_cache() {
             .contains("5 rows")
     );
 }
+
+#[test]
+fn two_runners_of_one_process_run_fresh_decks_at_once_in_their_own_folders() {
+    // each runner's main-thread folder is its own, so two tests of one binary
+    // that run fresh decks at the same moment never write into one folder
+    let folder = scratch("two_runners");
+    let decks: Vec<String> = (0..2)
+        .map(|index| format!("* divider {index}\nv1 a 0 1\nr1 a b 1k\nr2 b 0 {}k\n.control\nop\nwrdata out.txt v(b)\n.endc\n.end\n", index + 1))
+        .collect();
+    let handles: Vec<_> = decks
+        .into_iter()
+        .enumerate()
+        .map(|(index, deck)| {
+            let settings = real_settings(&folder);
+            std::thread::spawn(move || {
+                let runner = Runner::new(settings).unwrap();
+                let result = runner.run(&job(&format!("divider{index}"), deck, "out.txt", 1)).unwrap();
+                fs::read_to_string(result.dir.join("out.txt")).unwrap()
+            })
+        })
+        .collect();
+    let outputs: Vec<String> = handles.into_iter().map(|handle| handle.join().unwrap()).collect();
+    let value = |text: &str| text.split_whitespace().nth(1).unwrap().parse::<f64>().unwrap();
+    assert!((value(&outputs[0]) - 0.5).abs() < 1e-9, "{}", outputs[0]);
+    assert!((value(&outputs[1]) - 2.0 / 3.0).abs() < 1e-9, "{}", outputs[1]);
+}

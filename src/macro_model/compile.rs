@@ -6,6 +6,12 @@ use std::process::Command;
 use sha2::{Digest, Sha256};
 
 const OPENVAF: &str = "openvaf";
+
+// openvaf optimises large modules in time that grows much faster than their
+// size (a module of 35 columns by 100 rows in six surfaces took over two
+// minutes at its default level, 27 s without optimisation), so the library
+// is built unoptimised, and for any x86-64 rather than this machine's CPU.
+pub const OPTIONS: [&str; 4] = ["-O", "0", "--target_cpu", "generic"];
 const ERROR_LINES: usize = 8;
 
 // COMPILE
@@ -43,6 +49,7 @@ fn compile_in(openvaf: &Path, scratch: &Path, name: &str, text: &str, library: &
 
     // openvaf
     let run = Command::new(openvaf)
+        .args(OPTIONS)
         .arg(&source)
         .arg("-o")
         .arg(&output)
@@ -89,10 +96,11 @@ pub fn openvaf_version() -> Result<String, String> {
 
 // KEY AND MESSAGES
 
-/// SHA-256 of the Verilog-A text and of the openvaf binary.
+/// SHA-256 of the Verilog-A text, of the openvaf binary and of its options.
 pub fn key(text: &str, openvaf: &[u8]) -> String {
     let mut hasher = Sha256::new();
-    for (label, data) in [("verilog-a", text.as_bytes()), ("openvaf", openvaf)] {
+    let options = OPTIONS.join(" ");
+    for (label, data) in [("verilog-a", text.as_bytes()), ("openvaf", openvaf), ("options", options.as_bytes())] {
         hasher.update((label.len() as u64).to_le_bytes());
         hasher.update(label.as_bytes());
         hasher.update((data.len() as u64).to_le_bytes());

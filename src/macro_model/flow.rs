@@ -243,8 +243,15 @@ fn one_line(figures: &playback::Figures) -> String {
     if let Some(fast) = &figures.fast_driver_off {
         parts.push(format!("hiz_fast_t50_err_pct {:.4}", fast.hiz_t50_err_pct));
     }
-    if let Some(excursion) = &figures.excursion {
-        parts.push(format!("ngate {:.3} to {:.3} V, pgate {:.3} to {:.3} V", excursion.ngate.0, excursion.ngate.1, excursion.pgate.0, excursion.pgate.1));
+    if let Some((excursion, axis)) = &figures.excursion {
+        parts.push(format!(
+            "ngate {:.3} to {:.3} V, pgate {:.3} to {:.3} V, gate_axis_overshoot_v {:.4}",
+            excursion.ngate.0,
+            excursion.ngate.1,
+            excursion.pgate.0,
+            excursion.pgate.1,
+            excursion.overshoot(*axis)
+        ));
     }
     parts.join(", ")
 }

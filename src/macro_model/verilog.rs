@@ -11,6 +11,7 @@ pub const CLOCK_RESET: f64 = 1.0; // S, a 1 ps reset
 pub const CLOCK_CLAMP: f64 = 1.0; // S past the clamp voltage
 pub const CLOCK_MARGIN: f64 = 0.01; // V past the last coefficient time
 pub const GATE_LEAK: f64 = 1e-12; // S from each gate to pd_ref
+pub const GROUP: usize = 16; // segments picked without a branch
 
 const KEYWORDS: [&str; 12] = [
     "module", "endmodule", "analog", "begin", "end", "function", "real", "electrical", "input",
@@ -176,52 +177,39 @@ fn pad_text(text: &mut String, pad: &PadNetwork) {
 }
 
 // TABLES AS CODE
+// openvaf inlines every function into one evaluation routine and takes time
+// that grows faster than its size, mostly per basic block. A lookup therefore
+// branches only down to groups of GROUP segments, and inside a group picks its
+// segment by exact 0/1 steps, floor() of a tanh(), which cost no block.
 
-/// One curve as an analog function of `at`: a binary search over its segments.
+/// One curve as an analog function of `at`.
 fn curve_function(text: &mut String, name: &str, curve: &Curve, beyond: Beyond) {
     writeln!(text, "analog function real {name};").unwrap();
     writeln!(text, "    input at;").unwrap();
     writeln!(text, "    real at;").unwrap();
+    writeln!(text, "    real x0, x1, y0, y1{};", past_names()).unwrap();
     writeln!(text, "    begin").unwrap();
 
     let (x, y) = (&curve.x, &curve.y);
     let last = x.len() - 1;
-    let indent = 2;
-    if last == 0 {
-        line(text, indent, &format!("{name} = {};", number(y[0])));
-    } else if beyond == Beyond::Hold {
-        line(text, indent, &format!("if (at <= {})", number(x[0])));
-        line(text, indent + 1, &format!("{name} = {};", number(y[0])));
-        line(text, indent, &format!("else if (at >= {})", number(x[last])));
-        line(text, indent + 1, &format!("{name} = {};", number(y[last])));
-        line(text, indent, "else");
-        segment_tree(text, indent + 1, name, curve, 0, last - 1);
-    } else {
-        segment_tree(text, indent, name, curve, 0, last - 1);
-    }
+    let lookup = Lookup {
+        argument: "at",
+        axis: x,
+        names: ["x0", "x1", "y0", "y1"],
+        segment: &|k| [x[k], x[k + 1], y[k], y[k + 1]],
+        first: [0.0, 1.0, y[0], y[0]],
+        last: [0.0, 1.0, y[last], y[last]],
+    };
+    lookup.write(text, 2, beyond);
+    line(text, 2, &format!("{name} = y0 + (y1 - y0) * (at - x0) / (x1 - x0);"));
 
     writeln!(text, "    end").unwrap();
     writeln!(text, "endfunction").unwrap();
     writeln!(text).unwrap();
 }
 
-/// Segment k holds x[k] <= at < x[k + 1]; the end segments also take what lies past them.
-fn segment_tree(text: &mut String, indent: usize, name: &str, curve: &Curve, first: usize, last: usize) {
-    if first == last {
-        let (x, y) = (&curve.x, &curve.y);
-        let (x0, x1, y0, y1) = (number(x[first]), number(x[first + 1]), number(y[first]), number(y[first + 1]));
-        line(text, indent, &format!("{name} = {y0} + ({y1} - {y0}) * (at - {x0}) / ({x1} - {x0});"));
-        return;
-    }
-    let middle = (first + last + 1) / 2;
-    line(text, indent, &format!("if (at < {})", number(curve.x[middle])));
-    segment_tree(text, indent + 1, name, curve, first, middle - 1);
-    line(text, indent, "else");
-    segment_tree(text, indent + 1, name, curve, middle, last);
-}
-
-/// One surface: a function per column, and one that picks the two columns
-/// around the gate drive and blends them.
+/// One surface: a function per column, and one that reads only the two
+/// columns around the gate drive and blends them.
 fn surface_function(text: &mut String, name: &str, surface: &Surface, beyond: Beyond) {
     for (index, column) in surface.columns.iter().enumerate() {
         curve_function(text, &format!("{name}_{index}"), column, beyond);
@@ -230,45 +218,121 @@ fn surface_function(text: &mut String, name: &str, surface: &Surface, beyond: Be
     writeln!(text, "analog function real {name};").unwrap();
     writeln!(text, "    input gate_at, pad_at;").unwrap();
     writeln!(text, "    real gate_at, pad_at;").unwrap();
-    writeln!(text, "    real lower, upper;").unwrap();
+    writeln!(text, "    real lower_column, upper_column, g0, g1, lower, upper, value{};", past_names()).unwrap();
     writeln!(text, "    begin").unwrap();
 
     let axis = &surface.gate;
-    let last = axis.len() - 1;
-    let indent = 2;
-    if last == 0 {
-        line(text, indent, &format!("{name} = {name}_0(pad_at);"));
-    } else if beyond == Beyond::Hold {
-        line(text, indent, &format!("if (gate_at <= {})", number(axis[0])));
-        line(text, indent + 1, &format!("{name} = {name}_0(pad_at);"));
-        line(text, indent, &format!("else if (gate_at >= {})", number(axis[last])));
-        line(text, indent + 1, &format!("{name} = {name}_{last}(pad_at);"));
-        line(text, indent, "else");
-        pair_tree(text, indent + 1, name, axis, 0, last - 1);
-    } else {
-        pair_tree(text, indent, name, axis, 0, last - 1);
+    let last = (axis.len() - 1) as f64;
+    let lookup = Lookup {
+        argument: "gate_at",
+        axis,
+        names: ["lower_column", "upper_column", "g0", "g1"],
+        segment: &|k| [k as f64, (k + 1) as f64, axis[k], axis[k + 1]],
+        first: [0.0, 0.0, 0.0, 1.0],
+        last: [last, last, 0.0, 1.0],
+    };
+    lookup.write(text, 2, beyond);
+
+    // Each column is written once, so openvaf inlines it once.
+    line(text, 2, "lower = 0;");
+    line(text, 2, "upper = 0;");
+    for index in 0..surface.columns.len() {
+        let column = number(index as f64);
+        line(text, 2, &format!("if (lower_column == {column} || upper_column == {column}) begin"));
+        line(text, 3, &format!("value = {name}_{index}(pad_at);"));
+        line(text, 3, &format!("if (lower_column == {column}) lower = value;"));
+        line(text, 3, &format!("if (upper_column == {column}) upper = value;"));
+        line(text, 2, "end");
     }
+    line(text, 2, &format!("{name} = lower + (upper - lower) * ((gate_at - g0) / (g1 - g0));"));
 
     writeln!(text, "    end").unwrap();
     writeln!(text, "endfunction").unwrap();
     writeln!(text).unwrap();
 }
 
-fn pair_tree(text: &mut String, indent: usize, name: &str, axis: &[f64], first: usize, last: usize) {
-    if first == last {
-        let (g0, g1) = (number(axis[first]), number(axis[first + 1]));
-        line(text, indent, "begin");
-        line(text, indent + 1, &format!("lower = {name}_{first}(pad_at);"));
-        line(text, indent + 1, &format!("upper = {name}_{}(pad_at);", first + 1));
-        line(text, indent + 1, &format!("{name} = lower + (upper - lower) * ((gate_at - {g0}) / ({g1} - {g0}));"));
-        line(text, indent, "end");
-        return;
+/// Code that sets four variables to the constants of the segment of `axis`
+/// holding the argument: segment k holds axis[k] <= argument < axis[k + 1],
+/// and the end segments take what lies past them. Held tables set `first`
+/// or `last` past the ends, constants that make the reading the end value.
+struct Lookup<'a> {
+    argument: &'a str,
+    axis: &'a [f64],
+    names: [&'a str; 4],
+    segment: &'a dyn Fn(usize) -> [f64; 4],
+    first: [f64; 4],
+    last: [f64; 4],
+}
+
+impl Lookup<'_> {
+    fn write(&self, text: &mut String, indent: usize, beyond: Beyond) {
+        let last = self.axis.len() - 1;
+        if last == 0 {
+            self.assign(text, indent, &self.first);
+            return;
+        }
+        if beyond == Beyond::Hold {
+            line(text, indent, &format!("if ({} <= {})", self.argument, number(self.axis[0])));
+            self.assign(text, indent + 1, &self.first);
+            line(text, indent, &format!("else if ({} >= {})", self.argument, number(self.axis[last])));
+            self.assign(text, indent + 1, &self.last);
+            line(text, indent, "else");
+            self.tree(text, indent + 1, 0, last - 1);
+        } else {
+            self.tree(text, indent, 0, last - 1);
+        }
     }
-    let middle = (first + last + 1) / 2;
-    line(text, indent, &format!("if (gate_at < {})", number(axis[middle])));
-    pair_tree(text, indent + 1, name, axis, first, middle - 1);
-    line(text, indent, "else");
-    pair_tree(text, indent + 1, name, axis, middle, last);
+
+    fn tree(&self, text: &mut String, indent: usize, first: usize, last: usize) {
+        if last - first < GROUP {
+            self.group(text, indent, first, last);
+            return;
+        }
+        let middle = (first + last + 1) / 2;
+        line(text, indent, &format!("if ({} < {})", self.argument, number(self.axis[middle])));
+        self.tree(text, indent + 1, first, middle - 1);
+        line(text, indent, "else");
+        self.tree(text, indent + 1, middle, last);
+    }
+
+    /// Segments `first` to `last`: past_j is exactly 1 where the argument has
+    /// reached breakpoint first + j and 0 before it, so one weight below is 1
+    /// and the others 0, and each sum is exactly one segment's constant.
+    fn group(&self, text: &mut String, indent: usize, first: usize, last: usize) {
+        if first == last {
+            self.assign(text, indent, &(self.segment)(first));
+            return;
+        }
+        line(text, indent, "begin");
+        for j in 1..=last - first {
+            let breakpoint = number(self.axis[first + j]);
+            line(text, indent + 1, &format!("past_{j} = 1 + floor(tanh({} - {breakpoint}) / 2);", self.argument));
+        }
+        let weight = |k: usize| match k - first {
+            0 => "(1 - past_1)".to_string(),
+            j if k == last => format!("past_{j}"),
+            j => format!("(past_{j} - past_{})", j + 1),
+        };
+        for (slot, name) in self.names.iter().enumerate() {
+            let terms: Vec<String> = (first..=last)
+                .map(|k| format!("{} * {}", weight(k), number((self.segment)(k)[slot])))
+                .collect();
+            line(text, indent + 1, &format!("{name} = {};", terms.join(" + ")));
+        }
+        line(text, indent, "end");
+    }
+
+    fn assign(&self, text: &mut String, indent: usize, values: &[f64; 4]) {
+        line(text, indent, "begin");
+        for (name, value) in self.names.iter().zip(values) {
+            line(text, indent + 1, &format!("{name} = {};", number(*value)));
+        }
+        line(text, indent, "end");
+    }
+}
+
+fn past_names() -> String {
+    (1..GROUP).map(|j| format!(", past_{j}")).collect()
 }
 
 fn line(text: &mut String, indent: usize, content: &str) {
@@ -418,6 +482,8 @@ fn check_rising(name: &str, values: &[f64]) -> Result<(), String> {
 
 #[cfg(test)]
 mod tests {
+    use std::collections::HashMap;
+
     use super::*;
     use crate::macro_model::{curve_at, surface_at};
 
@@ -425,73 +491,256 @@ mod tests {
         Curve { x: x.to_vec(), y: y.to_vec() }
     }
 
-    /// Reads the generated code of one curve function by walking its if-chain.
-    fn run_function(text: &str, name: &str, at: f64) -> f64 {
-        let start = text.find(&format!("analog function real {name};")).unwrap();
-        let body: Vec<&str> = text[start..].lines().skip(4).take_while(|line| line.trim() != "end").collect();
+    // INTERPRETER
+    // Runs the analog functions of a generated text, so a reading can be set
+    // against curve_at and surface_at bit for bit.
+
+    #[derive(Debug)]
+    enum Expr {
+        Number(f64),
+        Name(String),
+        Negate(Box<Expr>),
+        Binary(String, Box<Expr>, Box<Expr>),
+        Call(String, Vec<Expr>),
+    }
+
+    #[derive(Debug)]
+    enum Statement {
+        If(Expr, Box<Statement>, Option<Box<Statement>>),
+        Block(Vec<Statement>),
+        Assign(String, Expr),
+    }
+
+    struct Function {
+        inputs: Vec<String>,
+        body: Vec<Statement>,
+    }
+
+    struct Parser {
+        tokens: Vec<String>,
+        at: usize,
+    }
+
+    fn tokens(text: &str) -> Vec<String> {
+        let mut tokens = Vec::new();
+        let characters: Vec<char> = text.chars().collect();
         let mut index = 0;
-        loop {
-            let statement = body[index].trim();
-            let condition = statement.trim_start_matches("else ");
-            if let Some(rest) = condition.strip_prefix("if (at ") {
-                let (operator, rest) = rest.split_once(' ').unwrap();
-                let bound = parse(rest.trim_end_matches(')'));
-                let taken = match operator {
-                    "<=" => at <= bound,
-                    ">=" => at >= bound,
-                    "<" => at < bound,
-                    _ => panic!("operator {operator}"),
-                };
-                if taken {
-                    index += 1;
-                } else {
-                    index = skip_branch(&body, index);
-                }
-                continue;
-            }
-            if statement == "else" {
+        while index < characters.len() {
+            let c = characters[index];
+            if c.is_whitespace() {
                 index += 1;
-                continue;
+            } else if c.is_ascii_alphanumeric() || c == '_' || c == '.' {
+                let start = index;
+                while index < characters.len() {
+                    let d = characters[index];
+                    let exponent_sign = (d == '-' || d == '+') && characters[index - 1] == 'e' && characters[start].is_ascii_digit();
+                    if !(d.is_ascii_alphanumeric() || d == '_' || d == '.' || exponent_sign) {
+                        break;
+                    }
+                    index += 1;
+                }
+                tokens.push(characters[start..index].iter().collect());
+            } else {
+                let pair: String = characters[index..(index + 2).min(characters.len())].iter().collect();
+                let width = if ["<=", ">=", "==", "||"].contains(&pair.as_str()) { 2 } else { 1 };
+                tokens.push(characters[index..index + width].iter().collect());
+                index += width;
             }
-            return evaluate(statement.split_once(" = ").unwrap().1.trim_end_matches(';'), at);
         }
+        tokens
     }
 
-    /// The line after the statement that an untaken `if` guards, at its `else`.
-    fn skip_branch(body: &[&str], index: usize) -> usize {
-        let depth = body[index].len() - body[index].trim_start().len();
-        let mut next = index + 1;
-        while body[next].len() - body[next].trim_start().len() > depth {
-            next += 1;
+    impl Parser {
+        fn peek(&self) -> &str {
+            &self.tokens[self.at]
         }
-        if body[next].trim() == "else" { next + 1 } else { next }
-    }
 
-    fn parse(text: &str) -> f64 {
-        text.trim_matches(|c| c == '(' || c == ')').parse().unwrap()
-    }
+        fn take(&mut self) -> String {
+            self.at += 1;
+            self.tokens[self.at - 1].clone()
+        }
 
-    fn evaluate(expression: &str, at: f64) -> f64 {
-        let terms: Vec<&str> = expression.split([' ', '(', ')', '*', '/', '+']).filter(|term| !term.is_empty() && *term != "-").collect();
-        match terms.as_slice() {
-            [value] => parse(value),
-            [y0, y1, _, "at", x0, x1, _] => {
-                let (y0, y1, x0, x1) = (parse(y0), parse(y1), parse(x0), parse(x1));
-                y0 + (y1 - y0) * (at - x0) / (x1 - x0)
+        fn expect(&mut self, token: &str) {
+            assert_eq!(self.take(), token, "at token {}", self.at);
+        }
+
+        fn statement(&mut self) -> Statement {
+            match self.peek() {
+                "if" => {
+                    self.take();
+                    self.expect("(");
+                    let condition = self.expression(0);
+                    self.expect(")");
+                    let taken = Box::new(self.statement());
+                    let otherwise = (self.peek() == "else").then(|| {
+                        self.take();
+                        Box::new(self.statement())
+                    });
+                    Statement::If(condition, taken, otherwise)
+                }
+                "begin" => {
+                    self.take();
+                    let mut statements = Vec::new();
+                    while self.peek() != "end" {
+                        statements.push(self.statement());
+                    }
+                    self.take();
+                    Statement::Block(statements)
+                }
+                _ => {
+                    let name = self.take();
+                    self.expect("=");
+                    let value = self.expression(0);
+                    self.expect(";");
+                    Statement::Assign(name, value)
+                }
             }
-            _ => panic!("expression {expression} as {terms:?}"),
         }
+
+        fn expression(&mut self, level: usize) -> Expr {
+            const LEVELS: [&[&str]; 5] = [&["||"], &["=="], &["<", "<=", ">="], &["+", "-"], &["*", "/"]];
+            if level == LEVELS.len() {
+                return self.unary();
+            }
+            let mut left = self.expression(level + 1);
+            while LEVELS[level].contains(&self.peek()) {
+                let operator = self.take();
+                let right = self.expression(level + 1);
+                left = Expr::Binary(operator, Box::new(left), Box::new(right));
+            }
+            left
+        }
+
+        fn unary(&mut self) -> Expr {
+            let token = self.take();
+            if token == "-" {
+                return Expr::Negate(Box::new(self.unary()));
+            }
+            if token == "(" {
+                let inner = self.expression(0);
+                self.expect(")");
+                return inner;
+            }
+            if let Ok(value) = token.parse::<f64>() {
+                return Expr::Number(value);
+            }
+            if self.peek() == "(" {
+                self.take();
+                let mut arguments = vec![self.expression(0)];
+                while self.peek() == "," {
+                    self.take();
+                    arguments.push(self.expression(0));
+                }
+                self.expect(")");
+                return Expr::Call(token, arguments);
+            }
+            Expr::Name(token)
+        }
+    }
+
+    fn functions(text: &str) -> HashMap<String, Function> {
+        let mut found = HashMap::new();
+        for chunk in text.split("analog function real ").skip(1) {
+            let chunk = &chunk[..chunk.find("endfunction").unwrap()];
+            let (name, rest) = chunk.split_once(';').unwrap();
+            let input_line = rest.lines().find(|line| line.trim().starts_with("input")).unwrap();
+            let inputs = input_line.trim().trim_start_matches("input").trim_end_matches(';').split(',').map(|input| input.trim().to_string()).collect();
+            let body_start = rest.find("begin").unwrap();
+            let mut parser = Parser { tokens: tokens(&rest[body_start..]), at: 0 };
+            let Statement::Block(body) = parser.statement() else { panic!() };
+            found.insert(name.trim().to_string(), Function { inputs, body });
+        }
+        found
+    }
+
+    fn call(all: &HashMap<String, Function>, name: &str, arguments: &[f64]) -> f64 {
+        let function = &all[name];
+        let mut values: HashMap<String, f64> = function.inputs.iter().cloned().zip(arguments.iter().copied()).collect();
+        for statement in &function.body {
+            execute(all, statement, &mut values);
+        }
+        values[name]
+    }
+
+    fn execute(all: &HashMap<String, Function>, statement: &Statement, values: &mut HashMap<String, f64>) {
+        match statement {
+            Statement::If(condition, taken, otherwise) => {
+                if evaluate(all, condition, values) != 0.0 {
+                    execute(all, taken, values);
+                } else if let Some(otherwise) = otherwise {
+                    execute(all, otherwise, values);
+                }
+            }
+            Statement::Block(statements) => statements.iter().for_each(|inner| execute(all, inner, values)),
+            Statement::Assign(name, value) => {
+                let value = evaluate(all, value, values);
+                values.insert(name.clone(), value);
+            }
+        }
+    }
+
+    fn evaluate(all: &HashMap<String, Function>, expression: &Expr, values: &HashMap<String, f64>) -> f64 {
+        let truth = |value: bool| if value { 1.0 } else { 0.0 };
+        match expression {
+            Expr::Number(value) => *value,
+            Expr::Name(name) => values[name],
+            Expr::Negate(inner) => -evaluate(all, inner, values),
+            Expr::Binary(operator, left, right) => {
+                let (a, b) = (evaluate(all, left, values), evaluate(all, right, values));
+                match operator.as_str() {
+                    "+" => a + b,
+                    "-" => a - b,
+                    "*" => a * b,
+                    "/" => a / b,
+                    "<" => truth(a < b),
+                    "<=" => truth(a <= b),
+                    ">=" => truth(a >= b),
+                    "==" => truth(a == b),
+                    "||" => truth(a != 0.0 || b != 0.0),
+                    _ => panic!("operator {operator}"),
+                }
+            }
+            Expr::Call(name, arguments) => {
+                let arguments: Vec<f64> = arguments.iter().map(|argument| evaluate(all, argument, values)).collect();
+                match name.as_str() {
+                    "floor" => arguments[0].floor(),
+                    "tanh" => arguments[0].tanh(),
+                    _ => call(all, name, &arguments),
+                }
+            }
+        }
+    }
+
+    // READINGS
+
+    fn long_curve() -> Curve {
+        let x: Vec<f64> = (0..40).map(|k| -1.0 + 0.1 * k as f64 + 0.003 * (k % 3) as f64).collect();
+        let y: Vec<f64> = x.iter().map(|v| (v * 2.3).sin() * 1e-3 + 1e-4 * v).collect();
+        Curve { x, y }
+    }
+
+    fn probes(axis: &[f64]) -> Vec<f64> {
+        let mut at = vec![axis[0] - 1.0, axis[axis.len() - 1] + 1.0];
+        for pair in axis.windows(2) {
+            at.extend([pair[0], pair[0] + (pair[1] - pair[0]) * 0.37, pair[1] - 1e-12]);
+        }
+        at.push(axis[axis.len() - 1]);
+        at
     }
 
     #[test]
     fn curve_code_reads_as_curve_at() {
-        let table = curve(&[-1.0, -0.25, 0.5, 1.5, 2.0, 3.3], &[2.0, -1.5, 0.75, 4.0, 3.25, -0.5]);
-        for beyond in [Beyond::Hold, Beyond::Extend] {
-            let mut text = String::new();
-            curve_function(&mut text, "table", &table, beyond);
-            for at in [-2.0, -1.0, -0.6, -0.25, 0.1, 0.5, 1.0, 1.5, 1.75, 2.0, 2.9, 3.3, 4.0] {
-                let expected = curve_at(&table, at, beyond);
-                assert_eq!(run_function(&text, "table", at), expected, "{beyond:?} at {at}");
+        let short = curve(&[-1.0, -0.25, 0.5, 1.5, 2.0, 3.3], &[2.0, -1.5, 0.75, 4.0, 3.25, -0.5]);
+        for table in [short, long_curve()] {
+            for beyond in [Beyond::Hold, Beyond::Extend] {
+                let mut text = String::new();
+                curve_function(&mut text, "table", &table, beyond);
+                let all = functions(&text);
+                for at in probes(&table.x) {
+                    let expected = curve_at(&table, at, beyond);
+                    let read = call(&all, "table", &[at]);
+                    assert_eq!(read.to_bits(), expected.to_bits(), "{beyond:?} at {at}: {read} against {expected}");
+                }
             }
         }
     }
@@ -500,41 +749,60 @@ mod tests {
     fn single_point_curve_is_constant() {
         let mut text = String::new();
         curve_function(&mut text, "flat", &curve(&[1.0], &[-2.5]), Beyond::Extend);
-        assert!(text.contains("flat = (-2.5e0);"), "{text}");
-        assert_eq!(run_function(&text, "flat", 7.0), -2.5);
+        let all = functions(&text);
+        assert_eq!(call(&all, "flat", &[7.0]), -2.5);
+        assert_eq!(call(&all, "flat", &[-7.0]), -2.5);
+    }
+
+    #[test]
+    fn surface_code_reads_as_surface_at() {
+        let mut columns = vec![
+            curve(&[0.0, 1.0], &[1.0, 2.0]),
+            curve(&[0.0, 2.0], &[3.0, 7.0]),
+            curve(&[-1.0, 1.0, 3.0], &[5.0, 0.0, 11.0]),
+        ];
+        let mut gate = vec![0.0, 1.0, 2.5];
+        for k in 0..20 {
+            gate.push(3.0 + 0.2 * k as f64);
+            let mut column = long_curve();
+            column.y.iter_mut().for_each(|value| *value *= 1.0 + 0.1 * k as f64);
+            columns.push(column);
+        }
+        let surface = Surface { gate, columns };
+        for beyond in [Beyond::Hold, Beyond::Extend] {
+            let mut text = String::new();
+            surface_function(&mut text, "table", &surface, beyond);
+            assert_eq!(text.matches("value = table_").count(), surface.columns.len());
+            let all = functions(&text);
+            for gate in probes(&surface.gate) {
+                for pad in [-1.5, -0.4, 0.55, 1.0, 2.9, 3.0, 4.2] {
+                    let expected = surface_at(&surface, gate, pad, beyond);
+                    let read = call(&all, "table", &[gate, pad]);
+                    assert_eq!(read.to_bits(), expected.to_bits(), "{beyond:?} at {gate}, {pad}: {read} against {expected}");
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn long_axes_branch_only_between_groups() {
+        let mut text = String::new();
+        curve_function(&mut text, "table", &long_curve(), Beyond::Hold);
+        assert_eq!(text.matches("if (at < ").count(), 3, "{text}");
+        assert_eq!(text.matches("floor(tanh(").count(), 39 - 4, "{text}");
     }
 
     #[test]
     fn numbers_read_back_exactly() {
         for value in [0.1, -1e-15, 3.3, 1.0 / 3.0, 6.02214076e23, 0.0, -0.0] {
             let written = number(value);
-            assert_eq!(parse(&written).to_bits(), value.to_bits(), "{written}");
+            let read: f64 = written.trim_matches(|c| c == '(' || c == ')').parse().unwrap();
+            assert_eq!(read.to_bits(), value.to_bits(), "{written}");
         }
         assert_eq!(number(-0.5), "(-5e-1)");
     }
 
-    #[test]
-    fn surface_picks_two_columns() {
-        let surface = Surface {
-            gate: vec![0.0, 1.0, 2.5],
-            columns: vec![
-                curve(&[0.0, 1.0], &[1.0, 2.0]),
-                curve(&[0.0, 2.0], &[3.0, 7.0]),
-                curve(&[-1.0, 1.0, 3.0], &[5.0, 0.0, 11.0]),
-            ],
-        };
-        let mut text = String::new();
-        surface_function(&mut text, "table", &surface, Beyond::Hold);
-        assert_eq!(text.matches("analog function real table_").count(), 3);
-        assert!(text.contains("if (gate_at < 1e0)"), "{text}");
-        assert!(text.contains("table = lower + (upper - lower) * ((gate_at - 1e0) / (2.5e0 - 1e0));"), "{text}");
-        assert!(text.contains("else if (gate_at >= 2.5e0)\n            table = table_2(pad_at);"), "{text}");
-
-        // the blend as surface_at takes it
-        let (lower, upper) = (curve_at(&surface.columns[1], 0.5, Beyond::Hold), curve_at(&surface.columns[2], 0.5, Beyond::Hold));
-        let blended = lower + (upper - lower) * ((2.0 - 1.0) / (2.5 - 1.0));
-        assert_eq!(blended, surface_at(&surface, 2.0, 0.5, Beyond::Hold));
-    }
+    // CHECKS
 
     #[test]
     fn names_are_checked() {

@@ -160,7 +160,7 @@ pub fn play_model_behind(setting: &Setting, source: Source, rising: bool) -> Res
     let (inputs, _) = benches::state_inputs(setting.cell, setting.corner, State::Off)?;
     let (setup, name) = off_subckt(setting)?;
     let result = setting.runner.run(&hiz_job(setting, source, rising, setting.form.side(), setup, name, inputs)?).map_err(|error| error.to_string())?;
-    super::gate_excursion(setting, &result.dir)?;
+    super::gate_excursion(setting, &result.dir, false)?;
     read_record(Ok(result))
 }
 
@@ -186,7 +186,7 @@ pub fn run_behind(setting: &Setting, source: Source) -> Result<HizFigures, Strin
     for (position, result) in results.into_iter().enumerate() {
         if position % 2 == 1 {
             if let Ok(found) = &result {
-                super::gate_excursion(setting, &found.dir)?;
+                super::gate_excursion(setting, &found.dir, false)?;
             }
         }
         records.push(read_record(result)?);

@@ -222,7 +222,7 @@ pub fn run(setting: &Setting) -> Result<IvFigures, String> {
     for (position, result) in results.by_ref().take(2 * states.len()).enumerate() {
         let result = result.map_err(|error| error.to_string())?;
         if position % 2 == 0 {
-            super::gate_excursion(setting, &result.dir)?;
+            super::gate_excursion(setting, &result.dir, true)?;
         }
         let columns = benches::read_columns(&result.dir.join("iv.txt"), 1)?;
         let current: Vec<f64> = columns[1].iter().map(|current| -current).collect();

@@ -215,23 +215,46 @@ impl Excursion {
         Ok(())
     }
 
-    pub fn text(&self) -> String {
-        format!(
-            "# gate excursion over the decks: ngate {:.4} V to {:.4} V, pgate {:.4} V to {:.4} V\nngate_low_v = {:.4}\nngate_high_v = {:.4}\npgate_low_v = {:.4}\npgate_high_v = {:.4}\n",
-            self.ngate.0, self.ngate.1, self.pgate.0, self.pgate.1, self.ngate.0, self.ngate.1, self.pgate.0, self.pgate.1
-        )
+    /// How far either gate went past the tables' gate axis, 0 where both stayed on it; NaN wins.
+    pub fn overshoot(&self, axis: (f64, f64)) -> f64 {
+        let mut worst: f64 = 0.0;
+        for (low, high) in [self.ngate, self.pgate] {
+            for past in [axis.0 - low, high - axis.1] {
+                if past.is_nan() {
+                    return f64::NAN;
+                }
+                worst = worst.max(past);
+            }
+        }
+        worst
+    }
+
+    pub fn text(&self, axis: (f64, f64)) -> String {
+        let mut text = format!(
+            "# gate excursion over the decks: ngate {:.4} V to {:.4} V, pgate {:.4} V to {:.4} V, on a gate axis of {:.4} V to {:.4} V\nngate_low_v = {:.4}\nngate_high_v = {:.4}\npgate_low_v = {:.4}\npgate_high_v = {:.4}\n",
+            self.ngate.0, self.ngate.1, self.pgate.0, self.pgate.1, axis.0, axis.1, self.ngate.0, self.ngate.1, self.pgate.0, self.pgate.1
+        );
+        if let Err(error) = self.check(axis) {
+            text.push_str(&format!("# FAILED: {error}, where the tables are held or extended\n"));
+        }
+        text.push_str(&format!("gate_axis_overshoot_v = {:.4}\n", self.overshoot(axis)));
+        text
     }
 }
 
-/// Reads the gates a macro-model deck wrote, checks them against the tables'
-/// axis and adds them to `seen`.
-pub fn gate_excursion(setting: &Setting, dir: &Path) -> Result<(), String> {
+/// Reads the gates a macro-model deck wrote and adds them to the setting's
+/// excursion. A transient deck whose gates leave the tables' axis is judged by
+/// the overshoot figure; a DC sweep, whose gates sit where the pre-driver holds
+/// them, fails outright.
+pub fn gate_excursion(setting: &Setting, dir: &Path, sweep: bool) -> Result<(), String> {
     let Form::Macro(deck) = setting.form else { return Ok(()) };
     if !deck.has_driver {
         return Ok(());
     }
     let found = Excursion::of(&benches::read_columns(&dir.join(GATES_FILE), 2)?)?;
-    found.check(deck.gate_axis).map_err(|error| format!("{}: {error}", dir.display()))?;
+    if sweep {
+        found.check(deck.gate_axis).map_err(|error| format!("{}: {error}", dir.display()))?;
+    }
     let mut seen = setting.excursion.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
     *seen = Some(match *seen {
         Some(before) => before.merge(found),
@@ -417,7 +440,7 @@ pub struct Figures {
     pub driver_off: Option<driver_off::HizFigures>,
     pub fast_driver_off: Option<driver_off::HizFigures>,
     pub fast_is_information: bool, // the table model's single C_comp can't hold the fast source, so its figure informs
-    pub excursion: Option<Excursion>,
+    pub excursion: Option<(Excursion, (f64, f64))>, // of a macro-model's gates, with the tables' gate axis
 }
 
 /// The kinds of playback a run makes: the I-V sweeps with the drive and receiver
@@ -453,8 +476,8 @@ impl Figures {
         if let Some(fast) = &self.fast_driver_off {
             text.push_str(&fast.text_as(if self.fast_is_information { "information_" } else { "" }));
         }
-        if let Some(excursion) = &self.excursion {
-            text.push_str(&excursion.text());
+        if let Some((excursion, axis)) = &self.excursion {
+            text.push_str(&excursion.text(*axis));
         }
         text
     }
@@ -519,7 +542,12 @@ fn play(setting: &Setting, information: bool, parts: Parts) -> Result<Figures, S
     let timing = if parts.transient && setting.cell.has_driver() { Some(timing::run_loads(setting, &loads)?) } else { None };
     let driver_off = if parts.transient { Some(driver_off::run(setting)?) } else { None };
     let fast_driver_off = if parts.transient && (is_macro || information) { Some(driver_off::run_behind(setting, driver_off::FAST)?) } else { None };
-    Ok(Figures { iv, timing, driver_off, fast_driver_off, fast_is_information: !is_macro, excursion: setting.excursion() })
+    let axis = match setting.form {
+        Form::Macro(deck) => Some(deck.gate_axis),
+        Form::Table { .. } => None,
+    };
+    let excursion = setting.excursion().zip(axis);
+    Ok(Figures { iv, timing, driver_off, fast_driver_off, fast_is_information: !is_macro, excursion })
 }
 
 /// Each gated figure that misses its bound at this corner, with its value. A
@@ -604,6 +632,12 @@ pub fn macro_misses(cell: &Cell, figures: &Figures) -> Vec<String> {
             None => found.push(format!("no {name}")),
         }
     }
+    if cell.has_driver() {
+        match &figures.excursion {
+            Some((excursion, axis)) => at_most(&mut found, "gate_axis_overshoot_v", excursion.overshoot(*axis), 0.0),
+            None => found.push("no gate excursion".to_string()),
+        }
+    }
     found
 }
 
@@ -660,11 +694,11 @@ mod tests {
     #[test]
     fn a_macro_model_misses_just_past_each_bound_and_not_just_inside() {
         let cell = receiver_cell(true, Some(30.0));
-        let clean = Figures { fast_is_information: false, ..figures(5.0, 30.0, 30.0, (10.0, 90.0)) };
+        let clean = Figures { fast_is_information: false, excursion: Some((Excursion { ngate: (-0.5, 3.3), pgate: (0.0, 3.8) }, (-0.5, 3.8))), ..figures(5.0, 30.0, 30.0, (10.0, 90.0)) };
         assert!(macro_misses(&cell, &clean).is_empty());
 
         // the table model's own rows judge nothing here
-        assert!(macro_misses(&cell, &Figures { fast_is_information: false, ..figures(1.0, 40.0, 10.0, (50.0, 50.0)) }).is_empty());
+        assert!(macro_misses(&cell, &Figures { fast_is_information: false, excursion: clean.excursion, ..figures(1.0, 40.0, 10.0, (50.0, 50.0)) }).is_empty());
         for (case, says) in [
             (Figures { fast_driver_off: Some(fast_hiz(5.0001)), ..clean.clone() }, "hiz_fast_t50_err_pct"),
             (Figures { fast_driver_off: Some(fast_hiz(f64::NAN)), ..clean.clone() }, "hiz_fast_t50_err_pct"),
@@ -676,6 +710,8 @@ mod tests {
             (Figures { timing: Some(timing(1.0, 1.0, 5.0001)), ..clean.clone() }, "edge_err_pct"),
             (Figures { timing: None, ..clean.clone() }, "no timing figures"),
             (figures_with_iv(5.0001), "iv_err_pct"),
+            (Figures { excursion: Some((Excursion { ngate: (-0.5001, 3.3), pgate: (0.0, 3.3) }, (-0.5, 3.8))), ..clean.clone() }, "gate_axis_overshoot_v"),
+            (Figures { excursion: None, ..clean.clone() }, "no gate excursion"),
         ] {
             let found = macro_misses(&cell, &case);
             assert_eq!(found.len(), 1, "{found:?}");
@@ -684,7 +720,7 @@ mod tests {
     }
 
     fn figures_with_iv(iv_err_pct: f64) -> Figures {
-        Figures { fast_is_information: false, ..figures(iv_err_pct, 30.0, 30.0, (10.0, 90.0)) }
+        Figures { fast_is_information: false, excursion: Some((Excursion { ngate: (0.0, 3.3), pgate: (0.0, 3.3) }, (-0.5, 3.8))), ..figures(iv_err_pct, 30.0, 30.0, (10.0, 90.0)) }
     }
 
     #[test]
@@ -692,15 +728,25 @@ mod tests {
         let axis = (-0.5, 3.8);
         let excursion = |ngate: (f64, f64), pgate: (f64, f64)| Excursion { ngate, pgate };
         assert!(excursion((-0.4999, 3.7999), (-0.5, 3.8)).check(axis).is_ok());
+        assert_eq!(excursion((-0.4999, 3.7999), (-0.5, 3.8)).overshoot(axis), 0.0);
         for case in [
             excursion((-0.5001, 3.3), (0.0, 3.3)),
             excursion((0.0, 3.8001), (0.0, 3.3)),
             excursion((0.0, 3.3), (-0.5001, 3.3)),
             excursion((0.0, 3.3), (0.0, 3.8001)),
-            excursion((f64::NAN, 3.3), (0.0, 3.3)),
         ] {
             assert!(case.check(axis).is_err(), "{case:?}");
+            assert!((case.overshoot(axis) - 0.0001).abs() < 1e-9, "{case:?}");
+            assert!(case.text(axis).contains("# FAILED"), "{case:?}");
         }
+        let garbled = excursion((f64::NAN, 3.3), (0.0, 3.3));
+        assert!(garbled.check(axis).is_err());
+        assert!(garbled.overshoot(axis).is_nan());
+
+        // the worst gate and side wins in either order
+        assert!((excursion((-0.6, 3.3), (0.0, 3.9)).overshoot(axis) - 0.1).abs() < 1e-9);
+        assert!((excursion((-0.55, 3.3), (0.0, 4.0)).overshoot(axis) - 0.2).abs() < 1e-9);
+        assert!((excursion((0.0, 4.1), (-0.55, 3.3)).overshoot(axis) - 0.3).abs() < 1e-9);
     }
 
     #[test]

@@ -487,7 +487,7 @@ fn read_record(result: Result<crate::runner::JobResult, crate::runner::RunError>
 /// A model run's record, with a macro-model's gates checked against its tables' axis.
 fn read_model_record(setting: &Setting, result: Result<crate::runner::JobResult, crate::runner::RunError>) -> Result<Record, String> {
     let result = result.map_err(|error| error.to_string())?;
-    super::gate_excursion(setting, &result.dir)?;
+    super::gate_excursion(setting, &result.dir, false)?;
     read_folder(&result)
 }
 
