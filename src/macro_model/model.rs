@@ -68,9 +68,9 @@ impl Assembly {
 }
 
 /// A charge column keeps the pad rows that linear reading needs to stay within
-/// this share of its table's range. openvaf's compile time grows faster than the
-/// number of segments in a module, so no row is kept that the tolerance does not need.
-pub const CHARGE_TOLERANCE: f64 = 1e-3;
+/// this share of its table's range; the rest of the AC grid's 27 rows only
+/// lengthen the module.
+pub const CHARGE_TOLERANCE: f64 = 2e-4;
 
 /// Each column of a surface on the rows that hold it within `tolerance`.
 pub fn thin(surface: &Surface, tolerance: f64) -> Surface {

@@ -1,5 +1,5 @@
 use super::{gate_columns, Curve, Device, DeviceSweep, Surface, CURRENT_ROW_LIMIT};
-use crate::tables::place;
+use crate::tables::{iv_tolerance, place};
 
 /// How closely the placed rows follow the swept currents.
 #[derive(Clone, Debug, PartialEq)]
@@ -8,16 +8,6 @@ pub struct CurrentFit {
     pub worst_ratio: f64,   // largest miss over its tolerance; above 1 the column needs more rows
     pub worst_column: f64,  // the gate drive of the column with that miss
 }
-
-/// A current row may miss by 2% or 10 uA, within the I-V bound's 5% of the
-/// larger of the current and 1 mA. openvaf's compile time grows faster than a
-/// module's segment count, so no row is kept that the bound does not need.
-pub fn current_tolerance(_column: usize, value: f64) -> f64 {
-    (CURRENT_RELATIVE_TOLERANCE * value.abs()).max(CURRENT_ABSOLUTE_TOLERANCE)
-}
-
-pub const CURRENT_RELATIVE_TOLERANCE: f64 = 0.02;
-pub const CURRENT_ABSOLUTE_TOLERANCE: f64 = 10e-6;
 
 /// The current into the pad less the gate-off current, on the gate columns of
 /// the corner in gate drive, each column on its own rows where the curve bends.
@@ -50,7 +40,7 @@ pub fn current_surface(sweep: &DeviceSweep, vcc: f64) -> Result<(Surface, Curren
             values.reverse();
         }
 
-        let placement = place(&axis, &[&values], &current_tolerance, CURRENT_ROW_LIMIT, &pinned);
+        let placement = place(&axis, &[&values], &iv_tolerance, CURRENT_ROW_LIMIT, &pinned);
         fit.rows = fit.rows.max(placement.rows.len());
         if fit.worst_column.is_nan() || placement.worst.ratio > fit.worst_ratio {
             fit.worst_ratio = placement.worst.ratio;
@@ -181,7 +171,7 @@ mod tests {
             for (row, &pad) in sweep.pad.iter().enumerate() {
                 let wanted = known_current(drive, pad);
                 let read = surface_at(&surface, drive, pad, Beyond::Hold);
-                assert!((read - wanted).abs() <= current_tolerance(0, wanted) * 1.0001, "column {column} row {row}: {read} against {wanted}");
+                assert!((read - wanted).abs() <= iv_tolerance(0, wanted) * 1.0001, "column {column} row {row}: {read} against {wanted}");
             }
         }
     }
