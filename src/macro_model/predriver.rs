@@ -1,8 +1,18 @@
 use super::{curve_at, Beyond, Curve, Device, FixtureRun, GateLoad, Predriver, PredriverSweep, COEFFICIENT_STEP, CURRENT_ROW_LIMIT};
 use crate::playback::timing::{solve_rows, Row};
-use crate::tables::{interpolate, iv_tolerance, place};
+use crate::tables::{interpolate, place};
 
 pub const COEFFICIENT_ROW_LIMIT: usize = 200;
+
+/// I_H and I_L are held within 1% or 0.5 uA. A settled gate sits where its curve
+/// crosses zero, about 1 mA/V steep there, so the I-V tables' 10 uA would move a
+/// held-off gate by 10 mV, and the pmos, 10 mV on with the pad 0.6 V above Vcc,
+/// added 50 uA to the driver-off pad current of the 30 mA cells at min.
+pub const CURVE_ABSOLUTE_TOLERANCE: f64 = 0.5e-6;
+
+pub fn curve_tolerance(_column: usize, value: f64) -> f64 {
+    (0.01 * value.abs()).max(CURVE_ABSOLUTE_TOLERANCE)
+}
 pub const COEFFICIENT_TOLERANCE: f64 = 0.002;
 pub const EDGE_MIDPOINT: f64 = 10e-12; // the fixture's c2p edge runs from 0 to 20 ps
 
@@ -47,8 +57,8 @@ pub fn build(sweep: &PredriverSweep, fixtures: &[FixtureRun], vcc: f64) -> Resul
     }
 
     // STATE CURRENTS
-    let (high, high_ratio) = reduce(&sweep.voltage, &sweep.high, &iv_tolerance, CURRENT_ROW_LIMIT);
-    let (low, low_ratio) = reduce(&sweep.voltage, &sweep.low, &iv_tolerance, CURRENT_ROW_LIMIT);
+    let (high, high_ratio) = reduce(&sweep.voltage, &sweep.high, &curve_tolerance, CURRENT_ROW_LIMIT);
+    let (low, low_ratio) = reduce(&sweep.voltage, &sweep.low, &curve_tolerance, CURRENT_ROW_LIMIT);
 
     // EDGES
     let mut edges = Vec::with_capacity(2);
