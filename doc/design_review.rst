@@ -506,6 +506,148 @@ Three more came from the CI runs of 9465ac5 and 9d9d6c8.
        patch gave iv_err_pct 498.9 at typ through ``signoff sim`` in 70 s; the
        fault rows of the final CI run
 
+The macro-model (``doc/macro_model.rst``) answers rows M1, M2, M4, M5, P1, H1
+and H2 of the review of the macro-model and surrogate plan. V1 to V7 were found
+while it was built, each by the run or test named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - no.
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - M1
+     - A compiled module keeps no state between evaluations, so a flag set in
+       ``@(cross())`` or a time kept in a real variable can't start an edge.
+     - high
+     - The time since each edge is an internal node charged at 1 V/ns while the
+       drive is past half its swing in that direction, reset within about
+       10 ps otherwise, and clamped 10 ps past the edge's last table time.
+     - ``held_drive_keeps_the_settled_state``,
+       ``edge_at_time_zero_switches_on_the_tables``,
+       ``two_edges_in_a_row_reset_the_clocks``,
+       ``edge_starts_at_the_drive_half_crossing`` and
+       ``enable_edge_moves_the_gates_to_the_disabled_state_and_back``
+       (tests/macro_module.rs: gate crossings 0.28 ps to 0.57 ps after the
+       tables' times); every ``_ext_t50`` row
+   * - M2
+     - The gates are pushed past the rails through the gate-drain charge, off
+       a table that ends at the rails.
+     - medium
+     - The gate axis and the AC grid run 0.5 V past both rails with the gate
+       antenna diodes in the bare-device runs. Every macro-model deck writes
+       both gates: a DC sweep that leaves the axis fails its bench, and a
+       transient prints ``gate_axis_overshoot_v``, held at 0 by the row
+       ``CELL_ext_gate_axis``. The build of f120f83 reached -0.45 V and
+       Vcc + 0.37 V (Out30mA at max).
+     - ``a_gate_just_past_the_tables_axis_fails_and_one_just_inside_passes``,
+       ``the_excursion_keeps_the_lowest_and_highest_in_either_order``
+       (src/playback/mod.rs); the ``_ext_gate_axis`` rows
+   * - M4
+     - The CI budget left out the macro-model's runs and its fault copies.
+     - medium
+     - Measured: characterisation, openvaf, playback, the fault copies and the
+       whole ``.ci/run`` on 2 cores.
+     - ``doc/measurements.rst`` (the CI run of f120f83)
+   * - M5
+     - The pre-driver returns the gate's discharge to the core ground, and
+       [External Model] has no reserved core-ground port.
+     - low
+     - The module books it on ``pd_ref``. The ext file's [Notes], which must
+       say so, come with that file.
+     - ``src/macro_model/verilog.rs`` (the pre-driver lines of the module);
+       ``plan:external_model`` in ``signoff/pending``
+   * - P1
+     - A pad network whose total is held to C_comp fails the 2 kohm deck.
+     - medium
+     - The total is left free. The In pad fits C1 12.35 fF, R2 1182 ohm and
+       C2 93.21 fF at typ, 105.6 fF in all against its C_comp of 99.2 fF.
+     - ``in_ext_hiz_t50`` (3.07 to 3.68) and ``in_ext_hiz_fast_t50`` (0.24
+       to 0.35) in the build of f120f83; the pad-network tests of
+       src/macro_model/pad_network.rs
+   * - H1
+     - The delivered Out4mA table model misses its edge figure into 100 ohm to
+       Vcc.
+     - medium
+     - 100 ohm to Vcc is an information load of both forms. The table model's
+       miss stands in ``signoff/pending`` with its figures (16.93 to 21.27);
+       the macro-model holds the load within 3.2.
+     - the information lines of the transient benches;
+       ``own:table_model:out4ma_100_ohm_to_vcc``
+   * - H2
+     - One C_comp can't serve a fast edge.
+     - medium
+     - The macro-model's pad network is judged behind 50 ohm with a 50 ps edge
+       (``CELL_ext_hiz_fast_t50``, 0.03 to 1.16). The table model prints the
+       same figure for information (7.57 to 9.88) and its miss is listed.
+     - the ``_ext_hiz_fast_t50`` rows; ``own:table_model:fast_driver_off``;
+       the hand calculation of an ideal 0.1 pF behind the fast source
+       (src/playback/driver_off.rs)
+   * - V1
+     - openvaf took 61 s on a module of 13,000 lines whose tables were
+       binary if-trees, and about 20 minutes on one of the brief's full size
+       (35 columns of 100 rows), so 18 modules and the faults' recompiles
+       would have taken most of the CI budget.
+     - high
+     - A lookup branches down to groups of 16 segments and picks the segment
+       inside a group by step weights; openvaf compiles at ``-O 0`` for a
+       generic target, an option in the cache key. The same tables now
+       compile in seconds.
+     - ``realistic_module_compiles`` (tests/macro_module.rs, 27 s to 33 s at
+       the brief's size); ``doc/measurements.rst``
+   * - V2
+     - The off-state drain capacitance of TriOut16mA's devices (64.92 fF) was
+       larger than the C1 fitted to its whole pad (62.58 fF), so its module
+       could not be made at any corner.
+     - high
+     - The network is fitted to the admittance less the devices' off-state
+       C_dd, with every element at least 0, rather than the C_dd being taken
+       out of C1 after the fit.
+     - the TriOut16mA rows of the build; ``build/macro/report.txt``
+   * - V3
+     - I_H and I_L held within the I-V tables' 10 uA put a held-off pgate
+       11 mV inside its rail. With the pad 0.6 V above Vcc that pmos conducts,
+       and the driver-off sweep of Out30mA and InOut30mA at min read 4.94
+       against 5.
+     - medium
+     - The pre-driver curves are held within 1% or 0.5 uA. The same rows now
+       read 0.99.
+     - ``out30ma_ext_iv`` and ``inout30ma_ext_iv`` at min
+   * - V4
+     - A deck whose gates left the axis failed its bench, and a crash is no
+       catch: the constant gate capacitance fault drives pgate to Vcc + 0.56 V,
+       so its edge row could not fail on its value.
+     - medium
+     - A transient's excursion is a figure with its own row (M2); the edge
+       figure is still made (17.02 at typ with the fault).
+     - the ``constant_gate_capacitances`` fault
+   * - V5
+     - Two runners of one test binary ran their main-thread decks in one run
+       folder, so two tests that ran fresh decks at once could read each
+       other's output.
+     - medium
+     - Each runner's main-thread folder carries its own number.
+     - ``two_runners_of_one_process_run_fresh_decks_at_once_in_their_own_folders``
+       (tests/runner.rs)
+   * - V6
+     - The AC grid's drain partials are not those of one charge function: the
+       two paths of Q_d differ by 1.9% to 8.0% of the table's range.
+     - low
+     - None: the difference is reported for every table, and the path along
+       the gate then the pad is the one every figure was made with.
+     - ``build/macro/report.txt``; ``doc/macro_model.rst``
+   * - V7
+     - Out4mA misses its edge figure at min (6.84), falling into 50 ohm to
+       Vcc/2.
+     - medium
+     - None yet: the pre-driver's two-state blend mispredicts the small ngate
+       current by up to 28% of its peak. A pre-driver table in two dimensions
+       would remove the blend.
+     - ``miss:ext:sg13g2_IOPadOut4mA`` in ``signoff/pending``
+
 Two hazards of the plan are handled in every deck and have no row of their own:
 the diode cards (``spice/diode_fix.lib``, measured in ``doc/diode_fix.rst`` and
 compared with the kit's cards by ``diode_fix_is_the_kit_cards_less_nbv``) and the

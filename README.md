@@ -2,6 +2,8 @@
 
 Plivet writes IBIS models for the IHP sg13g2 IO pads from its own ngspice runs of the kit's netlists, and plays each written model back against the transistor pad. The model file is `build/ibis/sg13g2_io.ibs`, with typ, min and max columns, for sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA, sg13g2_IOPadOut30mA, sg13g2_IOPadTriOut16mA, sg13g2_IOPadInOut30mA and sg13g2_IOPadIn. A model that misses a playback figure at any corner is left out of that file and named by the build; every model is also in `build/ibis/candidate/sg13g2_io.ibs`, which the sign-off plays back. Today the delivered file holds sg13g2_IOPadOut4mA and sg13g2_IOPadIn: the other four driver models miss the timing bounds on their gate-limited falling edges, and `signoff/pending` lists each with its figures (`doc/timing_misses.rst`).
 
+Every cell also gets a macro-model whose gate nodes are simulated: a Verilog-A module per cell and corner in `build/macro/CELL_CORNER.va`, compiled by openvaf for ngspice and judged by the same playback (`doc/macro_model.rst`). The macro-models of the four driver cells that the table file leaves out, and of the In pad, pass every row at every corner; the Out4mA macro-model misses its edge figure at min and is listed. The IBIS file that references the modules through [External Model] is not written yet (`plan:external_model` in `signoff/pending`).
+
 ## Commands
 
 On a fresh machine with the kit under `$PDK_ROOT` (`ihp-sg13g2`) and ngspice 45 on the path:
@@ -10,6 +12,8 @@ On a fresh machine with the kit under `$PDK_ROOT` (`ihp-sg13g2`) and ngspice 45 
 | --- | --- |
 | build the models | `cargo run --release -- build` |
 | pass the tests | `tests/peer/setup.sh && cargo test --release` |
+
+`plivet build` makes and plays back the macro-models after the table model. `plivet macro [--cell CELL] [--modules]` does that part alone from the candidate file's clamps, and `--modules` stops once the modules are compiled; the macro-model's faults build so.
 
 `plivet build --cell CELL` (repeatable) builds the named cells alone, and `--candidate` stops once the candidate file is written and checked; the planted faults' copies build so for the cell whose row they must fail.
 
@@ -27,7 +31,7 @@ and as the `peer` bench of `signoff/plivet.toml`.
 
 The timing playback solves the switching coefficients of each edge from the two waveforms the file holds for it, and plays each driver model into 50 ohm to Vcc/2, 1 pF and 10 pF against the transistor pad. The two fixtures of each edge were chosen per cell by `plivet fixtures` on loads that nothing judges (75 ohm to Vcc/2, 2 pF and 5 pF) and are recorded in `cells.toml`; CI does not rerun it (8 to 9 minutes on 8 cores). `plivet liberty --ibis FILE` compares the c2p-to-pad delays of every driver model into 1 pF and 10 pF with the kit's IO Liberty at each corner and prints the median and worst error.
 
-`plivet playback --cell CELL --corner CORNER [--part iv|transient]` runs under `signoff`, which gives it the kit's header and netlist, as two benches of each cell: the I-V sweeps with the drive and receiver checks, and the timing and driver-off transients. Four commands make the measurements of `doc/`: `plivet diode-fix` (the diode workaround, `doc/diode_fix.rst`), `plivet substrate-tie` (the `sub!` tie of the In pad, `doc/substrate_tie.rst`), `plivet drive-strength` (the transistor pads at the kit's drive-strength conditions, `doc/kit_reference.rst`) and `plivet gate-timing --cell CELL --corner CORNER` (when the output gates switch on each playback load, `doc/timing_misses.rst`).
+`plivet playback --cell CELL --corner CORNER [--part iv|transient] [--form table|macro]` runs under `signoff`, which gives it the kit's header and netlist, as two benches of each cell and form: the I-V sweeps with the drive and receiver checks, and the timing and driver-off transients. `--form macro` plays the module of `build/macro/` with the same decks and loads, adds a driver-off deck behind 50 ohm with a 50 ps edge, and prints each gate's excursion against the tables' gate axis; the table model prints the fast driver-off deck and the 100 ohm to Vcc load for information. Four commands make the measurements of `doc/`: `plivet diode-fix` (the diode workaround, `doc/diode_fix.rst`), `plivet substrate-tie` (the `sub!` tie of the In pad, `doc/substrate_tie.rst`), `plivet drive-strength` (the transistor pads at the kit's drive-strength conditions, `doc/kit_reference.rst`) and `plivet gate-timing --cell CELL --corner CORNER` (when the output gates switch on each playback load, `doc/timing_misses.rst`).
 
 ## Tools the project needs
 
@@ -35,6 +39,7 @@ The timing playback solves the switching coefficients of each edge from the two 
 | --- | --- |
 | Rust (cargo) | the `plivet` binary |
 | ngspice 45 | every simulation, with `PDK=ihp-sg13g2` and the kit's `.spiceinit` beside each deck |
+| openvaf | the macro-models' Verilog-A modules, compiled into OSDI libraries that ngspice loads; `.ci/run` stops with a message where it is missing |
 | the ihp-sg13g2 kit | the IO netlist `sg13g2_io.spi` and the ngspice models, used where they lie under `$PDK_ROOT` |
 | `signoff` | the project's sign-off: `signoff run signoff/plivet.toml` |
 | `patch` | the planted faults that signoff applies to a copy |
@@ -49,8 +54,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/plivet.toml` is sig
 | clap | the command line |
 | rayon | the pool that runs one ngspice process per core |
 | nom | the IBIS parser that reads every written file back |
-| nalgebra | the switching-coefficient solve of the timing playback |
-| sha2 | the cache key of each run |
+| nalgebra | the switching-coefficient solve of the timing playback and of the pre-driver |
+| sha2 | the cache key of each run and of each compiled module |
 | serde, toml | `corners.toml` and `cells.toml` |
 | serde_json | `plivet dump`, the parse that the peer parse compares with |
 
@@ -58,7 +63,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/plivet.toml` is sig
 
 | path | contents |
 | --- | --- |
-| `src/main.rs` | commands build, playback, fixtures, liberty, check, dump, diode-fix, substrate-tie, drive-strength and gate-timing |
+| `src/main.rs` | commands build, macro, playback, fixtures, liberty, check, dump, diode-fix, substrate-tie, drive-strength and gate-timing |
 | `src/project.rs` | the project: kit, corners, cells, build folders and the runner |
 | `src/kit.rs` | kit paths, corners, cells and their kit ports, netlist closure, driver-off view |
 | `src/benches.rs`, `decks/` | bench definitions and SPICE deck templates |
@@ -67,10 +72,11 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/plivet.toml` is sig
 | `src/receiver.rs` | switching points of p2c, Vinl and Vinh |
 | `src/measure.rs` | the measurements of `doc/` |
 | `src/ibis/` | model types, writer, nom parser and rule checker |
-| `src/playback/` | the reference decks and bounds (`mod.rs`), the I-V and receiver playback (`iv.rs`), the timing playback with the Ku and Kd solve (`timing.rs`), the driver-off playback (`driver_off.rs`), and the delays against the kit's IO Liberty (`kit_delays.rs`) |
+| `src/playback/` | the two model forms behind one deck interface, the reference decks and bounds (`mod.rs`), the I-V and receiver playback (`iv.rs`), the timing playback with the Ku and Kd solve (`timing.rs`), the driver-off playback (`driver_off.rs`), and the delays against the kit's IO Liberty (`kit_delays.rs`) |
 | `src/fixtures.rs`, `src/tuning.rs` | fixture candidates, loads and the choice; `plivet fixtures` |
 | `src/liberty.rs` | a reader of the kit's IO Liberty for the delay comparison |
 | `src/build.rs` | the flow from kit to written file |
+| `src/macro_model/`, `decks/macro_*.sp` | the macro-model: blocks, characterisation decks, current and charge tables, pre-driver coefficients, pad network, the Verilog-A module and its openvaf cache, `plivet macro` |
 | `spice/diode_fix.lib` | the kit's darea and dparea cards without nbv |
 | `cells.toml`, `corners.toml` | the cell and corner tables |
 | `signoff/` | configuration, locked limits, pending list |
