@@ -593,3 +593,53 @@ fn realistic_module_compiles() {
     compile(&folder, "realistic", &text).unwrap();
     eprintln!("realistic module: {} lines, {} bytes, openvaf {:.1} s", text.lines().count(), text.len(), start.elapsed().as_secs_f64());
 }
+
+/// The built TriOut16mA module at typ: its enable takes the driven pad into the
+/// driver-off state and back, in both drive states.
+#[test]
+fn the_built_triout16ma_module_lets_go_of_the_pad_on_its_enable_and_takes_it_again() {
+    let source = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/macro/sg13g2_IOPadTriOut16mA_typ.va");
+    let text = fs::read_to_string(&source).unwrap_or_else(|error| panic!("{}: {error}; plivet build writes it", source.display()));
+    let folder = scratch("triout16ma_enable");
+    let library = compile(&folder.join("build"), "sg13g2_IOPadTriOut16mA_typ", &text).unwrap();
+
+    // n1 drives high and n2 low, each into 1 kohm to Vcc/2
+    let deck = format!(
+        "* the built TriOut16mA module on its enable\n.control\npre_osdi {}\n.endc\n.model tri sg13g2_IOPadTriOut16mA_typ\n\
+         vpu pu 0 {VCC}\nvhalf half 0 {}\nvhigh high 0 {VDD}\nvlow low 0 0\n\
+         venable enable 0 pwl(0 {VDD} 2n {VDD} 2.02n 0 6n 0 6.02n {VDD})\n\
+         rone one half 1k\nrtwo two half 1k\n\
+         n1 one pu 0 high enable tri\nn2 two pu 0 low enable tri\n\
+         .control\ntran 1p 10n 0 5p\n\
+         wrdata out.txt v(one) v(two) v(n1#ngate) v(n1#pgate) v(n2#ngate) v(n2#pgate)\n.endc\n.end\n",
+        library.display(),
+        VCC / 2.0
+    );
+    let job = Job { name: "triout16ma_enable".to_string(), deck, outputs: vec![Output { file: "out.txt".to_string(), min_rows: 100 }] };
+    let result = runner(&folder).run(&job).unwrap();
+    let rows: Vec<Vec<f64>> = fs::read_to_string(result.dir.join("out.txt"))
+        .unwrap()
+        .lines()
+        .filter(|line| !line.trim().is_empty())
+        .map(|line| line.split_whitespace().map(|field| field.parse().unwrap()).collect())
+        .collect();
+    let column = |index: usize| -> Vec<f64> { rows.iter().map(|row| row[2 * index + 1]).collect() };
+    let time: Vec<f64> = rows.iter().map(|row| row[0]).collect();
+    let (high_pad, low_pad) = (column(0), column(1));
+    let gates = [column(2), column(3), column(4), column(5)];
+
+    // driven: the pads sit near their rails, well away from Vcc/2
+    for at in [1.9e-9, 9.9e-9] {
+        assert!(value_at(&time, &high_pad, at) > 0.9 * VCC, "high pad at {at:e}: {}", value_at(&time, &high_pad, at));
+        assert!(value_at(&time, &low_pad, at) < 0.1 * VCC, "low pad at {at:e}: {}", value_at(&time, &low_pad, at));
+    }
+
+    // disabled: both pads at the resistor's Vcc/2, ngate at iovss and pgate at iovdd
+    for pad in [&high_pad, &low_pad] {
+        assert!((value_at(&time, pad, 5.9e-9) - VCC / 2.0).abs() < 0.01, "disabled pad {}", value_at(&time, pad, 5.9e-9));
+    }
+    for (index, rail) in [(0, 0.0), (1, VCC), (2, 0.0), (3, VCC)] {
+        let found = value_at(&time, &gates[index], 5.9e-9);
+        assert!((found - rail).abs() < 0.01, "gate {index} at {found} against {rail}");
+    }
+}
