@@ -18,7 +18,9 @@ EDGE = re.compile(
     r"^# (rise|fall) into (.+?)( \(information\))?: t50 pad ([\d.]+) ps model ([\d.]+) ps \(([\d.]+)%\), "
     r"t1090 pad ([\d.]+) ps model ([\d.]+) ps \(([\d.]+)%\), worst level (\d+)% \(([\d.]+)%\), voltage ([\d.]+)% of the swing$"
 )
-HIZ = re.compile(r"^# driver off, pad (rising|falling) behind 2000 ohm: t50 pad ([\d.]+) ps model ([\d.]+) ps \(([\d.]+)%\)$")
+HIZ = re.compile(r"^# driver off, pad (rising|falling) behind 2000 ohm with a 1000 ps edge: t50 pad ([\d.]+) ps model ([\d.]+) ps \(([\d.]+)%\)$")
+# The fast driver-off source informs on the table model; doc/macro_figures.py shows it.
+FAST = re.compile(r"^# driver off, pad (rising|falling) behind 50 ohm with a 50 ps edge: ")
 
 
 def read(folder, bench, corner):
@@ -31,12 +33,14 @@ def read(folder, bench, corner):
                 sys.exit(f"{path}: not an edge line: {line}")
             edges.append(found.groups())
         elif line.startswith("# driver off"):
+            if FAST.match(line):
+                continue
             found = HIZ.match(line)
             if not found:
                 sys.exit(f"{path}: not a driver-off line: {line}")
             hiz.append(found.groups())
-    if not hiz or (bench != "in" and len(edges) != 10):
-        sys.exit(f"{path}: expected 10 edge lines and 2 driver-off lines")
+    if not hiz or (bench != "in" and len(edges) != 12):
+        sys.exit(f"{path}: expected 12 edge lines and 2 driver-off lines")
     return edges, hiz
 
 

@@ -85,8 +85,18 @@ fn make_one(project: &Project, runner: &Runner, cell: &Cell, corner: &Corner, bl
     let text = verilog::module_text(&model)?;
     let path = module_path(project, cell, corner);
     std::fs::write(&path, &text).map_err(|error| format!("{}: {error}", path.display()))?;
+    let started = std::time::Instant::now();
     compile::compile(&project.build, &model.module, &text)?;
-    Ok(assembly.text(&model))
+    let mut report = assembly.text(&model);
+    let _ = writeln!(
+        report,
+        "{} {} module: {} lines, compiled or found in the cache in {:.1} s",
+        cell.name,
+        corner.name,
+        text.lines().count(),
+        started.elapsed().as_secs_f64()
+    );
+    Ok(report)
 }
 
 /// The compiled module of a cell at a corner, read from build/macro/.
@@ -180,8 +190,24 @@ pub fn listed_misses(text: &str) -> Vec<String> {
 pub fn run(project: &Project, runner: &Runner, candidate: &Path) -> Result<(String, bool), String> {
     let mut text = String::new();
     let mut failed = false;
+
+    // MAKE AND PLAY, EACH TIMED
+    let clock = |started: std::time::Instant, cpu: f64| (started.elapsed().as_secs_f64(), crate::build::children_cpu_seconds() - cpu);
+    let (started, cpu) = (std::time::Instant::now(), crate::build::children_cpu_seconds());
+    let (fresh_before, _) = runner.progress();
     let made = make(project, runner, candidate)?;
+    let (make_wall, make_cpu) = clock(started, cpu);
+    let (fresh_made, _) = runner.progress();
+    let (started, cpu) = (std::time::Instant::now(), crate::build::children_cpu_seconds());
     let played = play_all(project, runner, &made);
+    let (play_wall, play_cpu) = clock(started, cpu);
+    let (fresh_played, _) = runner.progress();
+    let _ = writeln!(
+        text,
+        "macro-model characterisation, modules and openvaf: {} fresh runs, wall {make_wall:.1} s, ngspice and openvaf CPU {make_cpu:.1} s; playback: {} fresh runs, wall {play_wall:.1} s, CPU {play_cpu:.1} s",
+        fresh_made - fresh_before,
+        fresh_played - fresh_made
+    );
     let pending = project.root.join("signoff/pending");
     let listed = std::fs::read_to_string(&pending).map(|text| listed_misses(&text)).map_err(|error| format!("{}: {error}", pending.display()));
 

@@ -76,7 +76,7 @@ impl HizFigures {
             }
             let _ = writeln!(
                 text,
-                "# driver off, pad {} behind {} ohm with a {} ps edge: t50 pad {:.1} ps model {:.1} ps ({:.3}%)",
+                "# driver off, pad {} behind {} ohm with a {:.0} ps edge: t50 pad {:.1} ps model {:.1} ps ({:.3}%)",
                 if edge.rising { "rising" } else { "falling" },
                 source.ohms,
                 source.edge * 1e12,
