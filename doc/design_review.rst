@@ -574,14 +574,14 @@ while it was built, each by the run or test named.
      - medium
      - 100 ohm to Vcc is an information load of both forms. The table model's
        miss stands in ``signoff/pending`` with its figures (16.93 to 21.27);
-       the macro-model holds the load within 3.2.
+       the macro-model holds the load within 3.74 (Out4mA at min).
      - the information lines of the transient benches;
        ``own:table_model:out4ma_100_ohm_to_vcc``
    * - H2
      - One C_comp can't serve a fast edge.
      - medium
      - The macro-model's pad network is judged behind 50 ohm with a 50 ps edge
-       (``CELL_ext_hiz_fast_t50``, 0.03 to 1.16). The table model prints the
+       (``CELL_ext_hiz_fast_t50``, 0.04 to 1.14). The table model prints the
        same figure for information (7.57 to 9.88) and its miss is listed.
      - the ``_ext_hiz_fast_t50`` rows; ``own:table_model:fast_driver_off``;
        the hand calculation of an ideal 0.1 pF behind the fast source
