@@ -193,9 +193,14 @@ sg13g2_IOPadIn          max     0.89   \-     \-     \-      3.07   0.35
   Out4mA is mispredicted by 16% to 28% of its peak at min (22% at typ), against
   at most 5% on every gate of the larger cells. The small gates of Out4mA draw
   a few hundred uA at most, so the fixtures' own currents dominate both runs and
-  the two-state blend of the pre-driver carries the error. A pre-driver table in
-  two dimensions (its input against its output) would remove the blend; it is
-  not built.
+  the two-state blend of the pre-driver carries the error. A probe run in a
+  copy of 87be2c2 solved Ku and Kd from the run into 5 kohm to ground and the
+  run with the gates alone instead: Out4mA at min then gave 2.68 on its edge
+  figure, but that pair is near singular on parts of the rising edge, and at
+  typ and max its coefficients ran away (an ngate at -3.4e10 V, which the gate
+  axis check caught, and a transient stopped on "Timestep too small"). A
+  pre-driver table in two dimensions (its input against its output) would
+  remove the blend without that risk; it is not built.
 - The gates reach -0.45 V (ngate, Out30mA at max) and Vcc + 0.37 V (pgate,
   Out30mA at max), inside the tables' axis of 0.5 V past both rails.
 
