@@ -394,8 +394,11 @@ fn scratch_with_a_miss(name: &str, pending: &str) -> PathBuf {
             std::fs::copy(&path, folder.join(copied).join(path.file_name().unwrap())).unwrap();
         }
     }
+    // the macro-models' own listed misses stand in every case, so only the table model's rows differ
+    let project_pending = std::fs::read_to_string(root().join("signoff/pending")).unwrap();
+    let macro_misses: String = project_pending.lines().filter(|line| line.starts_with("miss:ext:")).map(|line| format!("{line}\n")).collect();
     std::fs::create_dir_all(folder.join("signoff")).unwrap();
-    std::fs::write(folder.join("signoff/pending"), pending).unwrap();
+    std::fs::write(folder.join("signoff/pending"), format!("{pending}{macro_misses}")).unwrap();
     std::fs::create_dir_all(folder.join("build")).unwrap();
     built();
     std::os::unix::fs::symlink(root().join("build/cache"), folder.join("build/cache")).unwrap();

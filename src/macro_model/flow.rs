@@ -240,17 +240,24 @@ pub fn run(project: &Project, runner: &Runner, candidate: &Path) -> Result<(Stri
                 false
             }
         };
-        if missed.is_empty() {
-            if known {
-                let _ = writeln!(text, "FAILED {}: its macro-model passes at every corner but signoff/pending lists it as miss:ext; remove its row", cell.name);
-                failed = true;
-            }
-            continue;
-        }
-        let _ = writeln!(text, "MISS macro-model {}: {}{}", cell.name, missed.join(", "), if known { " (listed in signoff/pending)" } else { "" });
-        failed |= !known;
+        let (line, fails) = verdict(&cell.name, &missed, known);
+        text.push_str(&line);
+        failed |= fails;
     }
     Ok((text, failed))
+}
+
+/// A cell's line and whether it fails the flow: a miss the pending list does
+/// not name fails, and so does a named cell that passes.
+pub fn verdict(cell: &str, missed: &[String], known: bool) -> (String, bool) {
+    match (missed.is_empty(), known) {
+        (true, false) => (String::new(), false),
+        (true, true) => (format!("FAILED {cell}: its macro-model passes at every corner but signoff/pending lists it as miss:ext; remove its row\n"), true),
+        (false, known) => (
+            format!("MISS macro-model {cell}: {}{}\n", missed.join(", "), if known { " (listed in signoff/pending)" } else { "" }),
+            !known,
+        ),
+    }
 }
 
 fn one_line(figures: &playback::Figures) -> String {
@@ -297,6 +304,18 @@ mod tests {
         assert!(header("nothing here\n").is_err());
         assert!(header("module broken pad, pu_ref\n").is_err());
         assert!(header("module bad-name(pad)\n").is_err());
+    }
+
+    #[test]
+    fn a_miss_fails_unless_listed_and_a_listed_pass_fails() {
+        let missed = vec!["min edge_err_pct 6.8 against at most 5".to_string()];
+        let (line, fails) = verdict("sg13g2_IOPadOut4mA", &missed, false);
+        assert!(fails && line.starts_with("MISS macro-model sg13g2_IOPadOut4mA: min edge_err_pct"), "{line}");
+        let (line, fails) = verdict("sg13g2_IOPadOut4mA", &missed, true);
+        assert!(!fails && line.contains("(listed in signoff/pending)"), "{line}");
+        let (line, fails) = verdict("sg13g2_IOPadIn", &[], true);
+        assert!(fails && line.contains("remove its row"), "{line}");
+        assert_eq!(verdict("sg13g2_IOPadIn", &[], false), (String::new(), false));
     }
 
     #[test]
