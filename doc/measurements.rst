@@ -132,3 +132,57 @@ A run in a clone of commit 64574ca (each edge tuned on its own runs, and the
 model's window doubled on its own) with the same cache made the same choice
 with the same worst figures for every cell and edge; only the commit in the
 comments of ``cells.toml`` changed, and the clone's file was not kept.
+
+Macro-model
+-----------
+
+The macro-model's part of a cold build characterises 13 runs a cell and
+corner, writes 18 modules, compiles them with openvaf and plays each back. The
+first CI run of the macro-model, on commit f120f83 (``.ci/run`` on a clean
+clone with an empty HOME, ``taskset -c 0,1``, 2026-12-20), took 1030 s for the
+whole cold build against 648 s to 672 s for the table model alone (CI runs of
+1e113d4 and b53df9e), with 925 fresh runs and 1969 s of ngspice and openvaf
+CPU. That run stopped in ``cargo test`` on a scratch build that lacked the
+project's listed macro-model miss (mended in dac90a4), so it gave no sign-off
+time.
+
+On 8 cores with the characterisation in the cache, ``plivet macro`` for all
+six cells (18 modules compiled afresh and played back) took 17 s to 19 s of
+wall time and 83 s to 104 s of openvaf and ngspice CPU (builds of 712c132 and
+the commits before it on this machine).
+
+openvaf compile time, whole processes on this machine:
+
+===========================================================  ============
+module                                                       openvaf
+===========================================================  ============
+Out30mA at typ, first generator (binary if-trees), default   61 s
+the same text at ``-O 0``                                    42 s
+TriOut16mA at typ, first generator, 13,000 lines, default    43 s
+the brief's full size (35 x 100 x 3 x 2), first generator    about 1200 s
+the brief's full size, grouped lookups at ``-O 0``           27 s to 33 s
+all 18 modules of f120f83, grouped lookups at ``-O 0``       83 s to 104 s
+                                                             CPU with their
+                                                             playback
+===========================================================  ============
+
+The full-size figures are the helper runs of ``realistic_module_compiles``
+(tests/macro_module.rs); a module of the same shape with its if-trees thinned to
+a half and a third of their segments took 13.8 s and 6.8 s against 42 s, so
+openvaf's time grows about as the square of the segment count, which is why the
+lookups branch only down to groups of 16 segments.
+
+Macro-model deck against the transistor deck, TriOut16mA at typ falling into
+1 pF with a 20 ns window, decks copied from the cache of f120f83, five counted
+runs after one warm-up on one core (``taskset -c 7``), the two decks in turn:
+
+=================  ==============  ===============  ===========================  ======
+deck               median (s)      range (s)        ratio, median (min to max)   speed
+=================  ==============  ===============  ===========================  ======
+transistor         5.546           4.886 to 5.796
+macro-model        0.306           0.292 to 0.335   0.0577 (0.0527 to 0.0627)    17x
+=================  ==============  ===============  ===========================  ======
+
+The studies gave 15x to 33x for the same form with modules compiled at
+openvaf's default level; ours run unoptimised, and ngspice's start and the
+kit's osdi loads are most of the macro deck's 0.3 s.
