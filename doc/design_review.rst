@@ -525,7 +525,7 @@ while it was built, each by the run or test named.
      - high
      - The time since each edge is an internal node charged at 1 V/ns while the
        drive is past half its swing in that direction, reset within about
-       10 ps otherwise, and clamped 10 ps past the edge's last table time.
+       1 ps otherwise, and clamped 10 ps past the edge's last table time.
      - ``held_drive_keeps_the_settled_state``,
        ``edge_at_time_zero_switches_on_the_tables``,
        ``two_edges_in_a_row_reset_the_clocks``,

@@ -98,7 +98,7 @@ it, because those cells have no enable port.
 
 - The edge starts where ``drive`` crosses half of vdd. The time since each edge
   is held on an internal node of its own, charged at 1 V/ns while the drive is
-  past the threshold in that edge's direction, reset within about 10 ps
+  past the threshold in that edge's direction, reset within about 1 ps
   otherwise, and clamped 10 ps past the edge's last table time, so the
   operating point exists (review row M1: a compiled module keeps no real
   variable between evaluations).
