@@ -14,6 +14,9 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).parent))
+from timing_figures import table  # noqa: E402
+
 CELLS = ["sg13g2_IOPadOut4mA", "sg13g2_IOPadOut16mA", "sg13g2_IOPadOut30mA", "sg13g2_IOPadTriOut16mA", "sg13g2_IOPadInOut30mA", "sg13g2_IOPadIn"]
 CORNERS = ["typ", "min", "max"]
 EDGE = re.compile(
@@ -48,14 +51,6 @@ def read(folder, form, cell, corner, part):
                 sys.exit(f"{path}: not a figure line: {line}")
             figures[found.group(1)] = float(found.group(2))
     return edges, hiz, figures
-
-
-def table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    return "\n".join(lines + [rule])
 
 
 def main():

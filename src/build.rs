@@ -548,9 +548,14 @@ pub fn listed_misses(path: &Path) -> Result<Vec<String>, String> {
 }
 
 pub fn parse_listed_misses(text: &str) -> Vec<String> {
+    listed_under(text, "miss:")
+}
+
+/// The rest of each pending key that starts with `prefix`.
+pub fn listed_under(text: &str, prefix: &str) -> Vec<String> {
     text.lines()
         .filter_map(|line| line.split_whitespace().next())
-        .filter_map(|key| key.strip_prefix("miss:"))
+        .filter_map(|key| key.strip_prefix(prefix))
         .map(str::to_string)
         .collect()
 }

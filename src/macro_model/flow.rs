@@ -177,11 +177,7 @@ pub fn play_all(project: &Project, runner: &Runner, made: &[Made]) -> Vec<(Strin
 
 /// The cells whose macro-model signoff/pending lists as missing, by rows keyed miss:ext:CELL.
 pub fn listed_misses(text: &str) -> Vec<String> {
-    text.lines()
-        .filter_map(|line| line.split_whitespace().next())
-        .filter_map(|key| key.strip_prefix("miss:ext:"))
-        .map(str::to_string)
-        .collect()
+    crate::build::listed_under(text, "miss:ext:")
 }
 
 /// Makes and plays back the macro-model of every cell at every corner. A cell

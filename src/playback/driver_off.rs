@@ -234,6 +234,18 @@ mod tests {
         0.5 * (low + high) - 0.5 * edge
     }
 
+    /// An Input model of 0.1 pF whose clamps carry no current.
+    fn ideal_capacitor(name: &str, vcc: f64) -> Model {
+        let none = IvTable::from_columns(vec![-vcc, 2.0 * vcc], [vec![0.0, 0.0], vec![0.0, 0.0], vec![0.0, 0.0]]);
+        Model {
+            temperature_range: Typed::all([25.0; 3]),
+            voltage_range: Typed::all([vcc; 3]),
+            gnd_clamp: Some(none.clone()),
+            power_clamp: Some(none),
+            ..Model::bare(name, "Input", Typed::all([0.1e-12; 3]))
+        }
+    }
+
     #[test]
     fn an_ideal_capacitor_behind_the_source_crosses_where_the_hand_calculation_says() {
         let project = Project::open(std::path::Path::new(env!("CARGO_MANIFEST_DIR"))).unwrap();
@@ -242,15 +254,7 @@ mod tests {
         let corner = &project.corners[0];
         let vcc = corner.iovdd;
 
-        // clamps that carry no current, and 0.1 pF
-        let none = IvTable::from_columns(vec![-vcc, 2.0 * vcc], [vec![0.0, 0.0], vec![0.0, 0.0], vec![0.0, 0.0]]);
-        let model = Model {
-            temperature_range: Typed::all([25.0; 3]),
-            voltage_range: Typed::all([vcc; 3]),
-            gnd_clamp: Some(none.clone()),
-            power_clamp: Some(none),
-            ..Model::bare(&cell.name, "Input", Typed::all([0.1e-12; 3]))
-        };
+        let model = ideal_capacitor(&cell.name, vcc);
         let setting = Setting::new(&project, &runner, cell, corner, super::Form::Table { model: &model, column: 0 }, vcc, None);
 
         // 2 kohm and 0.1 pF: tau is 200 ps, and the pad crosses 194.0 ps after the source
@@ -270,14 +274,7 @@ mod tests {
         let cell = project.cells.iter().find(|cell| !cell.has_driver()).unwrap();
         let corner = &project.corners[0];
         let vcc = corner.iovdd;
-        let none = IvTable::from_columns(vec![-vcc, 2.0 * vcc], [vec![0.0, 0.0], vec![0.0, 0.0], vec![0.0, 0.0]]);
-        let model = Model {
-            temperature_range: Typed::all([25.0; 3]),
-            voltage_range: Typed::all([vcc; 3]),
-            gnd_clamp: Some(none.clone()),
-            power_clamp: Some(none),
-            ..Model::bare(&cell.name, "Input", Typed::all([0.1e-12; 3]))
-        };
+        let model = ideal_capacitor(&cell.name, vcc);
         let setting = Setting::new(&project, &runner, cell, corner, super::Form::Table { model: &model, column: 0 }, vcc, None);
 
         // 50 ohm and 0.1 pF: tau is 5 ps against a 50 ps ramp, so the pad

@@ -550,30 +550,38 @@ fn play(setting: &Setting, information: bool, parts: Parts) -> Result<Figures, S
     Ok(Figures { iv, timing, driver_off, fast_driver_off, fast_is_information: !is_macro, excursion })
 }
 
+/// A figure above its bound, or not a number, misses.
+fn at_most(found: &mut Vec<String>, name: &str, value: f64, bound: f64) {
+    if !(value <= bound) {
+        found.push(format!("{name} {value:.4} against at most {bound}"));
+    }
+}
+
+/// The timing figures a driver cell's model of either form is judged by.
+fn timing_misses(cell: &Cell, figures: &Figures, found: &mut Vec<String>) {
+    if !cell.has_driver() {
+        return;
+    }
+    match &figures.timing {
+        Some(timing) => {
+            at_most(found, "t50_err_pct", timing.worst(|edge| edge.t50_err_pct), TIMING_BOUND_PCT);
+            at_most(found, "wave_err_pct", timing.worst(|edge| edge.wave_err_pct), TIMING_BOUND_PCT);
+            at_most(found, "edge_err_pct", timing.worst(|edge| edge.edge_err_pct), TIMING_BOUND_PCT);
+        }
+        None => found.push("no timing figures".to_string()),
+    }
+}
+
 /// Each gated figure that misses its bound at this corner, with its value. A
 /// figure that could not be made misses.
 pub fn misses(cell: &Cell, corner: &Corner, figures: &Figures) -> Vec<String> {
     let mut found = Vec::new();
-    let at_most = |found: &mut Vec<String>, name: &str, value: f64, bound: f64| {
-        if !(value <= bound) {
-            found.push(format!("{name} {value:.4} against at most {bound}"));
-        }
-    };
     let Some(iv) = &figures.iv else {
         found.push("no I-V figures".to_string());
         return found;
     };
     at_most(&mut found, "iv_err_pct", iv.iv_err_pct, IV_BOUND_PCT);
-    if cell.has_driver() {
-        match &figures.timing {
-            Some(timing) => {
-                at_most(&mut found, "t50_err_pct", timing.worst(|edge| edge.t50_err_pct), TIMING_BOUND_PCT);
-                at_most(&mut found, "wave_err_pct", timing.worst(|edge| edge.wave_err_pct), TIMING_BOUND_PCT);
-                at_most(&mut found, "edge_err_pct", timing.worst(|edge| edge.edge_err_pct), TIMING_BOUND_PCT);
-            }
-            None => found.push("no timing figures".to_string()),
-        }
-    }
+    timing_misses(cell, figures, &mut found);
     match &figures.driver_off {
         Some(driver_off) => at_most(&mut found, "hiz_t50_err_pct", driver_off.hiz_t50_err_pct, TIMING_BOUND_PCT),
         None => found.push("no driver-off figures".to_string()),
@@ -607,25 +615,11 @@ pub fn misses(cell: &Cell, corner: &Corner, figures: &Figures) -> Vec<String> {
 /// I-V sweeps, the timing and both driver-off sources.
 pub fn macro_misses(cell: &Cell, figures: &Figures) -> Vec<String> {
     let mut found = Vec::new();
-    let at_most = |found: &mut Vec<String>, name: &str, value: f64, bound: f64| {
-        if !(value <= bound) {
-            found.push(format!("{name} {value:.4} against at most {bound}"));
-        }
-    };
     match &figures.iv {
         Some(iv) => at_most(&mut found, "iv_err_pct", iv.iv_err_pct, IV_BOUND_PCT),
         None => found.push("no I-V figures".to_string()),
     }
-    if cell.has_driver() {
-        match &figures.timing {
-            Some(timing) => {
-                at_most(&mut found, "t50_err_pct", timing.worst(|edge| edge.t50_err_pct), TIMING_BOUND_PCT);
-                at_most(&mut found, "wave_err_pct", timing.worst(|edge| edge.wave_err_pct), TIMING_BOUND_PCT);
-                at_most(&mut found, "edge_err_pct", timing.worst(|edge| edge.edge_err_pct), TIMING_BOUND_PCT);
-            }
-            None => found.push("no timing figures".to_string()),
-        }
-    }
+    timing_misses(cell, figures, &mut found);
     for (name, figure) in [("hiz_t50_err_pct", &figures.driver_off), ("hiz_fast_t50_err_pct", &figures.fast_driver_off)] {
         match figure {
             Some(driver_off) => at_most(&mut found, name, driver_off.hiz_t50_err_pct, TIMING_BOUND_PCT),
