@@ -161,9 +161,8 @@ the same text at ``-O 0``                                    42 s
 TriOut16mA at typ, first generator, 13,000 lines, default    43 s
 the brief's full size (35 x 100 x 3 x 2), first generator    about 1200 s
 the brief's full size, grouped lookups at ``-O 0``           27 s to 33 s
-all 18 modules of f120f83, grouped lookups at ``-O 0``       83 s to 104 s
-                                                             CPU with their
-                                                             playback
+Out30mA at max of dac90a4 (10,627 lines), grouped, ``-O 0``  4.5 s
+the same text at openvaf's default level                     22.8 s
 ===========================================================  ============
 
 The full-size figures are the helper runs of ``realistic_module_compiles``

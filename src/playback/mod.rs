@@ -344,7 +344,7 @@ fn read_netlist(path: &Path, depth: usize) -> Result<String, String> {
 /// included from a copy named by its content, so the deck, and so its cache
 /// key, is the same wherever signoff or the build put the originals.
 pub fn reference_setup(project: &Project, cell: &Cell, files: &ReferenceFiles) -> Result<String, String> {
-    let whole = read_netlist(&files.netlist, 0)?;
+    let whole = without_comments(&read_netlist(&files.netlist, 0)?);
     let netlist = Netlist::parse(&whole)?;
     let subckt = netlist.get(&cell.name).ok_or(format!("cell {} is not in {}", cell.name, files.netlist.display()))?;
     let header = std::fs::read_to_string(&files.header).map_err(|error| format!("{}: {error}", files.header.display()))?;
@@ -362,6 +362,18 @@ pub fn reference_setup(project: &Project, cell: &Cell, files: &ReferenceFiles) -
         let _ = writeln!(setup, ".include \"{}\"", content_copy(project, &text, "view.spi")?.display());
     }
     Ok(setup)
+}
+
+/// The netlist without its comment lines. signoff opens each bench's netlist
+/// with a comment that names the bench, so without this every bench, the
+/// macro-model's too, would run the same transistor decks under a key of its own.
+fn without_comments(text: &str) -> String {
+    let mut kept = String::new();
+    for line in text.lines().filter(|line| !line.trim_start().starts_with('*')) {
+        kept.push_str(line);
+        kept.push('\n');
+    }
+    kept
 }
 
 /// The lines of a header with each relative .lib or .include path made absolute.
@@ -847,6 +859,27 @@ mod tests {
         }
         assert_eq!(std::fs::read_to_string(&first).unwrap(), text);
         std::fs::remove_file(first).unwrap();
+    }
+
+    #[test]
+    fn two_benches_whose_netlists_differ_in_comments_alone_share_their_transistor_decks() {
+        let project = Project::open(Path::new(env!("CARGO_MANIFEST_DIR"))).unwrap();
+        let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("target/tmp/netlist_comments");
+        let mut setups = Vec::new();
+        for bench in ["out16ma_transient", "out16ma_ext_transient"] {
+            let files = ReferenceFiles::own(&project, &project.corners[0], &folder.join(bench)).unwrap();
+            let text = std::fs::read_to_string(&files.netlist).unwrap();
+            std::fs::write(&files.netlist, format!("* The cells of bench {bench}\n{text}")).unwrap();
+            setups.push(reference_setup(&project, &project.cells[1], &files).unwrap());
+        }
+        assert_eq!(setups[0], setups[1]);
+
+        // a netlist that differs in a statement does not share them
+        let files = ReferenceFiles::own(&project, &project.corners[0], &folder.join("changed")).unwrap();
+        let text = std::fs::read_to_string(&files.netlist).unwrap();
+        std::fs::write(&files.netlist, format!("{text}.subckt extra a\n.ends extra\n")).unwrap();
+        assert_ne!(reference_setup(&project, &project.cells[1], &files).unwrap(), setups[0]);
+        assert_eq!(without_comments("* title\nr1 a b 1\n  * indented\n+ w=1\n"), "r1 a b 1\n+ w=1\n");
     }
 
     #[test]
