@@ -507,7 +507,7 @@ Three more came from the CI runs of 9465ac5 and 9d9d6c8.
        fault rows of the final CI run
 
 The macro-model (``doc/macro_model.rst``) answers rows M1, M2, M4, M5, P1, H1
-and H2 of the review of the macro-model and surrogate plan. V1 to V7 were found
+and H2 of the review of the macro-model and surrogate plan. V1 to V8 were found
 while it was built, each by the run or test named.
 
 .. list-table::
@@ -647,6 +647,19 @@ while it was built, each by the run or test named.
        current by up to 28% of its peak. A pre-driver table in two dimensions
        would remove the blend.
      - ``miss:ext:sg13g2_IOPadOut4mA`` in ``signoff/pending``
+   * - V8
+     - signoff opens each bench's netlist with a comment that names the
+       bench, and the transistor deck included a copy named by that content,
+       so each macro-model bench ran the same transistor decks as the table
+       model's bench under keys of its own (16 fresh transistor decks in each
+       of ``out16ma_transient`` and ``out16ma_ext_transient`` at every corner,
+       in a sign-off run of f120f83), and the spec rows took more than 20
+       minutes on 2 cores.
+     - high
+     - The copy of the netlist drops its comment lines, so the benches of both
+       forms share one transistor run per deck.
+     - ``two_benches_whose_netlists_differ_in_comments_alone_share_their_transistor_decks``
+       (src/playback/mod.rs); ``doc/measurements.rst`` (the CI run of 29e0ab9)
 
 Two hazards of the plan are handled in every deck and have no row of their own:
 the diode cards (``spice/diode_fix.lib``, measured in ``doc/diode_fix.rst`` and
