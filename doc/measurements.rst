@@ -146,6 +146,28 @@ CPU. That run stopped in ``cargo test`` on a scratch build that lacked the
 project's listed macro-model miss (mended in dac90a4), so it gave no sign-off
 time.
 
+The run on commit dac90a4, the same way, took 3381 s (56 min 21 s) and ended
+with SIGNOFF PASS:
+
+==============================================  ==========
+step                                            wall
+==============================================  ==========
+fetching and compiling the crates               168 s
+cold build of the six cells, both forms         1019 s
+peer venv                                       25 s
+compiling and running the tests                 227 s
+``signoff run``: the 72 spec rows               1366 s
+``signoff run``: the ten ``[[fault]]`` rows     576 s
+==============================================  ==========
+
+Of the cold build, the macro-model's characterisation, its 18 modules and
+their compiles took 303 s of wall time (167 fresh runs, 588 s of ngspice and
+openvaf CPU), and its playback 39 s (246 fresh runs, 70 s of CPU). That is
+over the 55 minutes the plan allows, and the spec rows were most of it: each
+macro-model bench ran the table model's transistor decks again under keys of
+its own (review row V8). The faults' two new copies each build their cell's
+candidate, recompile its three modules and play one bench at three corners.
+
 On 8 cores with the characterisation in the cache, ``plivet macro`` for all
 six cells (18 modules compiled afresh and played back) took 17 s to 19 s of
 wall time and 83 s to 104 s of openvaf and ngspice CPU (builds of 712c132 and
