@@ -201,6 +201,11 @@ sg13g2_IOPadIn          max     0.89   \-     \-     \-      3.07   0.35
   axis check caught, and a transient stopped on "Timestep too small"). A
   pre-driver table in two dimensions (its input against its output) would
   remove the blend without that risk; it is not built.
+- On the loads shown for information, the 16 mA and 30 mA macro-models stay
+  within 2.09 and Out4mA's within 4.07 at typ and max, but Out4mA at min misses
+  50 ohm to ground too (edge 7.91 rising and 9.11 falling), where its table
+  model, whose chosen falling fixture is that load, gives 2.11 and 0.04. Both
+  misses of Out4mA are on its short 10% to 90% times at the slow corner.
 - The gates reach -0.45 V (ngate, Out30mA at max) and Vcc + 0.37 V (pgate,
   Out30mA at max), inside the tables' axis of 0.5 V past both rails.
 
