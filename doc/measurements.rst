@@ -168,6 +168,31 @@ macro-model bench ran the table model's transistor decks again under keys of
 its own (review row V8). The faults' two new copies each build their cell's
 candidate, recompile its three modules and play one bench at three corners.
 
+With the netlist copy that drops comment lines (29e0ab9), the same run took
+2694 s (44 min 54 s) and ended with SIGNOFF PASS:
+
+==============================================  ==========
+step                                            wall
+==============================================  ==========
+fetching and compiling the crates               134 s
+cold build of the six cells, both forms         1056 s
+peer venv                                       25 s
+compiling and running the tests                 239 s
+``signoff run``: the 72 spec rows               739 s
+``signoff run``: the ten ``[[fault]]`` rows     501 s
+==============================================  ==========
+
+That run was pinned to cores 2 and 3 (``taskset -c 2,3``) while another run
+held cores 0 and 1. The macro-model's part of its cold build took 345 s for
+characterisation, modules and openvaf (168 fresh runs, 681 s of CPU) and 32 s
+for its playback (246 fresh runs). Each macro-model bench now takes its
+transistor decks from the table model's bench of the same cell (0 fresh
+transistor decks in ``out16ma_ext_transient`` at typ, against 16 in
+``out16ma_transient``). The tests' 239 s hold 108 s of tests/macro_module.rs
+(the module of the brief's full size compiles there) and 76 s of
+tests/model.rs. The run stays within the plan's 55 minutes with 10 minutes to
+spare.
+
 On 8 cores with the characterisation in the cache, ``plivet macro`` for all
 six cells (18 modules compiled afresh and played back) took 17 s to 19 s of
 wall time and 83 s to 104 s of openvaf and ngspice CPU (builds of 712c132 and
