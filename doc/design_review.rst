@@ -551,7 +551,8 @@ while it was built, each by the run or test named.
      - medium
      - Measured: characterisation, openvaf, playback, the fault copies and the
        whole ``.ci/run`` on 2 cores.
-     - ``doc/measurements.rst`` (the CI run of f120f83)
+     - ``doc/measurements.rst`` (the CI runs of dac90a4 and 29e0ab9: 56 min 21 s
+       before V8 was mended, 44 min 54 s after)
    * - M5
      - The pre-driver returns the gate's discharge to the core ground, and
        [External Model] has no reserved core-ground port.
