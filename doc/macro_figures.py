@@ -15,14 +15,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
-from timing_figures import table  # noqa: E402
+from timing_figures import EDGE, table  # noqa: E402
 
 CELLS = ["sg13g2_IOPadOut4mA", "sg13g2_IOPadOut16mA", "sg13g2_IOPadOut30mA", "sg13g2_IOPadTriOut16mA", "sg13g2_IOPadInOut30mA", "sg13g2_IOPadIn"]
 CORNERS = ["typ", "min", "max"]
-EDGE = re.compile(
-    r"^# (rise|fall) into (.+?)( \(information\))?: t50 pad ([\d.]+) ps model ([\d.]+) ps \(([\d.]+)%\), "
-    r"t1090 pad ([\d.]+) ps model ([\d.]+) ps \(([\d.]+)%\), worst level (\d+)% \(([\d.]+)%\), voltage ([\d.]+)% of the swing$"
-)
 HIZ = re.compile(r"^# driver off, pad (rising|falling) behind ([\d.]+) ohm with a ([\d.]+) ps edge: t50 pad ([\d.]+) ps model ([\d.]+) ps \(([\d.]+)%\)$")
 FIGURE = re.compile(r"^([a-z0-9_]+) = (-?[\d.]+|NaN|nan|inf)$")
 

@@ -234,6 +234,16 @@ mod tests {
         0.5 * (low + high) - 0.5 * edge
     }
 
+    /// The In pad at typ with a model of an ideal 0.1 pF.
+    fn with_ideal_capacitor(check: impl Fn(&Setting)) {
+        let project = Project::open(std::path::Path::new(env!("CARGO_MANIFEST_DIR"))).unwrap();
+        let runner = project.runner().unwrap();
+        let cell = project.cells.iter().find(|cell| !cell.has_driver()).unwrap();
+        let corner = &project.corners[0];
+        let model = ideal_capacitor(&cell.name, corner.iovdd);
+        check(&Setting::new(&project, &runner, cell, corner, super::Form::Table { model: &model, column: 0 }, corner.iovdd, None));
+    }
+
     /// An Input model of 0.1 pF whose clamps carry no current.
     fn ideal_capacitor(name: &str, vcc: f64) -> Model {
         let none = IvTable::from_columns(vec![-vcc, 2.0 * vcc], [vec![0.0, 0.0], vec![0.0, 0.0], vec![0.0, 0.0]]);
@@ -248,48 +258,35 @@ mod tests {
 
     #[test]
     fn an_ideal_capacitor_behind_the_source_crosses_where_the_hand_calculation_says() {
-        let project = Project::open(std::path::Path::new(env!("CARGO_MANIFEST_DIR"))).unwrap();
-        let runner = project.runner().unwrap();
-        let cell = project.cells.iter().find(|cell| !cell.has_driver()).unwrap();
-        let corner = &project.corners[0];
-        let vcc = corner.iovdd;
-
-        let model = ideal_capacitor(&cell.name, vcc);
-        let setting = Setting::new(&project, &runner, cell, corner, super::Form::Table { model: &model, column: 0 }, vcc, None);
-
-        // 2 kohm and 0.1 pF: tau is 200 ps, and the pad crosses 194.0 ps after the source
-        let expected = ideal_delay(R_SOURCE, 0.1e-12, DRIVER_OFF_EDGE);
-        assert!((expected - 194.0e-12).abs() < 0.5e-12, "{expected:e}");
-        for rising in [true, false] {
-            let (time, pad) = play_model(&setting, rising).unwrap();
-            let found = midpoint_delay(&time, &pad, pad[0], pad[pad.len() - 1]).unwrap();
-            assert!((found - expected).abs() < 0.01 * expected, "rising {rising}: {found:e} against {expected:e}");
-        }
+        with_ideal_capacitor(|setting| {
+            // 2 kohm and 0.1 pF: tau is 200 ps, and the pad crosses 194.0 ps after the source
+            let expected = ideal_delay(R_SOURCE, 0.1e-12, DRIVER_OFF_EDGE);
+            assert!((expected - 194.0e-12).abs() < 0.5e-12, "{expected:e}");
+            for rising in [true, false] {
+                let (time, pad) = play_model(setting, rising).unwrap();
+                let found = midpoint_delay(&time, &pad, pad[0], pad[pad.len() - 1]).unwrap();
+                assert!((found - expected).abs() < 0.01 * expected, "rising {rising}: {found:e} against {expected:e}");
+            }
+        });
     }
 
     #[test]
     fn an_ideal_capacitor_behind_the_fast_source_crosses_where_the_hand_calculation_says() {
-        let project = Project::open(std::path::Path::new(env!("CARGO_MANIFEST_DIR"))).unwrap();
-        let runner = project.runner().unwrap();
-        let cell = project.cells.iter().find(|cell| !cell.has_driver()).unwrap();
-        let corner = &project.corners[0];
-        let vcc = corner.iovdd;
-        let model = ideal_capacitor(&cell.name, vcc);
-        let setting = Setting::new(&project, &runner, cell, corner, super::Form::Table { model: &model, column: 0 }, vcc, None);
+        with_ideal_capacitor(|setting| {
+            // 50 ohm and 0.1 pF: tau is 5 ps against a 50 ps ramp, so the pad
+            // trails the source's midpoint by very nearly tau
+            let expected = ideal_delay(FAST.ohms, 0.1e-12, FAST.edge);
+            assert!((expected - 5.0e-12).abs() < 0.05e-12, "{expected:e}");
+            for rising in [true, false] {
+                let (time, pad) = play_model_behind(setting, FAST, rising).unwrap();
+                let found = midpoint_delay_behind(FAST, &time, &pad, pad[0], pad[pad.len() - 1]).unwrap();
+                assert!((found - expected).abs() < 0.2e-12, "rising {rising}: {found:e} against {expected:e}");
 
-        // 50 ohm and 0.1 pF: tau is 5 ps against a 50 ps ramp, so the pad
-        // trails the source's midpoint by very nearly tau
-        let expected = ideal_delay(FAST.ohms, 0.1e-12, FAST.edge);
-        assert!((expected - 5.0e-12).abs() < 0.05e-12, "{expected:e}");
-        for rising in [true, false] {
-            let (time, pad) = play_model_behind(&setting, FAST, rising).unwrap();
-            let found = midpoint_delay_behind(FAST, &time, &pad, pad[0], pad[pad.len() - 1]).unwrap();
-            assert!((found - expected).abs() < 0.2e-12, "rising {rising}: {found:e} against {expected:e}");
-
-            // a doubled capacitor or a source midpoint taken from the slow edge is far outside
-            assert!((ideal_delay(FAST.ohms, 0.2e-12, FAST.edge) - found).abs() > 2e-12);
-            assert!((midpoint_delay(&time, &pad, pad[0], pad[pad.len() - 1]).unwrap() - expected).abs() > 100e-12);
-        }
+                // a doubled capacitor or a source midpoint taken from the slow edge is far outside
+                assert!((ideal_delay(FAST.ohms, 0.2e-12, FAST.edge) - found).abs() > 2e-12);
+                assert!((midpoint_delay(&time, &pad, pad[0], pad[pad.len() - 1]).unwrap() - expected).abs() > 100e-12);
+            }
+        });
     }
 
     #[test]
