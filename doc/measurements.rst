@@ -193,6 +193,12 @@ transistor decks in ``out16ma_ext_transient`` at typ, against 16 in
 tests/model.rs. The run stays within the plan's 55 minutes with 10 minutes to
 spare.
 
+The run on c40954f (two test refactors and documents since 29e0ab9), pinned
+to cores 0 and 1 with nothing else on the machine, took 2453 s (40 min 53 s)
+and ended with SIGNOFF PASS: crates 136 s, cold build 998 s (the macro-model's
+part 346 s and its playback 37 s), peer venv 22 s, the tests 236 s, spec rows
+565 s (72 of 72) and fault rows 496 s (10 of 10).
+
 On 8 cores with the characterisation in the cache, ``plivet macro`` for all
 six cells (18 modules compiled afresh and played back) took 17 s to 19 s of
 wall time and 83 s to 104 s of openvaf and ngspice CPU (builds of 712c132 and
