@@ -108,7 +108,7 @@ pub fn midpoint_delay_behind(source: Source, time: &[f64], pad: &[f64], start: f
 fn hiz_job(setting: &Setting, source: Source, rising: bool, side: &str, setup: String, subckt: String, inputs: String) -> Result<Job, String> {
     let (from, to) = if rising { (0.0, setting.vcc) } else { (setting.vcc, 0.0) };
     let direction = if rising { "rising" } else { "falling" };
-    let (title, (probes, mut outputs)) = if side == "pad" { ("of the transistor pad", (String::new(), Vec::new())) } else { (setting.form.title(), setting.form.probes()) };
+    let (title, probes, mut outputs) = setting.deck_side(side);
     let mut values = deck_values(setting.cell, setting.corner, setting.vcc, setup, inputs, subckt);
     values.extend([
         ("side", title.to_string()),

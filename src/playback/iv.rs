@@ -103,7 +103,7 @@ pub fn p2c_percent(path: &Path, pad: f64, vdd: f64) -> Result<f64, String> {
 
 fn sweep_job(setting: &Setting, state: State, side: &str, setup: String, subckt: String, inputs: String) -> Result<Job, String> {
     let (from, to) = (-setting.vcc, 2.0 * setting.vcc);
-    let (title, (probes, mut outputs)) = if side == "pad" { ("of the transistor pad", (String::new(), Vec::new())) } else { (setting.form.title(), setting.form.probes()) };
+    let (title, probes, mut outputs) = setting.deck_side(side);
     let mut values = deck_values(setting.cell, setting.corner, setting.vcc, setup, inputs, subckt);
     values.extend([
         ("side", title.to_string()),

@@ -88,6 +88,16 @@ impl<'a> Setting<'a> {
         Setting { project, runner, cell, corner, form, vcc, reference, excursion: std::sync::Mutex::new(None) }
     }
 
+    /// The title words, control lines and extra outputs of one side of a deck:
+    /// the transistor pad ("pad") or the model of this setting's form.
+    pub fn deck_side(&self, side: &str) -> (&'static str, String, Vec<Output>) {
+        if side == "pad" {
+            return ("of the transistor pad", String::new(), Vec::new());
+        }
+        let (probes, outputs) = self.form.probes();
+        (self.form.title(), probes, outputs)
+    }
+
     /// The gates' excursion over every macro-model deck run so far.
     pub fn excursion(&self) -> Option<Excursion> {
         *self.excursion.lock().unwrap_or_else(|poisoned| poisoned.into_inner())

@@ -439,15 +439,15 @@ fn edge_job(setting: &Setting, rising: bool, load: Load, window_ns: f64, side: S
     let corner = setting.corner;
     let (before, after) = if rising { (0.0, corner.vdd) } else { (corner.vdd, 0.0) };
     let edge = if rising { "rise" } else { "fall" };
-    let (setup, subckt, label, title) = match side {
-        Side::Model(setup, name) => (setup.clone(), name.clone(), setting.form.side(), setting.form.title()),
+    let (setup, subckt, label) = match side {
+        Side::Model(setup, name) => (setup.clone(), name.clone(), setting.form.side()),
         Side::Pad => {
             let reference = setting.reference.as_ref().ok_or("no transistor pad to compare with".to_string())?;
             let (_, subckt) = benches::state_inputs(cell, corner, State::Low)?;
-            (reference.clone(), subckt, "pad", "of the transistor pad")
+            (reference.clone(), subckt, "pad")
         }
     };
-    let (probes, mut outputs) = if label == "pad" { (String::new(), Vec::new()) } else { setting.form.probes() };
+    let (title, probes, mut outputs) = setting.deck_side(label);
     let mut values = deck_values(cell, corner, setting.vcc, setup, edge_inputs(cell, corner), subckt);
     values.extend([
         ("side", title.to_string()),
