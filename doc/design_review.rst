@@ -48,12 +48,14 @@ where the rule it must keep is written.
      - A quadratic in current misses clamp knees at unseen temperatures.
      - high
      - Clamp tables fitted in inverse form with five temperature levels.
-     - not built yet: ``plan:surrogate``
+     - ``the_inverse_clamp_form_holds_an_unseen_temperature`` (tests/surrogate.rs,
+       worst 0.27 on a synthetic diode); the ``fit_*_iv`` rows
    * - R5
      - One supply axis can't reach the kit's 1.5 V core at 3.3 V IO.
      - medium
      - Core and IO supply are separate axes.
-     - not built yet: ``plan:surrogate``
+     - ``the_axes_have_their_levels`` (src/surrogate/design.rs); every anchor
+       deck sets vdd and iovdd apart
    * - R6
      - A rebuilt osdi binary with unchanged cards leaves every cache key alone.
      - medium
@@ -107,14 +109,17 @@ where the rule it must keep is written.
      - The fit covers C_comp and the receiver thresholds from the same anchors,
        and ``plivet fit`` writes a checked file for a requested corner, which is
        judged at the unseen corners.
-     - not built yet: ``plan:surrogate``
+     - ``fit_out4ma_c_comp``, ``fit_in_c_comp``, ``fit_in_vinl`` and
+       ``fit_in_vinh``; ``the_in_pad_fit`` (tests/surrogate_runs.rs: the fitted
+       C_comp against the admittance, and the written files checked)
    * - C5
      - The inverse clamp fit needs voltages at currents an ss anchor never reaches
        at 7.2 V.
      - medium
      - Each clamp table's end current is its own surface, and the voltages are
        fitted at fixed log fractions between 10 uA and that end current.
-     - not built yet: ``plan:surrogate``
+     - ``encode`` and ``decode`` in src/surrogate/classes.rs;
+       ``the_inverse_form_rebuilds_its_own_table`` (tests/surrogate.rs)
 
    * - F1
      - The delivered file failed the peer parse: pyibis-ami 10.1.0 stopped at
@@ -745,6 +750,91 @@ the run or test named.
        place).
      - tests/cases/checker/ext_version_*.ibs and ext_module_port*.ibs
        (tests/checker.rs)
+
+The surrogate (``doc/surrogate_method.rst``) answers row M3 of the review of
+the macro-model and surrogate plan. S1 to S7 were found while it was built,
+each by the run or test named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - no.
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - M3
+     - The surrogate's run count assumed a design the study rejected.
+     - medium
+     - The box is split at vdd 1.365 V into two face-centred designs of 27 runs
+       that share the 9 runs of the split face: 45 runs a cell.
+     - ``each_half_has_27_runs_and_the_cell_45`` (src/surrogate/design.rs);
+       ``fit_out4ma_corners_judged`` and ``fit_in_corners_judged`` (the bench
+       prints ``anchor_runs = 45``); the runs table of ``doc/surrogate.rst``
+   * - S1
+     - [Ramp] dV/dt fitted as it is missed Out4mA's leave-one-out at the
+       slowest corner by 21.5 (rising) and 18.1 (falling), and an unseen corner
+       by 4.02.
+     - high
+     - dV/dt is fitted in log: leave-one-out 1.34 and 2.10, unseen 0.63 and
+       2.13.
+     - ``fit_out4ma_ramp_rise`` and ``fit_out4ma_ramp_fall``
+   * - S2
+     - Clamp currents between 0 V and the 10 uA voltage, fitted at fixed
+       voltages, followed the hot anchors and missed a synthetic diode by 9.0
+       at -20 C.
+     - high
+     - The current falls from 10 uA with the first interval's log slope, on
+       top of the fitted current at 0 V: worst 0.27.
+     - ``the_inverse_clamp_form_holds_an_unseen_temperature``
+       (tests/surrogate.rs)
+   * - S3
+     - The inverse form with 48 levels missed its own table by 0.66, from log
+       interpolation where the series resistance rules.
+     - low
+     - 120 levels: 0.19.
+     - ``the_inverse_form_rebuilds_its_own_table`` (tests/surrogate.rs, a tenth
+       of the bound)
+   * - S4
+     - Fitted clamp leakage fell by 1.9e-11 A along the pad voltage, and the
+       checker's monotonic rule refused Out4mA's file at an unseen corner.
+     - medium
+     - Each fitted clamp is made to rise with the pad voltage by pool adjacent
+       violators, as every anchor's clamps do exactly; a change past 10 uA
+       fails. The pulldown and pullup are left as fitted, because the anchors'
+       own tables fall by up to 5.1 mA where the clamps are taken out.
+     - ``a_fall_is_pooled_and_a_large_one_fails`` (src/surrogate/classes.rs);
+       ``an_out4ma_model_at_an_unseen_corner_passes_the_checker``
+       (tests/surrogate_runs.rs)
+   * - S5
+     - Only the 0 C and 85 C runs tell temp from temp cubed, so a half that
+       loses one can't leave the other out.
+     - low
+     - None: the fit fails rather than drop the anchor or report a figure it
+       can't make.
+     - ``a_half_short_of_one_extra_temperature_cannot_leave_the_other_out``
+       (src/surrogate/surface.rs); ``a_missing_or_garbled_anchor_fails_the_fit``
+       (tests/surrogate.rs)
+   * - S6
+     - The quadratic in p rests on two axial points, so leaving one out moves
+       it most. Every driver cell's pulldown reaches 5.51 at the p = -1 axial
+       point (6.11 V), and the clamps of the 16 mA and 30 mA cells 6.02 to 9.19,
+       while every unseen corner holds within 4.06.
+     - medium
+     - None in this part: those classes are reported not fitted, ``plivet fit
+       --corner`` leaves the cell out, and ``signoff/pending`` lists each cell
+       as ``miss:fit:CELL``. More process levels would add anchors, as the V-t
+       fit may.
+     - the classes table of ``doc/surrogate.rst``
+   * - S7
+     - A file at one point needs NA min and max columns, and [Ramp] could hold
+       none.
+     - low
+     - [Ramp] takes NA in min and max in the types, parser, writer and both
+       peers; a typ-only file passes the checker and round-trips.
+     - tests/cases/ibis/typ_only.ibs (tests/ibis_roundtrip.rs);
+       tests/cases/peer/typ_only.json; the peer tests of NA on either side
 
 Two hazards of the plan are handled in every deck and have no row of their own:
 the diode cards (``spice/diode_fix.lib``, measured in ``doc/diode_fix.rst`` and

@@ -116,19 +116,19 @@ pub struct Context<'a> {
 }
 
 impl Context<'_> {
-    fn common(&self) -> Vec<(&'static str, String)> {
-        vec![
+    fn common(&self) -> Result<Vec<(&'static str, String)>, String> {
+        Ok(vec![
             ("cell", self.cell.name.clone()),
             ("corner", self.corner.name.clone()),
             ("diode_fix", self.root.join("spice/diode_fix.lib").display().to_string()),
-            ("models", self.kit.corner_libraries(self.corner)),
+            ("models", self.kit.corner_libraries(self.corner)?),
             ("netlist", self.netlist.display().to_string()),
             ("temp", format!("{}", self.corner.temp)),
             ("options", OPTIONS.to_string()),
             ("vdd", format!("{}", self.corner.vdd)),
             ("iovdd", format!("{}", self.corner.iovdd)),
             ("ports", ports(self.cell)),
-        ]
+        ])
     }
 
     fn name(&self, bench: &str) -> String {
@@ -138,7 +138,7 @@ impl Context<'_> {
     pub fn dc_job(&self, state: State) -> Result<Job, String> {
         let (inputs, subckt) = state_inputs(self.cell, self.corner, state)?;
         let bench = format!("dc_{}", state.name());
-        let mut values = self.common();
+        let mut values = self.common()?;
         values.extend([("bench", bench.clone()), ("inputs", inputs), ("subckt", subckt)]);
         Ok(Job {
             name: self.name(&bench),
@@ -154,7 +154,7 @@ impl Context<'_> {
         }
         let (_, subckt) = state_inputs(self.cell, self.corner, State::Low)?;
         let v_fixture = edge.fixture.level.volts(self.corner.iovdd);
-        let mut values = self.common();
+        let mut values = self.common()?;
         values.extend([
             ("bench", edge.name()),
             ("edge", if edge.rising { "rises" } else { "falls" }.to_string()),
@@ -179,7 +179,7 @@ impl Context<'_> {
 
     pub fn ccomp_job(&self) -> Result<Job, String> {
         let (inputs, subckt) = state_inputs(self.cell, self.corner, State::Off)?;
-        let mut values = self.common();
+        let mut values = self.common()?;
         values.extend([
             ("inputs", inputs),
             ("subckt", subckt),
@@ -198,7 +198,7 @@ impl Context<'_> {
             return Err(format!("{} has no receiver", self.cell.name));
         }
         let (inputs, subckt) = state_inputs(self.cell, self.corner, State::Off)?;
-        let mut values = self.common();
+        let mut values = self.common()?;
         values.extend([("inputs", inputs), ("subckt", subckt), ("step", format!("{RECEIVER_STEP:e}"))]);
         let rows = (self.corner.iovdd / RECEIVER_STEP).floor() as usize;
         Ok(Job {
@@ -210,7 +210,7 @@ impl Context<'_> {
 
     pub fn ccomp_ac_job(&self) -> Result<Job, String> {
         let (inputs, subckt) = state_inputs(self.cell, self.corner, State::Off)?;
-        let mut values = self.common();
+        let mut values = self.common()?;
         values.extend([("inputs", inputs), ("subckt", subckt), ("bias", format!("{}", self.corner.iovdd / 2.0))]);
         Ok(Job {
             name: self.name("ccomp_ac"),

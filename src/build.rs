@@ -29,13 +29,13 @@ pub struct Failure {
     pub message: String,
 }
 
-fn run(runner: &Runner, job: Result<Job, String>) -> Result<JobResult, String> {
+pub fn run(runner: &Runner, job: Result<Job, String>) -> Result<JobResult, String> {
     let job = job?;
     runner.run(&job).map_err(|error| error.to_string())
 }
 
 /// Runs a V-t bench, doubling its window until the pad settles.
-fn settle(runner: &Runner, context: &Context, edge: EdgeBench) -> Result<f64, String> {
+pub fn settle(runner: &Runner, context: &Context, edge: EdgeBench) -> Result<f64, String> {
     let settled = |window: f64| -> Result<bool, String> {
         let result = run(runner, context.vt_job(edge, window))?;
         Ok(benches::read_edge(&result.dir)?.is_settled())

@@ -42,16 +42,135 @@ impl Kit {
         Ok(found)
     }
 
-    pub fn corner_libraries(&self, corner: &Corner) -> String {
+    /// The deck lines that load the kit's models at a corner. A blended corner
+    /// writes the MOS parameters itself and takes the kit's RES, CAP and dio_tt.
+    pub fn corner_libraries(&self, corner: &Corner) -> Result<String, String> {
         let models = self.models.display();
         let mut text = String::new();
-        let _ = writeln!(text, ".lib {models}/cornerMOSlv.lib mos_{}", corner.process);
-        let _ = writeln!(text, ".lib {models}/cornerMOShv.lib mos_{}", corner.process);
+        let Some(process) = corner.blend else {
+            let _ = writeln!(text, ".lib {models}/cornerMOSlv.lib mos_{}", corner.process);
+            let _ = writeln!(text, ".lib {models}/cornerMOShv.lib mos_{}", corner.process);
+            let _ = writeln!(text, ".lib {models}/cornerRES.lib res_{}", corner.res);
+            let _ = writeln!(text, ".lib {models}/cornerCAP.lib cap_{}", corner.cap);
+            let _ = writeln!(text, ".lib {models}/cornerDIO.lib dio_{}", corner.process);
+            return Ok(text);
+        };
+
+        for file in ["cornerMOSlv.lib", "cornerMOShv.lib"] {
+            let path = self.models.join(file);
+            let library = std::fs::read_to_string(&path).map_err(|error| format!("{}: {error}", path.display()))?;
+            let blended = blend_library(&library, process, &self.models).map_err(|error| format!("corner {}: {}: {error}", corner.name, path.display()))?;
+            text.push_str(&blended);
+        }
         let _ = writeln!(text, ".lib {models}/cornerRES.lib res_{}", corner.res);
         let _ = writeln!(text, ".lib {models}/cornerCAP.lib cap_{}", corner.cap);
-        let _ = writeln!(text, ".lib {models}/cornerDIO.lib dio_{}", corner.process);
-        text
+        let _ = writeln!(text, ".lib {models}/cornerDIO.lib dio_tt");
+        Ok(text)
     }
+}
+
+// PROCESS BLEND
+
+/// The parameters and include lines of one `.LIB` section of a kit corner library.
+#[derive(Clone, Debug, PartialEq)]
+pub struct CornerSection {
+    pub parameters: Vec<(String, f64)>,
+    pub includes: Vec<String>,
+}
+
+/// Reads section `name` of a corner library, which may hold only plain-number
+/// `.param` lines, `.include` lines, comments and blank lines.
+pub fn corner_section(text: &str, name: &str) -> Result<CornerSection, String> {
+    let mut found: Option<CornerSection> = None;
+    let mut open = false;
+    for (number, raw) in text.lines().enumerate() {
+        let line = raw.trim();
+        let tokens: Vec<&str> = line.split_whitespace().collect();
+        let card = tokens.first().map(|token| token.to_ascii_lowercase()).unwrap_or_default();
+
+        // section bounds
+        if !open {
+            if card == ".lib" && tokens.len() == 2 && tokens[1].eq_ignore_ascii_case(name) {
+                if found.is_some() {
+                    return Err(format!("line {}: a second section {name}", number + 1));
+                }
+                open = true;
+                found = Some(CornerSection { parameters: Vec::new(), includes: Vec::new() });
+            }
+            continue;
+        }
+        if card == ".endl" {
+            open = false;
+            continue;
+        }
+        if line.is_empty() || line.starts_with('*') {
+            continue;
+        }
+        let section = found.as_mut().expect("an open section is stored");
+
+        // parameters and includes
+        if card == ".param" {
+            let (key, value) = line[".param".len()..]
+                .split_once('=')
+                .ok_or(format!("line {}: a .param without =", number + 1))?;
+            let key = key.trim();
+            if key.is_empty() || key.contains(char::is_whitespace) {
+                return Err(format!("line {}: \"{line}\" does not name one parameter", number + 1));
+            }
+            let value: f64 = value
+                .trim()
+                .parse()
+                .ok()
+                .filter(|value: &f64| value.is_finite())
+                .ok_or(format!("line {}: {key} = {} is not a plain number", number + 1, value.trim()))?;
+            if section.parameters.iter().any(|(known, _)| known.eq_ignore_ascii_case(key)) {
+                return Err(format!("line {}: {key} is set twice", number + 1));
+            }
+            section.parameters.push((key.to_string(), value));
+        } else if card.starts_with(".inc") && tokens.len() == 2 {
+            section.includes.push(tokens[1].trim_matches('"').to_string());
+        } else {
+            return Err(format!("line {}: \"{line}\" is neither a .param nor an .include", number + 1));
+        }
+    }
+    if open {
+        return Err(format!("section {name} has no .ENDL"));
+    }
+    found.ok_or(format!("no section {name}"))
+}
+
+/// The `.param` lines of a library's mos_tt section moved towards mos_ss
+/// (process < 0) or mos_ff (process > 0), then the section's includes with
+/// paths under `folder`.
+pub fn blend_library(text: &str, process: f64, folder: &Path) -> Result<String, String> {
+    if !process.is_finite() || !(-1.0..=1.0).contains(&process) {
+        return Err(format!("process {process} is outside -1 (ss) to +1 (ff)"));
+    }
+    let typical = corner_section(text, "mos_tt")?;
+    let slow = corner_section(text, "mos_ss")?;
+    let fast = corner_section(text, "mos_ff")?;
+    for (name, other) in [("mos_ss", &slow), ("mos_ff", &fast)] {
+        let same_names = other.parameters.len() == typical.parameters.len()
+            && typical.parameters.iter().all(|(key, _)| other.parameters.iter().any(|(known, _)| known == key));
+        if !same_names {
+            return Err(format!("{name} does not set the same parameters as mos_tt"));
+        }
+        if other.includes != typical.includes {
+            return Err(format!("{name} does not include the same files as mos_tt"));
+        }
+    }
+
+    // The weights are applied as (1 - w) tt + w corner, so p = -1, 0 and +1 give the kit's values exactly.
+    let (toward, weight) = if process < 0.0 { (&slow, -process) } else { (&fast, process) };
+    let mut text = format!("* process p = {process} (mos_ss at -1, mos_tt at 0, mos_ff at +1)\n");
+    for (key, value) in &typical.parameters {
+        let target = toward.parameters.iter().find(|(known, _)| known == key).map(|(_, target)| *target).expect("names checked");
+        let _ = writeln!(text, ".param {key} = {}", (1.0 - weight) * value + weight * target);
+    }
+    for include in &typical.includes {
+        let _ = writeln!(text, ".include {}", folder.join(include).display());
+    }
+    Ok(text)
 }
 
 // CORNERS
@@ -67,6 +186,8 @@ pub struct Corner {
     pub temp: f64,
     pub res: String,
     pub cap: String,
+    #[serde(skip)]
+    pub blend: Option<f64>, // process from -1 (ss) to +1 (ff), set in code alone
 }
 
 #[derive(Deserialize)]
@@ -488,5 +609,144 @@ Xlu c2p ngate pgate shifter
         let two_typ = good.replacen("column = \"min\"", "column = \"typ\"", 1);
         assert!(parse_corners(&two_typ).is_err());
         assert!(parse_corners("").is_err());
+
+        // the process blend is set in code alone
+        let blend_key = good.replacen("temp = 25", "temp = 25\nblend = 0.5", 1);
+        assert!(parse_corners(&blend_key).unwrap_err().contains("blend"));
+        assert!(corners.iter().all(|corner| corner.blend.is_none()));
+    }
+
+    // PROCESS BLEND
+
+    const LIBRARY: &str = "\
+* header
+.LIB mos_tt
+  .param lv_vfbo   = 1.0
+  .param lv_ctl= 1.2080
+
+  .include lv_mod.lib
+.ENDL mos_tt
+.LIB mos_tt_mismatch
+  .param lv_vfbo   = 7
+  .include lv_mismatch.lib
+.ENDL mos_tt_mismatch
+.LIB mos_ss
+  .param lv_vfbo   = 1.0
+  .param lv_ctl= 0.4939
+  .include lv_mod.lib
+.ENDL mos_ss
+.LIB mos_ff
+  .param lv_ctl= 1.4310
+  .param lv_vfbo   = -2.5
+  .include lv_mod.lib
+.ENDL mos_ff
+";
+
+    fn blended(text: &str, process: f64) -> Result<Vec<(String, String)>, String> {
+        let lines = blend_library(text, process, Path::new("/models"))?;
+        Ok(lines
+            .lines()
+            .filter(|line| !line.starts_with('*'))
+            .map(|line| {
+                let (card, value) = line.rsplit_once(' ').unwrap();
+                (card.to_string(), value.to_string())
+            })
+            .collect())
+    }
+
+    #[test]
+    fn section_reads_parameters_and_includes() {
+        let typical = corner_section(LIBRARY, "mos_tt").unwrap();
+        assert_eq!(typical.parameters, [("lv_vfbo".to_string(), 1.0), ("lv_ctl".to_string(), 1.208)]);
+        assert_eq!(typical.includes, ["lv_mod.lib"]);
+        assert_eq!(corner_section(LIBRARY, "MOS_TT_MISMATCH").unwrap().parameters, [("lv_vfbo".to_string(), 7.0)]);
+        let quoted = corner_section(".lib dio_tt\n.include \"diodes.lib\"\n.endl dio_tt\n", "dio_tt").unwrap();
+        assert_eq!(quoted.includes, ["diodes.lib"]);
+    }
+
+    #[test]
+    fn garbled_or_missing_sections_fail() {
+        for (text, says) in [
+            (LIBRARY.replace(".LIB mos_ss", ".LIB mos_sf"), "no section mos_ss"),
+            (LIBRARY.replace(".ENDL mos_ff\n", ""), "has no .ENDL"),
+            (LIBRARY.replace("lv_ctl= 0.4939", "lv_ctl= {0.4939}"), "not a plain number"),
+            (LIBRARY.replace("lv_ctl= 0.4939", "lv_ctl= 0.4939u"), "not a plain number"),
+            (LIBRARY.replace("lv_ctl= 0.4939", "lv_ctl= nan"), "not a plain number"),
+            (LIBRARY.replace("lv_ctl= 0.4939", "lv_ctl= 0.4939 lv_toxo = 1"), "not a plain number"),
+            (LIBRARY.replace("lv_ctl= 0.4939", "lv_ctl 0.4939"), "without ="),
+            (LIBRARY.replace("lv_ctl= 0.4939", "lv_vfbo = 2"), "set twice"),
+            (LIBRARY.replace("  .include lv_mod.lib\n.ENDL mos_ss", "  .model lv nmos\n.ENDL mos_ss"), "neither"),
+            (format!("{LIBRARY}.LIB mos_ss\n.ENDL mos_ss\n"), "a second section"),
+        ] {
+            let error = blended(&text, -0.5).unwrap_err();
+            assert!(error.contains(says), "{says}: {error}");
+        }
+        assert!(blend_library("", 0.0, Path::new("/models")).unwrap_err().contains("no section mos_tt"));
+    }
+
+    #[test]
+    fn sections_must_agree() {
+        let renamed = LIBRARY.replace("lv_ctl= 1.4310", "lv_ctlx= 1.4310");
+        assert!(blended(&renamed, 0.5).unwrap_err().contains("mos_ff does not set the same parameters"));
+        let extra = LIBRARY.replace("  .param lv_ctl= 0.4939", "  .param lv_ctl= 0.4939\n  .param lv_toxo = 1");
+        assert!(blended(&extra, -0.5).unwrap_err().contains("mos_ss does not set the same parameters"));
+        let fewer = LIBRARY.replace("  .param lv_vfbo   = 1.0\n  .param lv_ctl= 0.4939\n", "  .param lv_vfbo   = 1.0\n");
+        assert!(blended(&fewer, -0.5).unwrap_err().contains("mos_ss does not set the same parameters"));
+        let other_include = LIBRARY.replacen(".include lv_mod.lib\n.ENDL mos_ff", ".include lv_stat.lib\n.ENDL mos_ff", 1);
+        assert!(blended(&other_include, 0.5).unwrap_err().contains("mos_ff does not include the same files"));
+    }
+
+    #[test]
+    fn blend_is_exact_at_its_ends_and_linear_between() {
+        let text = |pairs: &[(&str, &str)]| pairs.iter().map(|(card, value)| (card.to_string(), value.to_string())).collect::<Vec<_>>();
+        assert_eq!(
+            blended(LIBRARY, -1.0).unwrap(),
+            text(&[(".param lv_vfbo =", "1"), (".param lv_ctl =", "0.4939"), (".include", "/models/lv_mod.lib")])
+        );
+        assert_eq!(blended(LIBRARY, 0.0).unwrap()[..2], text(&[(".param lv_vfbo =", "1"), (".param lv_ctl =", "1.208")]));
+        assert_eq!(blended(LIBRARY, 1.0).unwrap()[..2], text(&[(".param lv_vfbo =", "-2.5"), (".param lv_ctl =", "1.431")]));
+        assert_eq!(blended(LIBRARY, 0.5).unwrap()[0], text(&[(".param lv_vfbo =", "-0.75")])[0]);
+        assert_eq!(blended(LIBRARY, -0.5).unwrap()[..1], text(&[(".param lv_vfbo =", "1")]));
+        let middle: f64 = blended(LIBRARY, -0.5).unwrap()[1].1.parse().unwrap();
+        assert!((middle - 0.85095).abs() < 1e-12, "{middle}");
+    }
+
+    #[test]
+    fn blend_refuses_a_process_off_the_grid() {
+        for process in [-1.0000001, 1.0000001, f64::NAN, f64::INFINITY] {
+            assert!(blended(LIBRARY, process).unwrap_err().contains("outside -1 (ss) to +1 (ff)"), "{process}");
+        }
+        assert!(blended(LIBRARY, -1.0).is_ok() && blended(LIBRARY, 1.0).is_ok());
+    }
+
+    #[test]
+    fn blended_corner_replaces_the_mos_libraries() {
+        let kit = Kit::locate().unwrap();
+        let corners = parse_corners(&std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/corners.toml")).unwrap()).unwrap();
+        let typ = &corners[0];
+        let models = kit.models.display().to_string();
+        assert!(kit.corner_libraries(typ).unwrap().contains(&format!(".lib {models}/cornerMOSlv.lib mos_tt\n")));
+
+        let slow = Corner { blend: Some(-0.25), res: "wcs".into(), ..typ.clone() };
+        let text = kit.corner_libraries(&slow).unwrap();
+        assert!(!text.contains("cornerMOS"), "{text}");
+        for line in [
+            format!(".include {models}/sg13g2_moslv_mod.lib"),
+            format!(".include {models}/sg13g2_moshv_mod.lib"),
+            format!(".include {models}/sg13g2_svaricaphv_mod.lib"),
+            format!(".lib {models}/cornerRES.lib res_wcs"),
+            format!(".lib {models}/cornerCAP.lib cap_typ"),
+            format!(".lib {models}/cornerDIO.lib dio_tt"),
+        ] {
+            assert!(text.lines().any(|found| found == line), "{line}");
+        }
+        assert!(text.find("sg13g2_lv_nmos_ctl").unwrap() < text.find("sg13g2_moslv_mod.lib").unwrap());
+        assert!(text.contains(".param sg13g2_hv_nmos_vfbo = "));
+
+        let error = kit.corner_libraries(&Corner { blend: Some(1.5), ..typ.clone() }).unwrap_err();
+        assert!(error.contains("cornerMOSlv.lib") && error.contains("outside"), "{error}");
+        let missing = Kit { models: kit.models.join("absent"), ..kit.clone() };
+        assert!(missing.corner_libraries(&slow).is_err());
+        assert!(missing.corner_libraries(typ).is_ok());
     }
 }

@@ -10,5 +10,6 @@ pub mod playback;
 pub mod project;
 pub mod receiver;
 pub mod runner;
+pub mod surrogate;
 pub mod tables;
 pub mod tuning;

@@ -80,6 +80,24 @@ enum Command {
     },
     /// Print the transistor pads' sink and source current at the drive-strength notebook's conditions
     DriveStrength,
+    /// Fit every table across supply, temperature and process from 45 anchor runs a cell
+    Fit {
+        /// These cells (with --corner), or the one cell to judge (with --judge)
+        #[arg(long)]
+        cell: Vec<String>,
+        /// VDD,IOVDD,T,P: write and check build/fit/POINT/sg13g2_io_fit.ibs for this point
+        #[arg(long, allow_hyphen_values = true)]
+        corner: Option<String>,
+        /// Judge the fit of one cell at the unseen corners and print its figures
+        #[arg(long)]
+        judge: bool,
+        /// Judge every cell and write the report
+        #[arg(long)]
+        all: bool,
+        /// The report that --all writes
+        #[arg(long, default_value = "doc/surrogate.rst")]
+        report: PathBuf,
+    },
     /// Check an IBIS file, and the files its [External Model]s name, against the project's rules; exits non-zero on any finding
     Check { file: PathBuf },
     /// Print the project's parse of an IBIS file as JSON
@@ -160,6 +178,31 @@ fn main() -> ExitCode {
         Command::SubstrateTie => report(plivet::measure::substrate_tie_difference(&project)),
         Command::GateTiming { cell, corner } => report(plivet::measure::gate_timing(&project, &cell, &corner)),
         Command::DriveStrength => report(plivet::measure::drive_strength(&project)),
+        Command::Fit { cell, corner, judge, all, report: report_path } => {
+            let run = || -> Result<plivet::surrogate::command::Outcome, String> {
+                use plivet::surrogate::command;
+                match (corner, judge, all) {
+                    (Some(corner), false, false) => command::write_point(&project.only(&cell)?, command::parse_point(&corner)?),
+                    (None, true, false) => {
+                        let [name] = cell.as_slice() else {
+                            return Err("--judge takes exactly one --cell".to_string());
+                        };
+                        let project = project.only(&cell)?;
+                        let found = project.cells.iter().find(|found| &found.name == name).expect("only keeps the named cell");
+                        command::judge_cell(&project, found)
+                    }
+                    (None, false, true) if cell.is_empty() => command::judge_all(&project, &root.join(&report_path), &plivet::surrogate::command::run_name(&root)),
+                    _ => Err("plivet fit takes one of --corner VDD,IOVDD,T,P, --judge with one --cell, or --all".to_string()),
+                }
+            };
+            match run() {
+                Ok(outcome) => {
+                    print!("{}", outcome.text);
+                    if outcome.failed { ExitCode::FAILURE } else { ExitCode::SUCCESS }
+                }
+                Err(error) => fail(&error),
+            }
+        }
         Command::Check { .. } | Command::Dump { .. } => unreachable!("handled before the project is opened"),
     }
 }

@@ -372,7 +372,7 @@ pub fn ramp_edge(edges: &[Edge; 3]) -> Option<RampEdge> {
         let edge = &edges[column];
         (dv[column], dt[column]) = ramp(&edge.time, &edge.pad, edge.start(), edge.settled)?;
     }
-    Some(RampEdge { dv, dt })
+    Some(RampEdge::all(dv, dt))
 }
 
 // C_COMP

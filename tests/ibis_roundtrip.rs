@@ -1,3 +1,4 @@
+use plivet::ibis::checker::{self, check, check_text};
 use plivet::ibis::{parse, write, AnalogToDigital, DigitalToAnalog, ExternalCorner, ExternalModel, IbisFile, IvTable, Model, Pin, Ramp, RampEdge, Rule, Typed, VtTable};
 
 // SAMPLE FILE
@@ -100,14 +101,8 @@ fn output_model(value: fn(i64, i32) -> f64) -> Model {
         gnd_clamp: Some(iv_table(value, 8, 3)),
         power_clamp: Some(iv_table(value, 6, -5)),
         ramp: Some(Ramp {
-            rising: RampEdge {
-                dv: [value(1_234, 3), value(1_111, 3), value(1_357, 3)],
-                dt: [value(1_234, 12), value(1_876, 12), value(987, 12)],
-            },
-            falling: RampEdge {
-                dv: [value(1_250, 3), value(1_125, 3), value(1_375, 3)],
-                dt: [value(1_100, 12), value(1_650, 12), value(880, 12)],
-            },
+            rising: RampEdge::all([value(1_234, 3), value(1_111, 3), value(1_357, 3)], [value(1_234, 12), value(1_876, 12), value(987, 12)]),
+            falling: RampEdge::all([value(1_250, 3), value(1_125, 3), value(1_375, 3)], [value(1_100, 12), value(1_650, 12), value(880, 12)]),
             r_load: value(50, 0),
         }),
         rising: vec![waveform(value, 0, true), waveform(value, 3_300, true)],
@@ -179,7 +174,7 @@ fn numbers(file: &IbisFile) -> Vec<f64> {
         }
         if let Some(ramp) = &model.ramp {
             for edge in [&ramp.rising, &ramp.falling] {
-                all.extend(edge.dv.iter().chain(&edge.dt));
+                all.extend(edge.dv.cells().into_iter().chain(edge.dt.cells()).flatten());
             }
             all.push(ramp.r_load);
         }
@@ -336,9 +331,9 @@ fn suffixes_units_and_na() {
     assert_eq!([pulldown.current[0][3], pulldown.current[1][3], pulldown.current[2][3]], [Some(1.2e-2), Some(1.0e-2), Some(0.014)]);
 
     let ramp = model.ramp.as_ref().unwrap();
-    assert_close(ramp.rising.dt[1], 0.7e-9);
-    assert_close(ramp.rising.dv[2], 1.1);
-    assert_close(ramp.falling.dt[2], 200e-12);
+    assert_close(ramp.rising.dt.min.unwrap(), 0.7e-9);
+    assert_close(ramp.rising.dv.max.unwrap(), 1.1);
+    assert_close(ramp.falling.dt.max.unwrap(), 200e-12);
     assert_eq!(ramp.r_load, 50.0);
 }
 
@@ -526,6 +521,172 @@ fn na_in_typ_is_refused_by_the_parser() {
     fails_at(&changed, line, "I(typ): NA where a number is needed");
 }
 
+// RAMP NA
+
+/// The written sample with the cells of one dV/dt line replaced, and that line's number.
+fn with_ramp_cells(label: &str, cells: [&str; 3]) -> (String, usize) {
+    with_line_in(&write(&sample(decimal)).unwrap(), label, &format!("{label}    {}", cells.join("    ")))
+}
+
+#[test]
+fn na_in_a_ramp_min_or_max_reads_as_na_in_dv_and_dt() {
+    let (text, _) = with_ramp_cells("dV/dt_r", ["1.2/1e-9", "NA", "1.3/0.9e-9"]);
+    let (text, _) = with_line_in(&text, "dV/dt_f", "dV/dt_f    1.25/1.1e-9    NA    NA");
+    let file = parse(&text).unwrap();
+    let ramp = file.models[0].ramp.as_ref().unwrap();
+
+    assert_eq!(ramp.rising.dv, Typed { typ: 1.2, min: None, max: Some(1.3) });
+    assert_eq!(ramp.rising.dt, Typed { typ: 1e-9, min: None, max: Some(0.9e-9) });
+    assert_eq!(ramp.rising.fraction(1), Ok(None));
+    assert_eq!(ramp.rising.fraction(2), Ok(Some((1.3, 0.9e-9))));
+    assert_eq!(ramp.falling, RampEdge::typ_only(1.25, 1.1e-9));
+    assert_close(ramp.rising.rate(1).unwrap(), 1.2e9);
+    assert_close(ramp.rising.rate(2).unwrap(), 1.3 / 0.9e-9);
+}
+
+#[test]
+fn na_in_a_ramp_typ_or_half_a_fraction_fails_at_its_line() {
+    let (text, line) = with_ramp_cells("dV/dt_f", ["NA", "0.9/0.6n", "1.1/200p"]);
+    let error = parse(&text).unwrap_err();
+    assert_eq!((error.line, error.rule), (line, Rule::Number), "{error}");
+    assert!(error.message.contains("dV/dt_f, typ: NA where dV/dt is needed"), "{error}");
+
+    for cell in ["NA/0.6n", "0.9/NA", "NA/NA", "N/A"] {
+        let (text, line) = with_ramp_cells("dV/dt_r", ["1.0/0.5n", cell, "1.1/0.3n"]);
+        let error = parse(&text).unwrap_err();
+        assert_eq!((error.line, error.rule), (line, Rule::Number), "{cell}: {error}");
+        assert!(error.message.contains(&format!("dV/dt_r, min: cannot read '{cell}' as dV/dt")), "{error}");
+    }
+}
+
+#[test]
+fn the_writer_gives_na_for_an_na_ramp_column_and_refuses_half_an_na() {
+    let mut file = sample(decimal);
+    let ramp = file.models[0].ramp.as_mut().unwrap();
+    ramp.rising.dv.min = None;
+    ramp.rising.dt.min = None;
+    ramp.falling = RampEdge::typ_only(decimal(1_250, 3), decimal(1_100, 12));
+    let text = write(&file).unwrap();
+    assert!(text.contains("\ndV/dt_r    1.234000000e0/1.234000000e-9        NA                                  1.357000000e0/9.870000000e-10\n"), "{text}");
+    assert!(text.contains("\ndV/dt_f    1.250000000e0/1.100000000e-9        NA                                  NA\n"), "{text}");
+    assert_eq!(parse(&text).unwrap(), file);
+
+    let refused = |change: fn(&mut Ramp)| {
+        let mut changed = file.clone();
+        change(changed.models[0].ramp.as_mut().unwrap());
+        write(&changed).unwrap_err()
+    };
+    let error = refused(|ramp| ramp.falling.dt.max = Some(880e-12));
+    assert!(error.contains("[Model] sg13g2_IOPadOut30mA: [Ramp] dV/dt_f: dV is NA in column max where dt is not"), "{error}");
+    let error = refused(|ramp| ramp.rising.dt.min = Some(1.876e-9));
+    assert!(error.contains("[Ramp] dV/dt_r: dV is NA in column min where dt is not"), "{error}");
+    let error = refused(|ramp| ramp.rising.dv.min = Some(1.111));
+    assert!(error.contains("[Ramp] dV/dt_r: dt is NA in column min where dV is not"), "{error}");
+}
+
+// TYP COLUMNS ONLY
+
+// Rows every 0.3 V from millivolts `from` to `to`, the typ current in microamperes, min and max NA
+fn typ_only_table(from: i64, to: i64, current: impl Fn(i64) -> i64) -> IvTable {
+    let millivolts: Vec<i64> = (from..=to).step_by(300).collect();
+    IvTable {
+        voltage: millivolts.iter().map(|&voltage| decimal(voltage, 3)).collect(),
+        current: [millivolts.iter().map(|&voltage| Some(decimal(current(voltage), 6))).collect(), vec![None; millivolts.len()], vec![None; millivolts.len()]],
+    }
+}
+
+/// A linear 40 ohm driver with 5 ohm clamps that conduct past 0.6 V, at Vcc 3.3 V.
+fn typ_only_sample() -> IbisFile {
+    let pin = |name: &str, signal: &str, model: &str| Pin { name: name.into(), signal: signal.into(), model: model.into() };
+    let model = Model {
+        polarity: Some("Non-Inverting".into()),
+        temperature_range: Typed::typ_only(decimal(25, 0)),
+        voltage_range: Typed::typ_only(decimal(3_300, 3)),
+        pulldown: Some(typ_only_table(-3_300, 6_600, |voltage| 25 * voltage)),
+        pullup: Some(typ_only_table(-3_300, 6_600, |voltage| -25 * voltage)),
+        gnd_clamp: Some(typ_only_table(-3_300, 3_300, |voltage| 200 * (voltage + 600).min(0))),
+        power_clamp: Some(typ_only_table(-3_300, 0, |voltage| -200 * (voltage + 600).min(0))),
+        ramp: Some(Ramp {
+            rising: RampEdge::typ_only(decimal(1_100, 3), decimal(500, 12)),
+            falling: RampEdge::typ_only(decimal(1_100, 3), decimal(450, 12)),
+            r_load: decimal(50, 0),
+        }),
+        ..Model::bare("typ_out", "3-state", Typed::typ_only(decimal(1_500, 15)))
+    };
+    IbisFile {
+        ibis_ver: "4.2".into(),
+        file_name: "typ_only.ibs".into(),
+        file_rev: "0.1".into(),
+        source: "Synthetic tables for the plivet parser and checker tests.".into(),
+        notes: "Every min and max column is NA, so a reader takes the typ value in its place.".into(),
+        disclaimer: "The tables model no silicon and no simulation.".into(),
+        component: "typ_only".into(),
+        manufacturer: "IHP open PDK ihp-sg13g2".into(),
+        package: [Typed::typ_only(decimal(200, 3)), Typed::typ_only(decimal(2, 9)), Typed::typ_only(decimal(1, 12))],
+        pins: vec![pin("1", "PAD", "typ_out"), pin("2", "IOVDD", "POWER"), pin("3", "IOVSS", "GND")],
+        models: vec![model],
+    }
+}
+
+/// The stored case is the writer's text, so the peer bench reads the writer's own output.
+#[test]
+fn a_file_of_typ_columns_only_round_trips_and_passes_the_checker() {
+    let file = typ_only_sample();
+    let text = write(&file).unwrap();
+    assert_eq!(text, include_str!("cases/ibis/typ_only.ibs"), "tests/cases/ibis/typ_only.ibs is not the writer's text of the sample");
+    assert!(text.contains("\ndV/dt_r    1.100000000e0/5.000000000e-10       NA                                  NA\n"), "{text}");
+    assert!(text.contains("\n[Voltage Range]     3.300000000e0     NA                NA\n"), "{text}");
+
+    assert_eq!(parse(&text).unwrap(), file);
+    assert_eq!(check_text(&text).map(|_| ()), Ok(()));
+}
+
+/// The peer bench's tests read the stored JSON in place of `plivet dump` of the case.
+#[test]
+fn the_stored_dump_of_the_typ_only_file_is_its_json() {
+    let dumped = serde_json::to_value(parse(include_str!("cases/ibis/typ_only.ibs")).unwrap()).unwrap();
+    let stored: serde_json::Value = serde_json::from_str(include_str!("cases/peer/typ_only.json")).unwrap();
+    assert_eq!(dumped, stored);
+    assert_eq!(stored["models"][0]["ramp"]["rising"]["dt"], serde_json::json!({ "typ": 5e-10, "min": null, "max": null }));
+}
+
+/// With min and max NA, each rule reads the typ tables and the typ Vcc in their
+/// place, and a typ value past a limit fails in every column. A clamp that
+/// sinks current at Vcc keeps the pin current rising.
+#[test]
+fn a_typ_only_clamp_is_judged_in_every_column_on_both_sides_of_the_limit() {
+    let at_zero = |microamperes: i64| {
+        let mut file = typ_only_sample();
+        let clamp = file.models[0].power_clamp.as_mut().unwrap();
+        let zero = clamp.voltage.iter().position(|voltage| *voltage == 0.0).unwrap();
+        clamp.current[0][zero] = Some(decimal(-microamperes, 8));
+        check(&parse(&write(&file).unwrap()).unwrap())
+    };
+
+    assert_eq!(at_zero(99), Vec::new());
+    let findings = at_zero(101);
+    let places: Vec<(checker::Rule, Option<&str>, Option<&str>)> = findings.iter().map(|finding| (finding.rule, finding.table.as_deref(), finding.column)).collect();
+    assert_eq!(
+        places,
+        ["typ", "min", "max"].map(|column| (checker::Rule::ClampZero, Some("[POWER Clamp]"), Some(column))).to_vec(),
+        "{findings:?}"
+    );
+}
+
+#[test]
+fn a_typ_only_pulldown_is_spanned_at_the_typ_vcc_in_every_column() {
+    let mut file = typ_only_sample();
+    let pulldown = file.models[0].pulldown.as_mut().unwrap();
+    for column in &mut pulldown.current {
+        column.pop();
+    }
+    pulldown.voltage.pop();
+    let findings = check(&parse(&write(&file).unwrap()).unwrap());
+    let columns: Vec<Option<&str>> = findings.iter().map(|finding| finding.column).collect();
+    assert_eq!(columns, [Some("typ"), Some("min"), Some("max")], "{findings:?}");
+    assert!(findings.iter().all(|finding| finding.rule == checker::Rule::Span && finding.message.contains("at Vcc 3.3 V")), "{findings:?}");
+}
+
 // KNOWN MISSES
 
 #[test]
@@ -540,7 +701,11 @@ fn long_text_line_keeps_its_line_breaks() {
 
 /// The written sample with one line of an [External Model] replaced, and that line's number.
 fn with_line(find: &str, replace: &str) -> (String, usize) {
-    let text = write(&sample(decimal)).unwrap();
+    with_line_in(&write(&sample(decimal)).unwrap(), find, replace)
+}
+
+/// The text with the first line that starts with `find` replaced, and that line's number.
+fn with_line_in(text: &str, find: &str, replace: &str) -> (String, usize) {
     let index = text.lines().position(|line| line.starts_with(find)).unwrap_or_else(|| panic!("no line starts with {find}"));
     let lines: Vec<String> = text.lines().enumerate().map(|(at, line)| if at == index { replace.to_string() } else { line.to_string() }).collect();
     (lines.join("\n") + "\n", index + 1)

@@ -165,7 +165,7 @@ fn ramp_agrees_with_the_simulated_edge_into_its_load() {
                     t0 + (t1 - t0) * (level - v0) / (v1 - v0)
                 };
                 let hand = 0.6 * (end - start).abs() / (at(0.8) - at(0.2));
-                let rate = written.dv[column] / written.dt[column];
+                let rate = written.rate(column).unwrap();
                 let error = (rate - hand).abs() / hand;
                 assert!(error < 0.01, "{} {} column {column}: ramp {rate:e} V/s, hand {hand:e} V/s", cell.name, bench.name());
             }

@@ -502,23 +502,26 @@ impl State {
 
 /// The tables whose currents add up to the pin current of a state, with NA
 /// read as typ. A state whose driver the Model_type does not have is the clamps
-/// alone; None where the Model_type's driver table for it is missing.
-fn state_parts(model: &Model, state: State, column: usize) -> Option<Vec<Part>> {
+/// alone; None where the Model_type's driver table for it is missing or the
+/// state has no table at all. An error where a column can't be read.
+fn state_parts(model: &Model, state: State, column: usize) -> Result<Option<Vec<Part>>, String> {
     let mut kinds = vec![Kind::GndClamp, Kind::PowerClamp];
     if let Some(driver) = state.driver() {
         let (drivers, _) = model_type_needs(&model.model_type);
         if drivers.contains(&driver) || iv_table(model, driver).is_some() {
-            iv_table(model, driver)?;
+            if iv_table(model, driver).is_none() {
+                return Ok(None);
+            }
             kinds.push(driver);
         }
     }
     let mut parts = Vec::new();
     for kind in kinds {
         let Some(table) = iv_table(model, kind) else { continue };
-        let current = table.column(column, kind.keyword()).ok()?;
+        let current = table.column(column, kind.keyword())?;
         parts.push(Part { kind, voltage: table.voltage.clone(), current });
     }
-    (!parts.is_empty()).then_some(parts)
+    Ok((!parts.is_empty()).then_some(parts))
 }
 
 fn pin_current(parts: &[Part], pad: f64, supply: f64) -> f64 {
@@ -532,10 +535,19 @@ fn clamp_zero(model: &Model) -> Vec<Finding> {
     for (kind, pad_text) in [(Kind::GndClamp, "0 V"), (Kind::PowerClamp, "Vcc")] {
         let Some(table) = iv_table(model, kind) else { continue };
         for column in 0..3 {
-            let Ok(current) = table.column(column, kind.keyword()) else { continue };
-            let Some(at_zero) = held(&table.voltage, &current, 0.0) else { continue };
+            let place = Place { model: &model.name, table: format!("[{}]", kind.keyword()), column: Some(COLUMNS[column]) };
+            let current = match table.column(column, kind.keyword()) {
+                Ok(current) => current,
+                Err(error) => {
+                    findings.push(place.finding(Rule::ClampZero, error));
+                    continue;
+                }
+            };
+            let Some(at_zero) = held(&table.voltage, &current, 0.0) else {
+                findings.push(place.finding(Rule::ClampZero, "the table has no rows".to_string()));
+                continue;
+            };
             if at_zero.abs() >= CLAMP_ZERO_AMPERES {
-                let place = Place { model: &model.name, table: format!("[{}]", kind.keyword()), column: Some(COLUMNS[column]) };
                 findings.push(place.finding(
                     Rule::ClampZero,
                     format!("{:.4} uA with the pad at {pad_text}; the clamp must be below {:.2} uA there", at_zero * 1e6, CLAMP_ZERO_AMPERES * 1e6),
@@ -582,7 +594,15 @@ fn monotonic(model: &Model) -> Vec<Finding> {
             continue;
         }
         for column in 0..3 {
-            let Some(parts) = state_parts(model, state, column) else { continue };
+            let parts = match state_parts(model, state, column) {
+                Ok(Some(parts)) => parts,
+                Ok(None) => continue,
+                Err(error) => {
+                    let place = Place { model: &model.name, table: format!("the {} state", state.name()), column: Some(COLUMNS[column]) };
+                    findings.push(place.finding(Rule::Monotonic, error));
+                    continue;
+                }
+            };
             let supply = vcc(model, column);
             let pad = pad_axis(&parts, supply);
             let current: Vec<f64> = pad.iter().map(|&voltage| pin_current(&parts, voltage, supply)).collect();
@@ -651,11 +671,18 @@ fn load_line(model: &Model, complete: bool, rising: bool, label: &str, table: &V
         let v_fixture = table.v_fixture[column];
 
         // DC levels of both states into the fixture; a missing driver table is a required finding
-        let (Some(start_parts), Some(end_parts)) = (state_parts(model, from, column), state_parts(model, to, column)) else {
-            if complete {
-                findings.push(place.finding(Rule::LoadLine, "a state has no table to solve its DC level from".to_string()));
+        let (start_parts, end_parts) = match (state_parts(model, from, column), state_parts(model, to, column)) {
+            (Ok(Some(start_parts)), Ok(Some(end_parts))) => (start_parts, end_parts),
+            (Err(error), _) | (_, Err(error)) => {
+                findings.push(place.finding(Rule::LoadLine, error));
+                continue;
             }
-            continue;
+            _ => {
+                if complete {
+                    findings.push(place.finding(Rule::LoadLine, "a state has no table to solve its DC level from".to_string()));
+                }
+                continue;
+            }
         };
         let levels = [&start_parts, &end_parts].map(|parts| dc_point(parts, supply, table.r_fixture, v_fixture));
         let [Some(start), Some(end)] = levels else {
@@ -1256,6 +1283,55 @@ mod tests {
         assert!(judge("pad, pu_ref, pd_ref, drive")[0].message.contains("has 4 ports"));
         assert!(judge("pad, pu_ref, pd_ref, enable, drive")[0].message.contains("port 4 is enable in the module and drive on the Ports line"));
         assert!(judge("pad, pu_ref, pd_ref, drive, enable electrical")[0].message.contains("is not a port name"));
+    }
+
+    /// An Input model whose GND Clamp has a row of NA in every column, typ included.
+    fn clamp_with_na_typ() -> Model {
+        let voltage = vec![-3.3, -0.6, 0.0, 3.3];
+        let typ = vec![Some(-0.5), None, Some(0.0), Some(0.0)];
+        let clamp = IvTable { voltage, current: [typ.clone(), typ.clone(), typ] };
+        Model {
+            gnd_clamp: Some(clamp),
+            voltage_range: crate::ibis::Typed::typ_only(3.3),
+            vinl: Some(0.8),
+            vinh: Some(2.0),
+            ..Model::bare("cell", "Input", crate::ibis::Typed::typ_only(1e-12))
+        }
+    }
+
+    #[test]
+    fn a_typ_na_in_a_table_is_a_finding_of_each_rule_that_reads_it() {
+        let model = clamp_with_na_typ();
+        for findings in [clamp_zero(&model), monotonic(&model)] {
+            let columns: Vec<Option<&str>> = findings.iter().map(|finding| finding.column).collect();
+            assert_eq!(columns, [Some("typ"), Some("min"), Some("max")], "{findings:?}");
+            assert!(findings.iter().all(|finding| finding.message.contains("[GND Clamp]: typ is NA in row 2")), "{findings:?}");
+        }
+        assert!(clamp_zero(&model).iter().all(|finding| finding.rule == Rule::ClampZero));
+        assert!(monotonic(&model).iter().all(|finding| finding.rule == Rule::Monotonic));
+
+        // Filled in, the same model passes both
+        let mut filled = model.clone();
+        filled.gnd_clamp.as_mut().unwrap().current[0][1] = Some(0.0);
+        assert_eq!((clamp_zero(&filled), monotonic(&filled)), (Vec::new(), Vec::new()));
+    }
+
+    #[test]
+    fn a_typ_na_in_a_table_is_a_load_line_finding_not_a_missing_state() {
+        let mut model = Model { model_type: "Open_drain".into(), ..clamp_with_na_typ() };
+        model.pulldown = Some(IvTable::from_columns(vec![-3.3, 0.0, 6.6], [vec![-0.1, 0.0, 0.2], vec![-0.1, 0.0, 0.2], vec![-0.1, 0.0, 0.2]]));
+        let table = VtTable::from_columns(50.0, [3.3; 3], vec![0.0, 1e-9], [vec![3.3, 1.0], vec![3.3, 1.0], vec![3.3, 1.0]]);
+        let findings = load_line(&model, true, false, "[Falling Waveform] 1", &table);
+        assert_eq!(findings.len(), 3, "{findings:?}");
+        assert!(findings.iter().all(|finding| finding.rule == Rule::LoadLine && finding.message.contains("typ is NA in row 2")), "{findings:?}");
+    }
+
+    #[test]
+    fn an_empty_clamp_table_is_a_clamp_zero_finding() {
+        let model = Model { gnd_clamp: Some(IvTable::from_columns(Vec::new(), [Vec::new(), Vec::new(), Vec::new()])), ..clamp_with_na_typ() };
+        let findings = clamp_zero(&model);
+        assert_eq!(findings.len(), 3, "{findings:?}");
+        assert!(findings.iter().all(|finding| finding.message == "the table has no rows"));
     }
 
     #[test]

@@ -99,10 +99,39 @@ impl VtTable {
     }
 }
 
+/// The dV/dt fraction of one edge per IBIS column. A column is NA in dv and dt
+/// together or in neither, and typ is never NA.
 #[derive(Clone, Debug, PartialEq, Serialize)]
 pub struct RampEdge {
-    pub dv: [f64; 3],
-    pub dt: [f64; 3],
+    pub dv: Typed,
+    pub dt: Typed,
+}
+
+impl RampEdge {
+    pub fn all(dv: [f64; 3], dt: [f64; 3]) -> RampEdge {
+        RampEdge { dv: Typed::all(dv), dt: Typed::all(dt) }
+    }
+
+    pub fn typ_only(dv: f64, dt: f64) -> RampEdge {
+        RampEdge { dv: Typed::typ_only(dv), dt: Typed::typ_only(dt) }
+    }
+
+    /// The (dV, dt) of a column, None where the column is NA; an error where
+    /// only one of the two is NA.
+    pub fn fraction(&self, column: usize) -> Result<Option<(f64, f64)>, String> {
+        match (self.dv.get(column), self.dt.get(column)) {
+            (Some(dv), Some(dt)) => Ok(Some((dv, dt))),
+            (None, None) => Ok(None),
+            (Some(_), None) => Err(format!("dt is NA in column {} where dV is not", COLUMNS[column])),
+            (None, Some(_)) => Err(format!("dV is NA in column {} where dt is not", COLUMNS[column])),
+        }
+    }
+
+    /// The slope dV/dt of a column, NA read as typ, as IBIS reads it.
+    pub fn rate(&self, column: usize) -> Result<f64, String> {
+        let (dv, dt) = self.fraction(column)?.unwrap_or((self.dv.typ, self.dt.typ));
+        Ok(dv / dt)
+    }
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize)]

@@ -730,21 +730,21 @@ fn ramp(section: &Section, context: &str) -> Result<Ramp, ParseError> {
             return fail(line.number, format!("{what} needs 3 values (typ min max), found {}", tokens.len() - 1));
         }
 
-        let mut edge = RampEdge { dv: [0.0; 3], dt: [0.0; 3] };
+        // typ must be a fraction, min and max may be NA
+        let mut cells = [None; 3];
         for (column, token) in tokens[1..].iter().enumerate() {
-            match all_consuming(fraction).parse(token) {
-                Ok((_, Some((dv, dt)))) => {
-                    edge.dv[column] = dv;
-                    edge.dt[column] = dt;
-                }
-                Ok((_, None)) => {
-                    return fail(line.number, format!("{what}, {}: NA where dV/dt is needed", COLUMNS[column]));
-                }
-                Err(_) => {
-                    return fail_number(line.number, format!("{what}, {}: cannot read '{token}' as dV/dt", COLUMNS[column]));
-                }
-            }
+            cells[column] = match all_consuming(fraction).parse(token) {
+                Ok((_, cell)) => cell,
+                Err(_) => return fail_number(line.number, format!("{what}, {}: cannot read '{token}' as dV/dt", COLUMNS[column])),
+            };
         }
+        let [Some((typ_dv, typ_dt)), min, max] = cells else {
+            return fail_number(line.number, format!("{what}, typ: NA where dV/dt is needed"));
+        };
+        let edge = RampEdge {
+            dv: Typed { typ: typ_dv, min: min.map(|(dv, _)| dv), max: max.map(|(dv, _)| dv) },
+            dt: Typed { typ: typ_dt, min: min.map(|(_, dt)| dt), max: max.map(|(_, dt)| dt) },
+        };
         set_once(slot, edge, line.number, &what)?;
     }
 

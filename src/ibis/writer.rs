@@ -12,7 +12,8 @@ const RAMP_LABEL_WIDTH: usize = 11;
 const RAMP_COLUMN_WIDTH: usize = 36;
 
 /// The file's text, or the first thing in the file that IBIS can't hold: NA in a typ
-/// cell, or a text line that can't keep its line break within the line limit.
+/// cell, a [Ramp] column NA in only one of dV and dt, or a text line that can't keep
+/// its line break within the line limit.
 pub fn write(file: &IbisFile) -> Result<String, String> {
     let mut lines = Vec::new();
 
@@ -89,7 +90,7 @@ fn write_model(lines: &mut Vec<String>, model: &Model) -> Result<(), String> {
 
     // TRANSIENT
     if let Some(ramp) = &model.ramp {
-        write_ramp(lines, ramp);
+        write_ramp(lines, ramp).map_err(|error| format!("[Model] {}: {error}", model.name))?;
     }
     for (name, tables) in [("Rising Waveform", &model.rising), ("Falling Waveform", &model.falling)] {
         for table in tables {
@@ -156,16 +157,17 @@ fn write_iv_table(lines: &mut Vec<String>, name: &str, table: &IvTable) -> Resul
     write_rows(lines, name, ["| Voltage", "I(typ)", "I(min)", "I(max)"], &table.voltage, &table.current)
 }
 
-fn write_ramp(lines: &mut Vec<String>, ramp: &Ramp) {
+fn write_ramp(lines: &mut Vec<String>, ramp: &Ramp) -> Result<(), String> {
     let widths = [RAMP_LABEL_WIDTH, RAMP_COLUMN_WIDTH, RAMP_COLUMN_WIDTH];
     lines.push("[Ramp]".into());
     lines.push(row(&["| variable", "typ", "min", "max"], &widths));
     for (label, edge) in [("dV/dt_r", &ramp.rising), ("dV/dt_f", &ramp.falling)] {
-        let cells = fractions(edge);
+        let cells = fractions(edge).map_err(|error| format!("[Ramp] {label}: {error}"))?;
         lines.push(row(&[label, &cells[0], &cells[1], &cells[2]], &widths));
     }
     lines.push(format!("R_load = {}", number(ramp.r_load)));
     lines.push("|".into());
+    Ok(())
 }
 
 fn write_waveform(lines: &mut Vec<String>, name: &str, table: &VtTable) -> Result<(), String> {
@@ -206,8 +208,12 @@ fn optional(value: Option<f64>) -> String {
     value.map_or_else(|| "NA".into(), number)
 }
 
-fn fractions(edge: &RampEdge) -> [String; 3] {
-    [0, 1, 2].map(|column| format!("{}/{}", number(edge.dv[column]), number(edge.dt[column])))
+// One NA stands for dV and dt together, so a column NA in only one of them can't be written
+fn fractions(edge: &RampEdge) -> Result<[String; 3], String> {
+    let cell = |column: usize| -> Result<String, String> {
+        Ok(edge.fraction(column)?.map_or_else(|| "NA".into(), |(dv, dt)| format!("{}/{}", number(dv), number(dt))))
+    };
+    Ok([cell(0)?, cell(1)?, cell(2)?])
 }
 
 // LINES

@@ -123,17 +123,17 @@ impl Setup<'_> {
         self.corner.iovdd
     }
 
-    fn common(&self, netlist: &Path) -> Vec<(&'static str, String)> {
-        vec![
+    fn common(&self, netlist: &Path) -> Result<Vec<(&'static str, String)>, String> {
+        Ok(vec![
             ("corner", self.corner.name.clone()),
             ("diode_fix", self.project.root.join("spice/diode_fix.lib").display().to_string()),
-            ("models", self.project.kit.corner_libraries(self.corner)),
+            ("models", self.project.kit.corner_libraries(self.corner)?),
             ("netlist", netlist.display().to_string()),
             ("temp", format!("{}", self.corner.temp)),
             ("options", OPTIONS.to_string()),
             ("vdd", number(self.corner.vdd)),
             ("iovdd", number(self.vcc())),
-        ]
+        ])
     }
 
     fn job(&self, bench: Bench, file: &str, values: &[(&str, String)], outputs: Vec<Output>) -> Result<Job, String> {
@@ -156,7 +156,7 @@ impl Setup<'_> {
         let block = self.output()?.subckt(device).to_string();
         let pads = device_pads(self.vcc());
         let gates = column_gates(device, self.vcc());
-        let mut values = self.common(&self.project.kit.io_netlist);
+        let mut values = self.common(&self.project.kit.io_netlist)?;
         values.extend([
             ("block", block),
             ("gates", list(&gates)),
@@ -170,7 +170,7 @@ impl Setup<'_> {
 
     fn device_ac(&self, device: Device) -> Result<Job, String> {
         let block = self.output()?.subckt(device).to_string();
-        let mut values = self.common(&self.project.kit.io_netlist);
+        let mut values = self.common(&self.project.kit.io_netlist)?;
         values.extend([
             ("block", block),
             ("gates", list(&ac_gates(self.vcc()))),
@@ -204,7 +204,7 @@ impl Setup<'_> {
     fn predriver_run(&self, high: bool) -> Result<Job, String> {
         let block = self.predriver()?;
         let voltages = predriver_voltages(self.vcc());
-        let mut values = self.common(&self.project.kit.io_netlist);
+        let mut values = self.common(&self.project.kit.io_netlist)?;
         values.extend(self.predriver_values(block));
         values.extend([
             ("state", if high { "high" } else { "low" }.to_string()),
@@ -231,7 +231,7 @@ impl Setup<'_> {
             GateLoad::Supply => format!("rngate ngate iovdd {FIXTURE_OHMS}\nrpgate pgate iovdd {FIXTURE_OHMS}"),
             GateLoad::Alone => String::new(),
         };
-        let mut values = self.common(&self.project.kit.io_netlist);
+        let mut values = self.common(&self.project.kit.io_netlist)?;
         values.extend(self.predriver_values(block));
         values.extend([
             ("nmos", output.nmos.clone()),
@@ -257,7 +257,7 @@ impl Setup<'_> {
         let (inputs, subckt) = state_inputs(self.cell, self.corner, State::Off)?;
         let frequencies = admittance_frequencies();
         let netlist = self.project.netlist_path(self.cell);
-        let mut values = self.common(&netlist);
+        let mut values = self.common(&netlist)?;
         values.extend([
             ("cell", self.cell.name.clone()),
             ("inputs", inputs),

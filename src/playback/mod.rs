@@ -343,7 +343,7 @@ impl ReferenceFiles {
         let header_text = format!(
             "* {} corner of corners.toml\n{}.temp {}\n.param vdd={}\n.param iovdd={}\n",
             corner.name,
-            project.kit.corner_libraries(corner),
+            project.kit.corner_libraries(corner)?,
             corner.temp,
             corner.vdd,
             corner.iovdd

@@ -128,10 +128,23 @@ def read_waveform(table, place):
 
 
 def read_ramp(ramp, place):
-    "The dv and dt triples of each edge of our [Ramp]."
-    return {edge: (read_triple(ramp[edge]["dv"], f"{place} {label} dv"),
-                   read_triple(ramp[edge]["dt"], f"{place} {label} dt"))
-            for edge, label in RAMP_EDGES.items()}
+    "The dv and dt triples of each edge of our [Ramp], NA (None) in a column of both or of neither."
+    if not isinstance(ramp, dict):
+        raise OursError(f"{place} is not an object: {ramp!r}")
+    edges = {}
+    for edge, label in RAMP_EDGES.items():
+        if not isinstance(ramp.get(edge), dict):
+            raise OursError(f"{place} has no {edge} edge with dv and dt")
+        dv = read_triple(ramp[edge].get("dv"), f"{place} {label} dv")
+        dt = read_triple(ramp[edge].get("dt"), f"{place} {label} dt")
+        for column, dv_value, dt_value in zip(COLUMNS, dv, dt):
+            if (dv_value is None) != (dt_value is None):
+                raise OursError(f"{place} {label} {column}: dv {show(dv_value)} and dt {show(dt_value)}, "
+                                "where a column is NA in both or in neither")
+        if dv[0] is None:
+            raise OursError(f"{place} {label} typ is NA")
+        edges[edge] = (dv, dt)
+    return edges
 
 
 def external_model(model):

@@ -28,7 +28,8 @@ STATEMENTS = (
     "equals our typ. A number of ours where the peer gives typ alone is a mismatch. A min or max written out "
     "equal to typ cannot be told from an NA this way. The peer keeps an NA in an I-V table as NA, and it is "
     "compared as NA.",
-    "[Ramp] columns are compared as dv / dt of ours, the ratio that the peer returns.",
+    "[Ramp] columns are compared as dv / dt of ours, the ratio that the peer returns. The peer keeps an NA "
+    "column of [Ramp] as NA, and it is compared as NA.",
     "A value of ours that the peer does not return counts as missing (the peer leaves out pins on POWER, GND "
     "and NC). A value that the peer returns and ours lacks is a mismatch.",
 )
@@ -110,9 +111,12 @@ def compare_table(comparison, place, ours, peer):
             comparison.value(f"{place} row {row + 1} I({column})", ours_row[1 + index], peer_value)
 
 
-def ramp_ratio(dv, dt):
-    if dv is None or dt is None or dt == 0:
+def ramp_ratio(dv, dt, place):
+    "Our dv / dt, NA where the column is NA; read_ramp has made sure that dv and dt are NA together."
+    if dv is None:
         return None
+    if dt == 0:
+        raise OursError(f"{place}: dt is 0, so dv / dt has no value")
     return dv / dt
 
 
@@ -131,7 +135,8 @@ def compare_ramp(comparison, place, ours, peer):
         ratios = [ABSENT] * 3
         if ours is not ABSENT:
             dv, dt = ramp[edge]
-            ratios = [ramp_ratio(dv[index], dt[index]) for index in range(3)]
+            ratios = [ramp_ratio(dv[index], dt[index], f"{place} {label} {column}")
+                      for index, column in enumerate(COLUMNS)]
         peer_ratios = peer_items.pop(edge, ABSENT)
         for index, column in enumerate(COLUMNS):
             peer_value = ABSENT if peer_ratios is ABSENT or index >= len(peer_ratios) else peer_ratios[index]

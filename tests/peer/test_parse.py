@@ -15,6 +15,8 @@ TWO_RISING = ROOT / "tests" / "cases" / "peer" / "two_rising.ibs"
 TWO_RISING_JSON = ROOT / "tests" / "cases" / "peer" / "two_rising.json"
 EXTERNAL = ROOT / "tests" / "cases" / "peer" / "ext_sample.ibs"
 EXTERNAL_JSON = ROOT / "tests" / "cases" / "peer" / "ext_sample.json"
+TYP_ONLY = ROOT / "tests" / "cases" / "ibis" / "typ_only.ibs"
+TYP_ONLY_JSON = ROOT / "tests" / "cases" / "peer" / "typ_only.json"
 SETUP = ROOT / "tests" / "peer" / "setup.sh"
 PYIBIS_FIGURES = ["values_compared", "values_missing", "mismatches", "peer_warnings"]
 ECDTOOLS_FIGURES = [
@@ -26,6 +28,9 @@ TEMPERATURE_LINE = "[Temperature Range] 2.500000000e1     1.250000000e2     -4.0
 FIXTURE_MIN_LINE = "V_fixture_min = 0.000000000e0\n"
 NOTES_LINE = "                    A second line of notes.\n"
 CURRENT_ROW = "1.650000000e0     3.500000000e-3    NA                4.400000000e-3\n"
+COLUMNS = ("typ", "min", "max")
+RAMP_MIN = "1.000000000e0/2.300000000e-10      "  # the min cell of dV/dt_r, padded to its column
+RAMP_NA = "NA                                  "
 
 
 def run(*arguments):
@@ -54,6 +59,25 @@ class PeerParseTest(unittest.TestCase):
 
     def write_json(self, name, ours):
         return self.write(name, json.dumps(ours))
+
+    def sample_with_ramp_na(self):
+        "The sample with the min column of dV/dt_r written NA."
+        text = SAMPLE.read_text()
+        self.assertEqual(text.count(RAMP_MIN), 1)
+        return self.write("ramp_na.ibs", text.replace(RAMP_MIN, RAMP_NA))
+
+    def ours_with_ramp_na(self, keys=("dv", "dt")):
+        "Our sample parse with the min column of dV/dt_r NA in the named keys, as the dump gives it."
+        ours = json.loads(SAMPLE_JSON.read_text())
+        edge = ours["models"][0]["ramp"]["rising"]
+        for key in ("dv", "dt"):
+            values = edge[key]
+            if isinstance(values, dict):
+                values = [values[column] for column in COLUMNS]
+            if key in keys:
+                values[1] = None
+            edge[key] = dict(zip(COLUMNS, values))
+        return self.write_json("ramp_na.json", ours)
 
     def rising_blocks(self, text):
         first = text.index("[Rising Waveform]")
@@ -157,6 +181,57 @@ class PeerParseTest(unittest.TestCase):
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("our parse failed", result.stdout)
 
+
+    # RAMP NA
+
+    def test_ramp_na_on_both_sides_agrees(self):
+        result = run("--ours", self.ours_with_ramp_na(), self.sample_with_ramp_na())
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        counts = totals(result.stdout)
+        self.assertEqual((counts["mismatches"], counts["values_missing"]), (0, 0))
+        self.assertEqual((counts["ecdtools_mismatches"], counts["ecdtools_values_missing"]), (0, 0))
+        self.assertEqual(counts["ecdtools_values_compared"], 178, "NA is compared as NA")
+
+    def test_ramp_na_in_ours_alone_is_a_mismatch(self):
+        result = run("--ours", self.ours_with_ramp_na(), SAMPLE)
+        self.assertNotEqual(result.returncode, 0)
+        counts = totals(result.stdout)
+        self.assertEqual((counts["mismatches"], counts["ecdtools_mismatches"]), (1, 2), result.stdout)
+        self.assertIn("mismatch: model sample_out [Ramp] dV/dt_r min: ours NA, peer 4347826086.95", result.stdout)
+        self.assertIn("ecdtools mismatch: model sample_out [Ramp] dV/dt_r min dt: ours NA, ecdtools 2.3e-10",
+                      result.stdout)
+
+    def test_ramp_na_in_the_file_alone_is_a_mismatch(self):
+        result = run("--ours", SAMPLE_JSON, self.sample_with_ramp_na())
+        self.assertNotEqual(result.returncode, 0)
+        counts = totals(result.stdout)
+        self.assertEqual((counts["mismatches"], counts["ecdtools_mismatches"]), (1, 2), result.stdout)
+        self.assertIn("mismatch: model sample_out [Ramp] dV/dt_r min: ours 4347826086.95", result.stdout)
+        self.assertIn("ecdtools mismatch: model sample_out [Ramp] dV/dt_r min dv: ours 1.0, ecdtools NA", result.stdout)
+
+    def test_ramp_na_in_dv_alone_fails_our_parse(self):
+        for keys, shown in ((("dv",), "dv NA and dt 2.3e-10"), (("dt",), "dv 1.0 and dt NA")):
+            result = run("--ours", self.ours_with_ramp_na(keys), SAMPLE)
+            self.assertNotEqual(result.returncode, 0)
+            line = f"{SAMPLE}: our parse failed: model sample_out [Ramp] dV/dt_r min: {shown}"
+            self.assertEqual(sum(found.startswith(line) for found in result.stdout.splitlines()), 2, result.stdout)
+
+    def test_zero_ramp_time_fails_our_parse(self):
+        ours = json.loads(SAMPLE_JSON.read_text())
+        ours["models"][0]["ramp"]["falling"]["dt"] = {"typ": 0.0, "min": 3.1e-10, "max": 1e-10}
+
+        result = run("--ours", self.write_json("zero.json", ours), SAMPLE)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("our parse failed: model sample_out [Ramp] dV/dt_f typ: dt is 0, so dv / dt has no value",
+                      result.stdout)
+
+    def test_typ_only_file_passes(self):
+        result = run("--ours", SAMPLE_JSON, "--ours", TYP_ONLY_JSON, SAMPLE, TYP_ONLY)
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        counts = totals(result.stdout)
+        self.assertEqual((counts["mismatches"], counts["ecdtools_mismatches"]), (0, 0))
+        self.assertIn(f"{TYP_ONLY}: 445 compared, 6 missing, 0 mismatches", result.stdout)
+        self.assertIn(f"{TYP_ONLY}: ecdtools 460 compared (0 in V-t tables), 0 missing, 0 mismatches", result.stdout)
 
     # ECDTOOLS
 

@@ -24,6 +24,8 @@ On a fresh machine with the kit under `$PDK_ROOT` (`ihp-sg13g2`) and ngspice 45 
 
 `tests/peer/setup.sh` makes the Python venv `build/peer-venv` with pyibis-ami 10.1.0 and ecdtools 0.7.0 (from PyPI) for the peer parse, and does nothing when both are already there.
 
+`plivet fit` is the surrogate (`doc/surrogate_method.rst`). It fits every table but the V-t tables across core supply (1.08 V to 1.65 V), IO supply (3.0 V to 3.6 V), temperature (-40 C to 125 C) and process (p from -1, ss, to +1, ff, each `.param` of the kit's MOS corner sections blended between tt and ss or ff) from 45 anchor runs a cell. `plivet fit --corner VDD,IOVDD,T,P [--cell CELL]` writes the checked file `build/fit/POINT/sg13g2_io_fit.ibs` for that point, with every value in the typ column, flags a coordinate outside the anchored box in its [Notes], and leaves out a cell whose fit leaves a class past its bound at its anchors. `plivet fit --judge --cell CELL` prints a cell's figures at 8 fixed unseen corners against direct runs there, and `plivet fit --all` judges every cell and writes `doc/surrogate.rst` (8 to 9 minutes on 8 cores from an empty cache). CI judges Out4mA and the In pad.
+
 `plivet check FILE` checks an IBIS file against the project's rules (row limits, the span of each table at each column's Vcc, clamps off at 0 V, a monotonic pin current in each driver state, V-t end points on their fixture's load line, free text without bracketed keywords, and each [External Model]'s language, Typ corner, ports, converter levels and named files beside the file). It names the model, table, column and rule of each finding and exits non-zero on any. The build runs it on every written file, and a model that breaks a rule is left out of the delivered file like a playback miss. `plivet dump FILE` prints the project's parse of a file as JSON.
 
 The peer parse reads every written file with two peers, pyibis-ami's IBIS parser and ecdtools, and compares each value they return with the project's own parse. pyibis-ami stands in for the pybis of the statement of work, because the package named pybis on the index is an unrelated data client. pyibis-ami skips [Rising Waveform] and [Falling Waveform], which ecdtools reads value by value; ecdtools reads [Temperature Range] with min and max the other way round, so the bench compares it by position in the line. Neither reads [External Model], and `signoff/pending` lists that; the checker's rules hold it. It runs by hand after a build as
@@ -59,7 +61,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/plivet.toml` is sig
 | clap | the command line |
 | rayon | the pool that runs one ngspice process per core |
 | nom | the IBIS parser that reads every written file back |
-| nalgebra | the switching-coefficient solve of the timing playback and of the pre-driver |
+| nalgebra | the switching-coefficient solve of the timing playback and of the pre-driver, and the surrogate's least-squares surfaces |
 | sha2 | the cache key of each run and of each compiled module |
 | serde, toml | `corners.toml` and `cells.toml` |
 | serde_json | `plivet dump`, the parse that the peer parse compares with |
@@ -68,7 +70,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/plivet.toml` is sig
 
 | path | contents |
 | --- | --- |
-| `src/main.rs` | commands build, macro, playback, fixtures, liberty, check, dump, diode-fix, substrate-tie, drive-strength and gate-timing |
+| `src/main.rs` | commands build, macro, playback, fit, fixtures, liberty, check, dump, diode-fix, substrate-tie, drive-strength and gate-timing |
 | `src/project.rs` | the project: kit, corners, cells, build folders and the runner |
 | `src/kit.rs` | kit paths, corners, cells and their kit ports, netlist closure, driver-off view |
 | `src/benches.rs`, `decks/` | bench definitions and SPICE deck templates |
@@ -77,6 +79,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/plivet.toml` is sig
 | `src/receiver.rs` | switching points of p2c, Vinl and Vinh |
 | `src/measure.rs` | the measurements of `doc/` |
 | `src/ibis/` | model types, writer, nom parser and rule checker |
+| `src/surrogate/` | the surrogate: anchor design and unseen corners (`design.rs`), response surfaces (`surface.rs`), runs at a point of the box (`runs.rs`), table classes and their forms (`classes.rs`), the fit and the file at a point (`fit.rs`), judging (`judge.rs`), the report (`report.rs`) and the command (`command.rs`) |
 | `src/playback/` | the two model forms behind one deck interface, the reference decks and bounds (`mod.rs`), the I-V and receiver playback (`iv.rs`), the timing playback with the Ku and Kd solve (`timing.rs`), the driver-off playback (`driver_off.rs`), and the delays against the kit's IO Liberty (`kit_delays.rs`) |
 | `src/fixtures.rs`, `src/tuning.rs` | fixture candidates, loads and the choice; `plivet fixtures` |
 | `src/liberty.rs` | a reader of the kit's IO Liberty for the delay comparison |
