@@ -120,7 +120,16 @@ pub fn run_name(root: &Path) -> String {
 pub fn judge_all(project: &Project, report_path: &Path, run: &str) -> Result<Outcome, String> {
     project.write_netlists()?;
     let runner = project.runner()?;
+    let started = std::time::Instant::now();
+    let cpu_before = crate::build::children_cpu_seconds();
     let found: Vec<Result<Judgement, Vec<String>>> = runner.pool().install(|| project.cells.par_iter().map(|cell| judge(project, &runner, cell)).collect());
+    let cores = runner.pool().current_num_threads();
+    let (fresh, cached) = runner.progress();
+    let run = format!(
+        "{run}, on {cores} cores: {fresh} fresh runs and {cached} from the cache, {:.0} s wall and {:.0} s of ngspice CPU",
+        started.elapsed().as_secs_f64(),
+        crate::build::children_cpu_seconds() - cpu_before
+    );
     let mut judgements = Vec::new();
     let mut errors = Vec::new();
     for result in found {
@@ -137,7 +146,7 @@ pub fn judge_all(project: &Project, report_path: &Path, run: &str) -> Result<Out
         let _ = writeln!(text, "## {}", judgement.cell);
         text.push_str(&judgement.figures()?);
     }
-    let written = report(&judgements, run)?;
+    let written = report(&judgements, &run)?;
     if let Some(folder) = report_path.parent() {
         std::fs::create_dir_all(folder).map_err(|error| format!("{}: {error}", folder.display()))?;
     }

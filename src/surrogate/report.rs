@@ -108,14 +108,17 @@ pub fn report(judgements: &[Judgement], run: &str) -> Result<String, String> {
                 None => ("none".to_string(), "not judged"),
             };
             let loo = match judgement.worst_leave_one_out(class)? {
-                Some((error, point, _)) => format!("{error:.2} ({})", point.name()),
+                Some((error, point, at)) => {
+                    let place = at.map(|voltage| format!(" at {voltage:.2} V")).unwrap_or_default();
+                    format!("{error:.2} ({}{place})", point.name())
+                }
                 None => "none".to_string(),
             };
             let fitted = if not_fitted.iter().any(|(found, _)| *found == class) { "not fitted" } else { "fitted" };
             rows.push(vec![short(&judgement.cell).to_string(), class.name().to_string(), unseen, loo, fitted.to_string(), verdict.to_string()]);
         }
     }
-    table(&mut text, &["cell", "class", "worst at unseen corners", "worst leave-one-out", "anchors", "unseen"], &rows);
+    table(&mut text, &["cell", "class", "worst at unseen corners", "worst leave-one-out", "at the anchors", "at unseen corners"], &rows);
 
     // HISTOGRAMS
     let _ = writeln!(text, "Error histograms\n----------------\n");
@@ -149,16 +152,26 @@ pub fn report(judgements: &[Judgement], run: &str) -> Result<String, String> {
     let _ = writeln!(text, "Misses\n------\n");
     if misses.is_empty() {
         let _ = writeln!(text, "No class of any cell misses its bound at an unseen corner.\n");
-    }
-    for miss in &misses {
-        let _ = writeln!(text, "- {miss}");
-    }
-    for judgement in judgements {
-        for (class, reason) in judgement.not_fitted() {
-            let _ = writeln!(text, "- {}, {}: not fitted, {reason}", short(&judgement.cell), class.name());
+    } else {
+        let _ = writeln!(text, "At the unseen corners:\n");
+        for miss in &misses {
+            let _ = writeln!(text, "- {miss}");
         }
+        let _ = writeln!(text);
     }
-    let _ = writeln!(text);
+    let not_fitted: Vec<String> = judgements
+        .iter()
+        .flat_map(|judgement| judgement.not_fitted().into_iter().map(move |(class, reason)| format!("- {}, {}: {reason}", short(&judgement.cell), class.name())))
+        .collect();
+    if not_fitted.is_empty() {
+        let _ = writeln!(text, "Every class of every cell holds its bound at the anchors, left out one at a time.\n");
+    } else {
+        let _ = writeln!(text, "Classes not fitted, whose leave-one-out figure at the anchors exceeds the bound:\n");
+        for line in &not_fitted {
+            let _ = writeln!(text, "{line}");
+        }
+        let _ = writeln!(text);
+    }
 
     // OUTSIDE THE BOX
     let _ = writeln!(text, "Outside the box\n---------------\n");
