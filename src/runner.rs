@@ -271,15 +271,14 @@ impl Runner {
             });
         }
 
-        // Ask this pool, not rayon's global one, for the index, so a caller inside another pool cannot share a run folder.
         let result = match self.pool.current_thread_index() {
-            Some(index) => self.run_fresh(job, &key, &entry, &format!("w{index}")),
+            Some(_) => self.run_fresh(job, &key, &entry, &self.worker_folder()),
             None => {
                 let _guard = self
                     .main_folder
                     .lock()
                     .unwrap_or_else(|poisoned| poisoned.into_inner());
-                self.run_fresh(job, &key, &entry, &format!("w-main{}", self.instance))
+                self.run_fresh(job, &key, &entry, &self.worker_folder())
             }
         };
 
@@ -296,10 +295,22 @@ impl Runner {
         }
     }
 
-    fn run_fresh(&self, job: &Job, key: &str, entry: &Path, worker: &str) -> Result<(), String> {
+    /// The run folder of the calling thread. The process id keeps two plivet
+    /// processes on one build folder (signoff's corners) apart, and the runner's
+    /// instance two runners of one process (two tests of one binary). The index
+    /// comes from this pool, not rayon's global one, so a caller inside another
+    /// pool can't share a folder.
+    pub fn worker_folder(&self) -> PathBuf {
+        let worker = match self.pool.current_thread_index() {
+            Some(index) => format!("w{index}"),
+            None => "w-main".to_string(),
+        };
+        self.settings.build.join("runs").join(format!("{}-r{}-{worker}", std::process::id(), self.instance))
+    }
+
+    fn run_fresh(&self, job: &Job, key: &str, entry: &Path, folder: &Path) -> Result<(), String> {
         // run folder
-        // The process id keeps two plivet processes on one build folder (signoff's corners) apart.
-        let folder = self.settings.build.join("runs").join(format!("{}-{worker}", std::process::id()));
+        let folder = folder.to_path_buf();
         clear_folder(&folder)?;
         write(&folder.join(DECK), job.deck.as_bytes())?;
         write(&folder.join(SPICEINIT), self.spiceinit.as_bytes())?;
@@ -349,7 +360,8 @@ impl Runner {
 
         // cache entry
         let cache = self.settings.build.join("cache");
-        let temporary = cache.join(format!(".tmp-{key}-{}-{worker}", std::process::id()));
+        let worker = folder.file_name().map(|name| name.to_string_lossy().into_owned()).unwrap_or_default();
+        let temporary = cache.join(format!(".tmp-{key}-{worker}"));
         clear_folder(&temporary)?;
         let files = job
             .outputs

@@ -273,6 +273,18 @@ fn divider_runs_once_then_hits_the_cache() {
 }
 
 #[test]
+fn two_runners_of_one_process_give_their_workers_their_own_folders() {
+    // both pools have a worker 0, and two tests of one binary run them at once
+    let folder = scratch("two_runner_workers");
+    let first = Runner::new(real_settings(&folder)).unwrap();
+    let second = Runner::new(real_settings(&folder)).unwrap();
+    let inside = |runner: &Runner| runner.pool().install(|| runner.worker_folder());
+    assert_ne!(inside(&first), inside(&second));
+    assert_ne!(first.worker_folder(), second.worker_folder());
+    assert_ne!(inside(&first), first.worker_folder());
+}
+
+#[test]
 fn two_runners_of_one_process_run_fresh_decks_at_once_in_their_own_folders() {
     // each runner's main-thread folder is its own, so two tests of one binary
     // that run fresh decks at the same moment never write into one folder
