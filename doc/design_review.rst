@@ -752,7 +752,7 @@ the run or test named.
        (tests/checker.rs)
 
 The surrogate (``doc/surrogate_method.rst``) answers row M3 of the review of
-the macro-model and surrogate plan. S1 to S7 were found while it was built,
+the macro-model and surrogate plan. S1 to S8 were found while it was built,
 each by the run or test named.
 
 .. list-table::
@@ -835,6 +835,18 @@ each by the run or test named.
        peers; a typ-only file passes the checker and round-trips.
      - tests/cases/ibis/typ_only.ibs (tests/ibis_roundtrip.rs);
        tests/cases/peer/typ_only.json; the peer tests of NA on either side
+   * - S8
+     - Two runners of one process gave their pool workers the same run folder
+       (PID-wN), so two tests of one binary that ran fresh decks at once wrote
+       into one folder. The CI run of a7ea259 failed ``the_in_pad_fit`` with
+       missing outputs. A run that ended on the other runner's deck would have
+       been cached under its own key. Earlier caches were not searched for such
+       an entry; CI starts from an empty cache.
+     - high
+     - Each runner's worker folder holds its instance, and the cache's
+       temporary folder takes the worker folder's name.
+     - ``two_runners_of_one_process_give_their_workers_their_own_folders``
+       (tests/runner.rs); the CI run of 9663bdb
 
 Two hazards of the plan are handled in every deck and have no row of their own:
 the diode cards (``spice/diode_fix.lib``, measured in ``doc/diode_fix.rst`` and

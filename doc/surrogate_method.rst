@@ -194,6 +194,10 @@ Tests
 - ``src/surrogate/design.rs``: 45 anchors with 9 shared, the levels of each axis,
   no unseen corner at an anchored level, and the flags just past and just inside
   each edge of the box.
+- ``src/surrogate/classes.rs``: on an exactly exponential clamp the inverse
+  form gives each level's voltage between the column's rows and each row's
+  current between the levels, the last interval included, to rounding; a
+  fitted clamp's fall is pooled, and one past 10 uA fails.
 - ``tests/surrogate.rs``: the inverse clamp form on a synthetic diode (saturation
   current 1e-15 A at 300 K, ideality 1.05, 5 ohm) holds -20, 20, 62 and 100 C
   within 1 (worst 0.27); a missing, garbled, short or extra anchor fails the fit.

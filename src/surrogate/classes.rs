@@ -417,6 +417,36 @@ pub fn compare(layout: &Layout, fitted: &Sample, reference: &Sample) -> Result<V
 mod tests {
     use super::*;
 
+    /// A clamp that is exactly exponential: the inverse form's log interpolation
+    /// is exact for it, so the levels' voltages (between column rows) and the
+    /// currents rebuilt at every row (between levels, the last interval
+    /// included) must come back to rounding, and below the floor within the
+    /// current at 0 V.
+    #[test]
+    fn the_inverse_form_is_exact_on_an_exponential_clamp() {
+        let column = voltage_column(Kind::GndClamp);
+        let current = |voltage: f64| if voltage < 0.0 { -1e-7 * (-voltage / 0.3).exp() } else { -1e-7 };
+        let currents: Vec<f64> = column.iter().map(|&voltage| current(voltage)).collect();
+        let point = super::super::design::Point { vdd: 1.2, iovdd: 3.3, temp: 25.0, process: 0.0 };
+        let sample = Sample { point, tables: vec![(Kind::GndClamp, currents.clone())], c_comp: 1e-12, switching: None, ramp: None };
+
+        // levels: V = -0.3 ln(I / 1e-7), off the 10 mV rows
+        let (voltages, end) = inverse(&column, &currents, -1.0).unwrap();
+        assert_eq!(end, -currents[0]);
+        for (level, voltage) in levels(end).iter().zip(&voltages) {
+            let exact = -0.3 * (level / 1e-7).ln();
+            assert!((voltage - exact).abs() < 1e-9, "{level:e} A: {voltage} V against {exact} V");
+        }
+
+        // rows: every one, the last interval next to -3.6 V included
+        let layout = Layout::of(std::slice::from_ref(&sample)).unwrap();
+        let rebuilt = decode(&layout, &encode(&layout, &sample).unwrap(), point).unwrap();
+        for ((voltage, found), exact) in column.iter().zip(rebuilt.table(Kind::GndClamp).unwrap()).zip(&currents) {
+            assert!((found - exact).abs() <= 1e-9 * exact.abs() + 1e-7, "{voltage} V: {found:e} A against {exact:e} A");
+        }
+        assert!(column[1] < voltages[CLAMP_LEVELS - 2] && column[0] == voltages[CLAMP_LEVELS - 1], "row 1 lies in the last interval");
+    }
+
     #[test]
     fn a_fall_is_pooled_and_a_large_one_fails() {
         let (fitted, change) = nondecreasing(&[0.0, 2.0, 1.0, 3.0]);
