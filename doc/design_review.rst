@@ -560,7 +560,9 @@ while it was built, each by the run or test named.
        whole ``.ci/run`` on 2 cores.
      - ``doc/measurements.rst`` (the CI runs of dac90a4 and 29e0ab9: 56 min 21 s
        before V8 was mended, 44 min 54 s after; 49 min 44 s for 38eb089 with
-       the ext file, 40 min 22 s for f2f6d74)
+       the ext file, 40 min 22 s for f2f6d74; 51 min 16 s for 9663bdb with the
+       surrogate's sample, whose two cells take 3 min 40 s on 2 cores from an
+       empty cache)
    * - M5
      - The pre-driver returns the gate's discharge to the core ground, and
        [External Model] has no reserved core-ground port.

@@ -251,3 +251,51 @@ macro-model        0.306           0.292 to 0.335   0.0577 (0.0527 to 0.0627)   
 The studies gave 15x to 33x for the same form with modules compiled at
 openvaf's default level; ours run unoptimised, and ngspice's start and the
 kit's osdi loads are most of the macro deck's 0.3 s.
+
+Surrogate
+---------
+
+The surrogate's anchors and unseen corners are points of the box with the
+process blended (``doc/surrogate_method.rst``). Each point runs the cell's DC
+states, C_comp and receiver benches and its two [Ramp] edges. We timed them
+with an empty cache in clones of the commits named:
+
+=====================================================  =========  ===========  ==============
+run                                                    cores      wall         ngspice CPU
+=====================================================  =========  ===========  ==============
+``plivet fit --judge --cell sg13g2_IOPadOut4mA``,      2 (2, 3)   180.7 s      346 s
+45 anchors and 10 unseen points, 9663bdb
+``plivet fit --judge --cell sg13g2_IOPadIn``, 9663bdb  2 (2, 3)   39.0 s       69 s
+``plivet fit --all``, six cells, a7ea259               6 (2-7)    663 s        3900 s
+=====================================================  =========  ===========  ==============
+
+The two sample cells take 3 min 40 s on 2 cores, where the plan estimated 5 to
+6 minutes. The split between anchors and unseen points was not timed on 2
+cores; ``doc/surrogate.rst`` gives it for the run on 6 cores, where the cells
+shared the pool. The ngspice CPU is the process's user time. In CI, ``tests/surrogate_runs.rs`` runs the two cells' anchors
+first, and the ``fit_out4ma`` and ``fit_in`` benches find them in the cache
+and run the unseen points. signoff runs each bench at typ, min and max; the
+second and third runs read every point from the cache.
+
+``.ci/run`` on a clean clone of 9663bdb with an empty HOME, pinned to cores 0
+and 1 with ``taskset -c 0,1``, took 3076 s (51 min 16 s) and ended with SIGNOFF
+PASS. Other runs held cores 2 to 7 for parts of it (the timings above and a
+sign-off of the faults).
+
+==============================================  ==========
+step                                            wall
+==============================================  ==========
+fetching and compiling the crates               145 s
+cold build of the six cells, both forms         969 s
+peer venv                                       21 s
+compiling and running the tests                 about 400 s
+``signoff run``: the 90 spec rows               755 s
+``signoff run``: the twelve ``[[fault]]`` rows  754 s
+==============================================  ==========
+
+Against the run of f2f6d74 (40 min 22 s) the tests took 185 s more
+(``tests/surrogate_runs.rs``, the anchors of Out4mA and the In pad), the spec
+rows 116 s more and the fault rows 208 s more; the fault
+``process_blend_wrong_end`` runs Out4mA's points on the fast side of the box
+again. Two runs of nearly the same code differed by 562 s before (38eb089 and
+f2f6d74), so this run leaves 3 min 44 s of the plan's 55 minutes at most.
