@@ -81,14 +81,14 @@ pub fn characterise(project: &Project, runner: &Runner) -> (Vec<(Cell, Vec<Corne
 
 /// The benches of one cell at one corner that need no settling window.
 #[derive(Clone, Copy, Debug, PartialEq)]
-enum Bench {
+pub enum Bench {
     Dc(State),
     Ccomp,
     Receiver,
 }
 
 impl Bench {
-    fn of(cell: &Cell) -> Vec<Bench> {
+    pub fn of(cell: &Cell) -> Vec<Bench> {
         let mut benches: Vec<Bench> = State::of(cell).iter().map(|&state| Bench::Dc(state)).collect();
         benches.push(Bench::Ccomp);
         if cell.receiver {
@@ -97,7 +97,7 @@ impl Bench {
         benches
     }
 
-    fn job(self, context: &Context) -> Result<Job, String> {
+    pub fn job(self, context: &Context) -> Result<Job, String> {
         match self {
             Bench::Dc(state) => context.dc_job(state),
             Bench::Ccomp => context.ccomp_job(),

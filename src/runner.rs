@@ -271,16 +271,13 @@ impl Runner {
             });
         }
 
-        let result = match self.pool.current_thread_index() {
-            Some(_) => self.run_fresh(job, &key, &entry, &self.worker_folder()),
-            None => {
-                let _guard = self
-                    .main_folder
-                    .lock()
-                    .unwrap_or_else(|poisoned| poisoned.into_inner());
-                self.run_fresh(job, &key, &entry, &self.worker_folder())
-            }
-        };
+        // Calls from outside the pool share one folder, so they take turns.
+        let _guard = self
+            .pool
+            .current_thread_index()
+            .is_none()
+            .then(|| self.main_folder.lock().unwrap_or_else(|poisoned| poisoned.into_inner()));
+        let result = self.run_fresh(job, &key, &entry, &self.worker_folder());
 
         match result {
             Ok(()) => {
@@ -310,8 +307,7 @@ impl Runner {
 
     fn run_fresh(&self, job: &Job, key: &str, entry: &Path, folder: &Path) -> Result<(), String> {
         // run folder
-        let folder = folder.to_path_buf();
-        clear_folder(&folder)?;
+        clear_folder(folder)?;
         write(&folder.join(DECK), job.deck.as_bytes())?;
         write(&folder.join(SPICEINIT), self.spiceinit.as_bytes())?;
 

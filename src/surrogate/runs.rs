@@ -2,7 +2,7 @@ use rayon::prelude::*;
 
 use super::design::Point;
 use crate::benches::{self, Context, EdgeBench, State};
-use crate::build::{run, settle};
+use crate::build::{run, settle, Bench};
 use crate::fixtures::ramp_fixture;
 use crate::kit::{Cell, Corner};
 use crate::project::Project;
@@ -91,22 +91,6 @@ pub fn dense(kind: Kind, split: &Split, vcc: f64) -> Result<Vec<f64>, String> {
 
 // RUNS
 
-#[derive(Clone, Copy, Debug, PartialEq)]
-enum Bench {
-    Dc(State),
-    Ccomp,
-    Receiver,
-}
-
-fn benches_of(cell: &Cell) -> Vec<Bench> {
-    let mut found: Vec<Bench> = State::of(cell).iter().map(|&state| Bench::Dc(state)).collect();
-    found.push(Bench::Ccomp);
-    if cell.receiver {
-        found.push(Bench::Receiver);
-    }
-    found
-}
-
 fn ramp_edges(cell: &Cell) -> Vec<EdgeBench> {
     if !cell.has_driver() {
         return Vec::new();
@@ -132,7 +116,7 @@ fn ramp_point(runner: &Runner, context: &Context, edge: EdgeBench) -> Result<Ram
 pub fn run_points(project: &Project, runner: &Runner, cell: &Cell, points: &[Point]) -> Result<Vec<Sample>, Vec<String>> {
     let corners: Vec<Corner> = points.iter().map(corner).collect();
     let contexts: Vec<Context> = corners.iter().map(|corner| project.context(cell, corner)).collect();
-    let benches = benches_of(cell);
+    let benches = Bench::of(cell);
     let edges = ramp_edges(cell);
 
     let jobs: Vec<(usize, Bench)> = (0..points.len()).flat_map(|point| benches.iter().map(move |&bench| (point, bench))).collect();
@@ -141,15 +125,7 @@ pub fn run_points(project: &Project, runner: &Runner, cell: &Cell, points: &[Poi
         rayon::join(
             || {
                 jobs.par_iter()
-                    .map(|&(point, bench)| {
-                        let context = &contexts[point];
-                        let job = match bench {
-                            Bench::Dc(state) => context.dc_job(state),
-                            Bench::Ccomp => context.ccomp_job(),
-                            Bench::Receiver => context.receiver_job(),
-                        };
-                        run(runner, job)
-                    })
+                    .map(|&(point, bench)| run(runner, bench.job(&contexts[point])))
                     .collect()
             },
             || edge_jobs.par_iter().map(|&(point, edge)| ramp_point(runner, &contexts[point], edge)).collect(),
