@@ -562,7 +562,7 @@ while it was built, each by the run or test named.
        before V8 was mended, 44 min 54 s after; 49 min 44 s for 38eb089 with
        the ext file, 40 min 22 s for f2f6d74; 51 min 16 s for 9663bdb with the
        surrogate's sample, whose two cells take 3 min 40 s on 2 cores from an
-       empty cache)
+       empty cache; 57 min 48 s for b980d5f with other runs on cores 2 to 7)
    * - M5
      - The pre-driver returns the gate's discharge to the core ground, and
        [External Model] has no reserved core-ground port.

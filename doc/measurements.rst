@@ -299,3 +299,12 @@ rows 116 s more and the fault rows 208 s more; the fault
 ``process_blend_wrong_end`` runs Out4mA's points on the fast side of the box
 again. Two runs of nearly the same code differed by 562 s before (38eb089 and
 f2f6d74), so this run leaves 3 min 44 s of the plan's 55 minutes at most.
+
+A run on b980d5f (the review's mend of the surrogate's runs and the runner)
+took 3468 s (57 min 48 s) and ended with SIGNOFF PASS: cold build 1010 s, peer
+venv 30 s, ``tests/surrogate_runs.rs`` 200 s, spec rows 859 s and fault rows
+927 s. Cores 2 to 7 were loaded for most of it: a ``plivet fit --all`` on 6
+cores for 12 minutes, timing runs on 2 cores and release builds. The same code
+ran 6 min 32 s slower than 9663bdb on a quieter machine, past the plan's 55
+minutes, so a CI time taken with other work on the machine is an upper figure
+and not the budget's.
