@@ -26,7 +26,6 @@ pub struct PointFigures {
 pub struct Judgement {
     pub cell: String,
     pub fit: CellFit,
-    pub anchors: Vec<Sample>,
     pub leave_one_out: Vec<(Point, Half, Result<Vec<Figure>, String>)>,
     pub unseen: Vec<PointFigures>,  // judged
     pub outside: Vec<PointFigures>, // flagged, reported, not judged
@@ -75,8 +74,12 @@ impl Judgement {
         let mut text = String::new();
         let _ = writeln!(text, "anchor_runs = {}", self.fit.anchors);
         let _ = writeln!(text, "unseen_judged = {}", self.unseen.iter().filter(|found| found.figures.is_ok()).count());
+        let mut tables = Vec::new();
         for class in self.classes() {
             let (error, point, at) = self.worst(class)?.ok_or(format!("{}: no unseen corner judged {}", self.cell, class.name()))?;
+            if class.is_table() {
+                tables.push((class, error));
+            }
             let place = at.map(|voltage| format!(" at {voltage:.2} V")).unwrap_or_default();
             let _ = writeln!(text, "# {} worst at {}{place}", class.name(), point.name());
             let _ = writeln!(text, "{}_err_pct = {error:.4}", class.name());
@@ -86,13 +89,7 @@ impl Judgement {
                 let _ = writeln!(text, "# {} leave-one-out worst at {}{place}", class.name(), point.name());
             }
         }
-        let tables: Vec<f64> = self
-            .classes()
-            .into_iter()
-            .filter(|class| class.is_table())
-            .map(|class| self.worst(class)?.map(|(error, _, _)| error).ok_or(format!("{}: no unseen corner judged {}", self.cell, class.name())))
-            .collect::<Result<_, _>>()?;
-        let (_, iv) = worst(tables.into_iter().enumerate())?.ok_or(format!("{}: no I-V table was judged", self.cell))?;
+        let (_, iv) = worst(tables)?.ok_or(format!("{}: no I-V table was judged", self.cell))?;
         let _ = writeln!(text, "iv_err_pct = {iv:.4}");
         for (class, reason) in self.not_fitted() {
             let _ = writeln!(text, "# not fitted: {} ({reason})", class.name());
@@ -150,7 +147,6 @@ pub fn judge(project: &Project, runner: &Runner, cell: &Cell) -> Result<Judgemen
     Ok(Judgement {
         cell: cell.name.clone(),
         fit: cell_fit,
-        anchors: anchor_samples,
         leave_one_out,
         unseen: unseen_figures,
         outside: outside_figures,
