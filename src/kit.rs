@@ -194,6 +194,64 @@ pub struct Corner {
 #[serde(deny_unknown_fields)]
 struct CornerFile {
     corner: Vec<Corner>,
+    receiver: Option<Crossings>,
+}
+
+/// The supplies and temperatures that the receiver thresholds must hold at
+/// besides the three columns, crossed with each column's process, res and cap.
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Crossings {
+    pub vdd: Vec<f64>,
+    pub iovdd: Vec<f64>,
+    pub temp: Vec<f64>,
+}
+
+impl Corner {
+    /// The corner at another core supply, IO supply and temperature, named as
+    /// signoff names the folder of such a run.
+    pub fn at(&self, vdd: f64, iovdd: f64, temp: f64) -> Corner {
+        Corner { name: format!("{}_iovdd_{iovdd}_temp_{temp}_vdd_{vdd}", self.name), vdd, iovdd, temp, ..self.clone() }
+    }
+}
+
+/// Every crossing of each column corner with the receiver's supplies and
+/// temperatures, corner by corner in column order.
+pub fn receiver_crossings(corners: &[Corner], crossings: &Crossings) -> Vec<Corner> {
+    let mut found = Vec::new();
+    for corner in corners {
+        for &vdd in &crossings.vdd {
+            for &iovdd in &crossings.iovdd {
+                for &temp in &crossings.temp {
+                    found.push(corner.at(vdd, iovdd, temp));
+                }
+            }
+        }
+    }
+    found
+}
+
+/// Reads the receiver's crossings from the corner table, checked against the kit's ranges.
+pub fn load_crossings(path: &Path) -> Result<Crossings, String> {
+    let text = std::fs::read_to_string(path).map_err(|error| format!("{}: {error}", path.display()))?;
+    parse_crossings(&text).map_err(|error| format!("{}: {error}", path.display()))
+}
+
+pub fn parse_crossings(text: &str) -> Result<Crossings, String> {
+    let file: CornerFile = toml::from_str(text).map_err(|error| error.to_string().trim().to_string())?;
+    let crossings = file.receiver.ok_or("no [receiver] table of crossings")?;
+    for (key, values, range) in [("vdd", &crossings.vdd, 0.5..2.0), ("iovdd", &crossings.iovdd, 1.0..4.0), ("temp", &crossings.temp, -60.0..175.0)] {
+        if values.is_empty() {
+            return Err(format!("[receiver] {key} is empty"));
+        }
+        if let Some(value) = values.iter().find(|value| !range.contains(*value)) {
+            return Err(format!("[receiver] {key} = {value} is out of the kit's range"));
+        }
+        if values.windows(2).any(|pair| pair[1] <= pair[0]) {
+            return Err(format!("[receiver] {key} must rise without repeats"));
+        }
+    }
+    Ok(crossings)
 }
 
 /// Reads the corner table and returns it in IBIS column order (typ, min, max).
@@ -614,6 +672,31 @@ Xlu c2p ngate pgate shifter
         let blend_key = good.replacen("temp = 25", "temp = 25\nblend = 0.5", 1);
         assert!(parse_corners(&blend_key).unwrap_err().contains("blend"));
         assert!(corners.iter().all(|corner| corner.blend.is_none()));
+    }
+
+    #[test]
+    fn receiver_crossings_are_read_and_checked() {
+        let good = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/corners.toml")).unwrap();
+        let crossings = parse_crossings(&good).unwrap();
+        let corners = parse_corners(&good).unwrap();
+        let points = receiver_crossings(&corners, &crossings);
+        assert_eq!(points.len(), 3 * crossings.vdd.len() * crossings.iovdd.len() * crossings.temp.len());
+
+        // each keeps its corner's process, res and cap, and takes the crossing's supplies and temperature
+        let min = &corners[1];
+        let point = points.iter().find(|point| point.name == "min_iovdd_3.6_temp_-40_vdd_1.32").unwrap();
+        assert_eq!((point.process.as_str(), point.res.as_str(), point.cap.as_str(), point.column.as_str()), (min.process.as_str(), min.res.as_str(), min.cap.as_str(), "min"));
+        assert_eq!((point.vdd, point.iovdd, point.temp), (1.32, 3.6, -40.0));
+
+        // missing, empty, out of range, unsorted, garbled, an unknown key
+        let without: String = good.split("[receiver]").next().unwrap().to_string();
+        assert!(parse_crossings(&without).unwrap_err().contains("no [receiver]"));
+        assert!(parse_corners(&without).is_ok());
+        assert!(parse_crossings(&good.replace("vdd = [1.08, 1.32]", "vdd = []")).unwrap_err().contains("empty"));
+        assert!(parse_crossings(&good.replace("vdd = [1.08, 1.32]", "vdd = [1.08, 3.3]")).unwrap_err().contains("range"));
+        assert!(parse_crossings(&good.replace("temp = [-40, 25, 125]", "temp = [-40, 125, 25]")).unwrap_err().contains("rise"));
+        assert!(parse_crossings(&good.replace("iovdd = [3.0, 3.6]", "iovdd = [3.0, 3.6.1]")).is_err());
+        assert!(parse_crossings(&good.replace("iovdd = [3.0, 3.6]", "iovdd = [3.0, 3.6]\nprocess = [\"tt\"]")).is_err());
     }
 
     // PROCESS BLEND

@@ -46,6 +46,14 @@ enum Command {
         #[arg(long, default_value = "table")]
         form: String,
     },
+    /// Hold the transistor pad at every Vinl, Vinh and D_receive threshold the files give the cell, at signoff's operating point, and print p2c
+    Receiver {
+        #[arg(long)]
+        cell: String,
+        /// The IBIS files whose thresholds are held (repeatable)
+        #[arg(long, required = true)]
+        ibis: Vec<PathBuf>,
+    },
     /// Characterise the blocks of each cell, write and compile its Verilog-A macro-model per corner, and play each back
     Macro {
         /// These cells alone (a planted fault's copy needs only the cell its row judges)
@@ -161,6 +169,20 @@ fn main() -> ExitCode {
                 }
                 Err(error) => fail(&error),
             }
+        }
+        Command::Receiver { cell, ibis } => {
+            let run = || -> Result<String, String> {
+                let cell = project.cells.iter().find(|found| found.name == cell).ok_or(format!("cell {cell} is not in cells.toml"))?;
+                let point = playback::thresholds::operating_point(&project.corners, |name| std::env::var(name).ok())?;
+                let files = playback::ReferenceFiles::from_signoff(&point)?;
+                let work = match std::env::var_os("SIGNOFF_DIR") {
+                    Some(dir) if !dir.is_empty() => PathBuf::from(dir),
+                    _ => project.playback_folder(cell, &point),
+                };
+                let runner = project.runner()?;
+                playback::thresholds::run(&project, &runner, cell, &point, &ibis, &files, &work)?.text()
+            };
+            report(run())
         }
         Command::Macro { cell, modules } => match project.only(&cell).and_then(|project| build::macro_models(&project, modules)) {
             Ok(summary) => {

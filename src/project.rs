@@ -11,6 +11,7 @@ pub struct Project {
     pub build: PathBuf,
     pub kit: Kit,
     pub corners: Vec<Corner>,
+    pub crossings: Vec<Corner>, // where the receiver's thresholds must also hold
     pub cells: Vec<Cell>,
 }
 
@@ -19,9 +20,10 @@ impl Project {
     pub fn open(root: &Path) -> Result<Project, String> {
         let kit = Kit::locate()?;
         let corners = kit::load_corners(&root.join("corners.toml"))?;
+        let crossings = kit::receiver_crossings(&corners, &kit::load_crossings(&root.join("corners.toml"))?);
         let mut cells = kit::load_cells(&root.join("cells.toml"))?;
         kit::attach_ports(&mut cells, &Netlist::read(&kit.io_netlist)?, &kit.io_netlist)?;
-        Ok(Project { root: root.to_path_buf(), build: root.join("build"), kit, corners, cells })
+        Ok(Project { root: root.to_path_buf(), build: root.join("build"), kit, corners, crossings, cells })
     }
 
     /// The project with the named cells alone; no name keeps every cell.

@@ -4,6 +4,7 @@ use std::path::Path;
 use super::{deck_values, Drive, Form, Setting};
 use crate::benches::{self, render, template, State};
 use crate::ibis::{IvTable, Model};
+use crate::kit::{Cell, Corner};
 use crate::runner::{Job, Output};
 
 pub const FLOOR_AMPERES: f64 = 1e-3;
@@ -98,6 +99,17 @@ pub fn p2c_percent(path: &Path, pad: f64, vdd: f64) -> Result<f64, String> {
     }
 }
 
+/// The transistor pad held at one threshold with the driver off, writing p2c.
+pub fn held_pad_job(root: &Path, cell: &Cell, corner: &Corner, vcc: f64, reference: &str, threshold: &str, pad: f64) -> Result<Job, String> {
+    let (inputs, subckt) = benches::state_inputs(cell, corner, State::Off)?;
+    let mut values = deck_values(cell, corner, vcc, reference.to_string(), inputs, subckt);
+    values.extend([("threshold", threshold.to_string()), ("pad", format!("{pad:e}"))]);
+    Ok(Job {
+        name: format!("{}/{}/playback_pad_{}", cell.name, corner.name, threshold.to_ascii_lowercase().replace(' ', "_")),
+        deck: render(&template(root, "playback_receiver.sp")?, &values)?,
+        outputs: vec![Output { file: "p2c.txt".into(), min_rows: 1 }],
+    })
+}
 
 // RUNS
 
@@ -204,15 +216,8 @@ pub fn run(setting: &Setting) -> Result<IvFigures, String> {
         (true, Form::Macro(deck)) => Some(deck.receive.ok_or(format!("the [External Model] of {} has no A_to_D for D_receive", cell.name))?),
     };
     if let Some((vinl, vinh)) = thresholds {
-        let (inputs, subckt) = benches::state_inputs(cell, corner, State::Off)?;
         for (threshold, pad) in [("Vinl", vinl), ("Vinh", vinh)] {
-            let mut values = deck_values(cell, corner, setting.vcc, reference.clone(), inputs.clone(), subckt.clone());
-            values.extend([("threshold", threshold.to_string()), ("pad", format!("{pad:e}"))]);
-            jobs.push(Job {
-                name: format!("{}/{}/playback_pad_{}", cell.name, corner.name, threshold.to_ascii_lowercase()),
-                deck: render(&template(&setting.project.root, "playback_receiver.sp")?, &values)?,
-                outputs: vec![Output { file: "p2c.txt".into(), min_rows: 1 }],
-            });
+            jobs.push(held_pad_job(&setting.project.root, cell, corner, setting.vcc, reference, threshold, pad)?);
         }
     }
     let results = setting.runner.run_all(&jobs);

@@ -11,6 +11,7 @@ use crate::runner::{Output, Runner};
 pub mod driver_off;
 pub mod iv;
 pub mod kit_delays;
+pub mod thresholds;
 pub mod timing;
 
 pub use iv::{at_pad, IvFigures, ReceiverFigures};
