@@ -22,6 +22,18 @@ pub struct CornerData {
     pub edges: Vec<(EdgeBench, Edge)>, // on the cell's common windows; none without a driver
     pub c_comp: f64,
     pub receiver: Option<CornerSwitching>,
+    pub crossings: Vec<CornerSwitching>, // at this corner's process, res and cap with the receiver's crossings
+}
+
+/// The switching points that the thresholds are taken over: each corner's own
+/// and those of its crossings.
+pub fn receiver_points(data: &[CornerData]) -> Result<Vec<CornerSwitching>, String> {
+    let mut points = Vec::new();
+    for corner in data {
+        points.push(corner.receiver.clone().ok_or("a corner has no receiver sweep")?);
+        points.extend(corner.crossings.iter().cloned());
+    }
+    Ok(points)
 }
 
 pub struct Failure {
@@ -111,19 +123,34 @@ pub fn characterise_cell(project: &Project, runner: &Runner, cell: &Cell, edge_b
     let contexts: Vec<Context> = project.corners.iter().map(|corner| project.context(cell, corner)).collect();
     let benches = Bench::of(cell);
     let edge_count = edge_benches.len();
+    let crossings: Vec<(usize, Context)> = if cell.receiver {
+        project
+            .crossings
+            .iter()
+            .filter_map(|crossing| project.corners.iter().position(|corner| corner.column == crossing.column).map(|corner| (corner, project.context(cell, crossing))))
+            .collect()
+    } else {
+        Vec::new()
+    };
 
     // DC, C_COMP, RECEIVER AND SETTLING WINDOWS
     // Jobs are laid out corner by corner, in the order of `benches` and of the edges.
     let jobs: Vec<(usize, Bench)> = (0..contexts.len()).flat_map(|corner| benches.iter().map(move |&bench| (corner, bench))).collect();
     let edges_of: Vec<(usize, usize)> = (0..contexts.len()).flat_map(|corner| (0..edge_count).map(move |edge| (corner, edge))).collect();
-    let (results, windows): (Vec<Result<JobResult, String>>, Vec<Result<f64, String>>) = runner.pool().install(|| {
+    let (results, (windows, crossing_results)): (Vec<Result<JobResult, String>>, (Vec<Result<f64, String>>, Vec<Result<JobResult, String>>)) = runner.pool().install(|| {
         rayon::join(
             || jobs.par_iter().map(|&(corner, bench)| run(runner, bench.job(&contexts[corner]))).collect(),
-            || edges_of.par_iter().map(|&(corner, edge)| settle(runner, &contexts[corner], edge_benches[edge])).collect(),
+            || {
+                rayon::join(
+                    || edges_of.par_iter().map(|&(corner, edge)| settle(runner, &contexts[corner], edge_benches[edge])).collect(),
+                    || crossings.par_iter().map(|(_, context)| run(runner, context.receiver_job())).collect(),
+                )
+            },
         )
     });
     let errors: Vec<String> = results
         .iter()
+        .chain(&crossing_results)
         .filter_map(|result| result.as_ref().err().cloned())
         .chain(windows.iter().filter_map(|window| window.as_ref().err().cloned()))
         .collect();
@@ -131,6 +158,7 @@ pub fn characterise_cell(project: &Project, runner: &Runner, cell: &Cell, edge_b
         return Err(errors);
     }
     let folders: Vec<PathBuf> = results.into_iter().map(|result| result.expect("checked").dir).collect();
+    let crossing_folders: Vec<PathBuf> = crossing_results.into_iter().map(|result| result.expect("checked").dir).collect();
     let windows: Vec<f64> = windows.into_iter().map(|window| window.expect("checked")).collect();
 
     // COMMON WINDOWS
@@ -169,9 +197,14 @@ pub fn characterise_cell(project: &Project, runner: &Runner, cell: &Cell, edge_b
             } else {
                 None
             };
+            let mut switching = Vec::new();
+            for ((_, crossing), folder) in crossings.iter().zip(&crossing_folders).filter(|((of, _), _)| *of == corner) {
+                let (rising, falling) = receiver::read_receiver(folder, crossing.corner.iovdd)?;
+                switching.push(receiver::corner_switching(&crossing.corner.name, crossing.corner.vdd, &rising, &falling)?);
+            }
             let corner_edges: Vec<Edge> = edges[corner * edge_count..(corner + 1) * edge_count].iter().cloned().collect::<Result<_, _>>()?;
             let corner_edges = edge_benches.iter().copied().zip(corner_edges).collect();
-            Ok(CornerData { sweeps, edges: corner_edges, c_comp, receiver })
+            Ok(CornerData { sweeps, edges: corner_edges, c_comp, receiver, crossings: switching })
         };
         match read() {
             Ok(corner_data) => data.push(corner_data),
@@ -273,8 +306,7 @@ pub fn model(cell: &Cell, corners: &[Corner], data: &[CornerData], choice: Optio
     // RECEIVER
     let mut thresholds = None;
     if cell.receiver {
-        let points: Option<Vec<CornerSwitching>> = data.iter().map(|corner| corner.receiver.clone()).collect();
-        match points.ok_or("a corner has no receiver sweep".to_string()).and_then(|points| receiver::thresholds(&points)) {
+        match receiver_points(data).and_then(|points| receiver::thresholds(&points)) {
             Ok(found) => thresholds = Some(found),
             Err(error) => misses.push(format!("{}: {error}", cell.name)),
         }
@@ -372,13 +404,19 @@ pub fn build(project: &Project, candidate_only: bool) -> Result<Summary, String>
         match model(cell, &project.corners, data, choice) {
             Ok(model) => {
                 let _ = writeln!(text, "{}", describe(&model));
-                if let (Some(vinl), Some(vinh)) = (model.vinl, model.vinh) {
-                    let points: Vec<String> = data
-                        .iter()
-                        .filter_map(|corner| corner.receiver.as_ref())
-                        .map(|point| format!("{} {:.4}/{:.4}", point.corner, point.falling_low, point.rising_high))
-                        .collect();
-                    let _ = writeln!(text, "{}: p2c at 10% falling/90% rising, V: {}; Vinl {vinl:.4} V, Vinh {vinh:.4} V", cell.name, points.join(", "));
+                if let Ok(found) = receiver_points(data).and_then(|points| receiver::thresholds(&points).map(|found| (points, found))) {
+                    let (points, thresholds) = found;
+                    let listed: Vec<String> = points.iter().map(|point| format!("{} {:.4}/{:.4}", point.corner, point.falling_low, point.rising_high)).collect();
+                    let _ = writeln!(
+                        text,
+                        "{}: p2c at 10% falling/90% rising, V: {}; Vinl {:.4} V (set at {}), Vinh {:.4} V (set at {})",
+                        cell.name,
+                        listed.join(", "),
+                        thresholds.vinl,
+                        thresholds.vinl_corner,
+                        thresholds.vinh,
+                        thresholds.vinh_corner
+                    );
                 }
                 models.push(model);
             }

@@ -496,9 +496,48 @@ fn playback_figures_agree_with_the_transistor_sweeps() {
                 assert!(iv.receiver.is_none(), "{label}");
             }
 
+            if cell.receiver && corner.column == "max" {
+                crossing_agrees_with_its_sweep(&built.project, &runner, cell, model, data);
+            }
+
             let worst = iv.errors.iter().max_by(|a, b| a.percent.total_cmp(&b.percent)).unwrap();
             let hand = 100.0 * (worst.model - worst.reference).abs() / worst.reference.abs().max(1e-3);
             assert!((hand - iv.iv_err_pct).abs() < 1e-9, "{label}: {hand} against {}", iv.iv_err_pct);
         }
     }
+}
+
+/// The receiver bench's figures at the crossing that sets Vinl, against the
+/// receiver sweep there read at the same pad voltages; the written thresholds
+/// are the lowest 10% falling point less 10 mV and the highest 90% rising point
+/// plus 10 mV over the columns and their crossings, taken again by hand.
+fn crossing_agrees_with_its_sweep(project: &Project, runner: &plivet::runner::Runner, cell: &Cell, model: &ibis::Model, data: &[CornerData]) {
+    let points = build::receiver_points(data).unwrap();
+    assert_eq!(points.len(), 3 + project.crossings.len());
+    let lowest = points.iter().map(|point| point.falling_low).fold(f64::INFINITY, f64::min);
+    let highest = points.iter().map(|point| point.rising_high).fold(f64::NEG_INFINITY, f64::max);
+    assert!((model.vinl.unwrap() - (lowest - 0.010)).abs() < 1e-9 && (model.vinh.unwrap() - (highest + 0.010)).abs() < 1e-9, "{}", cell.name);
+
+    let setting = points.iter().find(|point| point.falling_low == lowest).unwrap();
+    let crossing = project.crossings.iter().find(|crossing| crossing.name == setting.corner).unwrap();
+    let folder = project.build.join("playback").join(&cell.name).join(&crossing.name);
+    let files = plivet::playback::ReferenceFiles::own(project, crossing, &folder.join("reference")).unwrap();
+    let held = plivet::playback::thresholds::run(project, runner, cell, crossing, &[project.candidate_path()], &files, &folder).unwrap();
+    assert_eq!((held.at_low.len(), held.at_high.len()), (1, 1));
+
+    let result = runner.run(&project.context(cell, crossing).receiver_job().unwrap()).unwrap();
+    let (rising, falling) = plivet::receiver::read_receiver(&result.dir, crossing.iovdd).unwrap();
+    let at = |sweep: &plivet::receiver::ReceiverSweep, pad: f64| {
+        let mut pairs: Vec<(f64, f64)> = sweep.pad.iter().copied().zip(sweep.p2c.iter().copied()).collect();
+        pairs.sort_by(|a, b| a.0.total_cmp(&b.0));
+        let (axis, values): (Vec<f64>, Vec<f64>) = pairs.into_iter().unzip();
+        100.0 * tables::interpolate(&axis, &values, pad).unwrap() / crossing.vdd
+    };
+    let (sweep_low, sweep_high) = (at(&falling, model.vinl.unwrap()), at(&rising, model.vinh.unwrap()));
+    println!("{} {}: p2c at Vinl {:.4}% (sweep {sweep_low:.4}%), at Vinh {:.4}% (sweep {sweep_high:.4}%)", cell.name, crossing.name, held.at_low[0].p2c_pct, held.at_high[0].p2c_pct);
+    assert!((held.at_low[0].p2c_pct - sweep_low).abs() < 1.0 && (held.at_high[0].p2c_pct - sweep_high).abs() < 1.0, "{}", crossing.name);
+
+    // 10 mV above Vinl the sweep is within the guard of the 10% point, so the figure is no bystander
+    let guard_edge = at(&falling, model.vinl.unwrap() + 0.010);
+    assert!((guard_edge - 10.0).abs() < 0.5, "{} {}: {guard_edge}", cell.name, crossing.name);
 }
