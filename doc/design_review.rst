@@ -205,6 +205,12 @@ where the rule it must keep is written.
        pulldown one 0.2 V row short of 2 Vcc against the base that ends on it.
      - ``every_case_trips_its_own_rule_and_every_inside_case_passes``
        (tests/checker.rs), which also requires that no other rule trips
+   * - D6
+     - Thresholds from typ, min and max alone fail at other crossings of the
+       corners' ranges: Vinl at vdd 1.08 V, Vinh at 1.32 V.
+     - medium
+     - Taken over 36 crossings as well.
+     - the ``*_crossings_*`` rows; fault ``thresholds_over_the_columns_alone``
    * - F3
      - The stretch rows "sink and source at least 4 mA" missed at typ (3.998 and
        3.995 mA) and stood on no list.

@@ -143,26 +143,45 @@ Receiver thresholds
 -------------------
 
 The kit's receiver (sg13g2_LevelDown) is an inverter on the core supply with no
-hysteresis. The receiver bench sweeps the pad up from 0 V to Vcc and back down
-in 1 mV steps with the driver off, and each switching point is interpolated
-between the two steps either side of it. Vinl is the lowest pad voltage over
-the three corners at which p2c has fallen to 10% of vdd on the falling sweep,
-less 10 mV. Vinh is the highest at which p2c has risen to 90% of vdd on the
-rising sweep, plus 10 mV. The mid-point would leave p2c at half of vdd at the
-corner that sets it, neither low nor high.
+hysteresis, so its switching point follows vdd. A [Model] holds one Vinl and one
+Vinh for every operating point, so both are taken over the three corners and
+over the crossings in the ``[receiver]`` table of ``corners.toml``: each corner's
+process, res and cap with vdd at 1.08 V and 1.32 V, iovdd at 3.0 V and 3.6 V and
+the temperature at -40 C, 25 C and 125 C (36 crossings). The receiver bench
+sweeps the pad up from 0 V to Vcc and back down in 1 mV steps with the driver
+off, and each switching point is interpolated between the two steps either side
+of it. Vinl is the lowest pad voltage over these 39 points at which p2c has
+fallen to 10% of vdd on the falling sweep, less 10 mV. Vinh is the highest at
+which p2c has risen to 90% of vdd on the rising sweep, plus 10 mV. The
+mid-point would leave p2c at half of vdd at the point that sets it, neither low
+nor high. Both files, and the A_to_D lines of the ext file, carry the same two
+values.
 
-Run of 2026-12-19 (``plivet build``), the same for sg13g2_IOPadIn and
-sg13g2_IOPadInOut30mA:
+Run of ``plivet build`` at b2f3de2, the same for sg13g2_IOPadIn and
+sg13g2_IOPadInOut30mA and, to the digits shown, at iovdd 3.0 V and 3.6 V. Each
+cell gives the pad voltage at p2c's 10% point on the falling sweep and at its
+90% point on the rising sweep:
 
-=======  ======================  =====================
-corner   p2c at 10%, falling     p2c at 90%, rising
-=======  ======================  =====================
-typ      0.5880 V                0.5897 V
-min      0.5600 V                0.5613 V
-max      0.6128 V                0.6148 V
-=======  ======================  =====================
+=======  ======  ===================  ===================
+process  temp    vdd 1.08 V           vdd 1.32 V
+=======  ======  ===================  ===================
+tt       -40 C   0.5243 / 0.5259 V    0.6311 / 0.6329 V
+tt       25 C    0.5351 / 0.5365 V    0.6373 / 0.6393 V
+tt       125 C   0.5480 / 0.5498 V    0.6497 / 0.6523 V
+ss       -40 C   0.5311 / 0.5319 V    0.6440 / 0.6450 V
+ss       25 C    0.5432 / 0.5448 V    0.6520 / 0.6536 V
+ss       125 C   0.5600 / 0.5613 V    0.6640 / 0.6659 V
+ff       -40 C   0.5168 / 0.5180 V    0.6128 / 0.6148 V
+ff       25 C    0.5240 / 0.5255 V    0.6206 / 0.6229 V
+ff       125 C   0.5345 / 0.5369 V    0.6350 / 0.6384 V
+=======  ======  ===================  ===================
 
-So Vinl = 0.5500 V (set at min) and Vinh = 0.6248 V (set at max).
+The ss rows are at res and cap wcs and the ff rows at bcs, as the min and max
+corners are. The min and max corners are crossings themselves, and typ (tt,
+vdd 1.2 V, iovdd 3.3 V, 25 C) gives 0.5880 / 0.5897 V.
+
+So Vinl = 0.5068 V (set by ff at -40 C and vdd 1.08 V) and Vinh = 0.6759 V (set
+by ss at 125 C and vdd 1.32 V).
 
 Playback
 --------
@@ -205,6 +224,13 @@ view derived from that netlist, from copies in ``build/reference`` named by a
 digest of their content. signoff writes its files in a folder of each run, and
 the copies keep the deck, and so its cache key, the same in every run and in
 every fault copy of the project.
+
+The benches ``in_receiver`` and ``inout30ma_receiver`` (``plivet receiver``)
+hold the transistor pad at every Vinl, Vinh and D_receive vlow and vhigh of both
+candidate files and print the worst p2c over them. Their rows run at the 36
+crossings, which signoff sets through each row's ``at`` key, and a test holds
+those keys equal to the ``[receiver]`` table. The build's own playback runs at
+the three corners alone.
 
 The figures of each cell and corner are in ``doc/results.rst``.
 

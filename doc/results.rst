@@ -61,17 +61,23 @@ tables.
 Receiver
 --------
 
-Both receiver models carry Vinl = 0.5500 V and Vinh = 0.6248 V
-(``doc/method.rst``). With the transistor pad held there, p2c in percent of vdd:
+Both receiver models carry Vinl = 0.5068 V and Vinh = 0.6759 V in both files
+(``doc/method.rst``). With the transistor pad held there at the three corners,
+p2c in percent of vdd (``plivet build`` at b2f3de2):
 
 ======================  ================  ================  ================
 cell                    typ               min               max
 ======================  ================  ================  ================
-sg13g2_IOPadInOut30mA   0.0000 / 100.00   0.0003 / 100.00   0.0000 / 100.00
-sg13g2_IOPadIn          0.0000 / 100.00   0.0003 / 100.00   0.0000 / 100.00
+sg13g2_IOPadInOut30mA   0.0000 / 100.00   0.0001 / 100.00   0.0000 / 100.00
+sg13g2_IOPadIn          0.0000 / 100.00   0.0001 / 100.00   0.0000 / 100.00
 ======================  ================  ================  ================
 
-The bounds are at most 10 at Vinl and at least 90 at Vinh.
+At the 36 crossings of the ``[receiver]`` table, with every threshold of both
+candidate files held, the worst p2c is 0.0051 at Vinl (ff, 125 C, vdd 1.08 V,
+iovdd 3.6 V) and 99.9964 at Vinh (ff, 125 C, vdd 1.32 V, iovdd 3.0 V), the same
+for both cells (rows ``in_crossings_*`` and ``inout30ma_crossings_*``,
+``signoff run`` at b2f3de2). The bounds are at most 10 at Vinl and at least 90
+at Vinh.
 
 Timing playback
 ---------------

@@ -38,7 +38,7 @@ and as the `peer` bench of `signoff/plivet.toml`.
 
 The timing playback solves the switching coefficients of each edge from the two waveforms the file holds for it, and plays each driver model into 50 ohm to Vcc/2, 1 pF and 10 pF against the transistor pad. The two fixtures of each edge were chosen per cell by `plivet fixtures` on loads that nothing judges (75 ohm to Vcc/2, 2 pF and 5 pF) and are recorded in `cells.toml`; CI does not rerun it (8 to 9 minutes on 8 cores). `plivet liberty --ibis FILE` compares the c2p-to-pad delays of every driver model into 1 pF and 10 pF with the kit's IO Liberty at each corner and prints the median and worst error.
 
-`plivet playback --cell CELL --corner CORNER [--part iv|transient] [--form table|macro]` runs under `signoff`, which gives it the kit's header and netlist, as two benches of each cell and form: the I-V sweeps with the drive and receiver checks, and the timing and driver-off transients. `--form macro` plays the module that the ext file (`--ibis`, default `build/ibis/sg13g2_io_ext.ibs`) names for the corner, with its converters, through the same decks and loads, adds a driver-off deck behind 50 ohm with a 50 ps edge, and prints each gate's excursion against the tables' gate axis; the table model prints the fast driver-off deck and the 100 ohm to Vcc load for information. Four commands make the measurements of `doc/`: `plivet diode-fix` (the diode workaround, `doc/diode_fix.rst`), `plivet substrate-tie` (the `sub!` tie of the In pad, `doc/substrate_tie.rst`), `plivet drive-strength` (the transistor pads at the kit's drive-strength conditions, `doc/kit_reference.rst`) and `plivet gate-timing --cell CELL --corner CORNER` (when the output gates switch on each playback load, `doc/timing_misses.rst`).
+`plivet playback --cell CELL --corner CORNER [--part iv|transient] [--form table|macro]` runs under `signoff`, which gives it the kit's header and netlist, as two benches of each cell and form: the I-V sweeps with the drive and receiver checks, and the timing and driver-off transients. `--form macro` plays the module that the ext file (`--ibis`, default `build/ibis/sg13g2_io_ext.ibs`) names for the corner, with its converters, through the same decks and loads, adds a driver-off deck behind 50 ohm with a 50 ps edge, and prints each gate's excursion against the tables' gate axis; the table model prints the fast driver-off deck and the 100 ohm to Vcc load for information. `plivet receiver --cell CELL --ibis FILE...` also runs under `signoff`: at the supplies and temperature that signoff gives, it holds the transistor pad at every Vinl, Vinh and D_receive threshold of the files and prints the worst p2c. Its rows run at the 36 crossings of the `[receiver]` table of `corners.toml`, over which the build also takes Vinl and Vinh. Four commands make the measurements of `doc/`: `plivet diode-fix` (the diode workaround, `doc/diode_fix.rst`), `plivet substrate-tie` (the `sub!` tie of the In pad, `doc/substrate_tie.rst`), `plivet drive-strength` (the transistor pads at the kit's drive-strength conditions, `doc/kit_reference.rst`) and `plivet gate-timing --cell CELL --corner CORNER` (when the output gates switch on each playback load, `doc/timing_misses.rst`).
 
 ## Tools the project needs
 
@@ -70,7 +70,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/plivet.toml` is sig
 
 | path | contents |
 | --- | --- |
-| `src/main.rs` | commands build, macro, playback, fit, fixtures, liberty, check, dump, diode-fix, substrate-tie, drive-strength and gate-timing |
+| `src/main.rs` | commands build, macro, playback, receiver, fit, fixtures, liberty, check, dump, diode-fix, substrate-tie, drive-strength and gate-timing |
 | `src/project.rs` | the project: kit, corners, cells, build folders and the runner |
 | `src/kit.rs` | kit paths, corners, cells and their kit ports, netlist closure, driver-off view |
 | `src/benches.rs`, `decks/` | bench definitions and SPICE deck templates |
@@ -80,7 +80,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/plivet.toml` is sig
 | `src/measure.rs` | the measurements of `doc/` |
 | `src/ibis/` | model types, writer, nom parser and rule checker |
 | `src/surrogate/` | the surrogate: anchor design and unseen corners (`design.rs`), response surfaces (`surface.rs`), runs at a point of the box (`runs.rs`), table classes and their forms (`classes.rs`), the fit and the file at a point (`fit.rs`), judging (`judge.rs`), the report (`report.rs`) and the command (`command.rs`) |
-| `src/playback/` | the two model forms behind one deck interface, the reference decks and bounds (`mod.rs`), the I-V and receiver playback (`iv.rs`), the timing playback with the Ku and Kd solve (`timing.rs`), the driver-off playback (`driver_off.rs`), and the delays against the kit's IO Liberty (`kit_delays.rs`) |
+| `src/playback/` | the two model forms behind one deck interface, the reference decks and bounds (`mod.rs`), the I-V and receiver playback (`iv.rs`), the timing playback with the Ku and Kd solve (`timing.rs`), the driver-off playback (`driver_off.rs`), the receiver held at every written threshold (`thresholds.rs`), and the delays against the kit's IO Liberty (`kit_delays.rs`) |
 | `src/fixtures.rs`, `src/tuning.rs` | fixture candidates, loads and the choice; `plivet fixtures` |
 | `src/liberty.rs` | a reader of the kit's IO Liberty for the delay comparison |
 | `src/build.rs` | the flow from kit to written file |
