@@ -480,12 +480,7 @@ fn playback_figures_agree_with_the_transistor_sweeps() {
                 let context = built.project.context(cell, corner);
                 let result = runner.run(&context.receiver_job().unwrap()).unwrap();
                 let (rising, falling) = plivet::receiver::read_receiver(&result.dir, corner.iovdd).unwrap();
-                let at = |sweep: &plivet::receiver::ReceiverSweep, pad: f64| {
-                    let mut points: Vec<(f64, f64)> = sweep.pad.iter().copied().zip(sweep.p2c.iter().copied()).collect();
-                    points.sort_by(|a, b| a.0.total_cmp(&b.0));
-                    let (axis, values): (Vec<f64>, Vec<f64>) = points.into_iter().unzip();
-                    100.0 * tables::interpolate(&axis, &values, pad).unwrap() / corner.vdd
-                };
+                let at = |sweep: &plivet::receiver::ReceiverSweep, pad: f64| p2c_on_sweep(sweep, pad, corner.vdd);
                 let receiver = iv.receiver.as_ref().unwrap();
                 assert_eq!((receiver.vinl, receiver.vinh), (model.vinl.unwrap(), model.vinh.unwrap()));
                 let (sweep_low, sweep_high) = (at(&falling, receiver.vinl), at(&rising, receiver.vinh));
@@ -505,6 +500,14 @@ fn playback_figures_agree_with_the_transistor_sweeps() {
             assert!((hand - iv.iv_err_pct).abs() < 1e-9, "{label}: {hand} against {}", iv.iv_err_pct);
         }
     }
+}
+
+/// p2c in percent of vdd on a receiver sweep, interpolated at a pad voltage.
+fn p2c_on_sweep(sweep: &plivet::receiver::ReceiverSweep, pad: f64, vdd: f64) -> f64 {
+    let mut points: Vec<(f64, f64)> = sweep.pad.iter().copied().zip(sweep.p2c.iter().copied()).collect();
+    points.sort_by(|a, b| a.0.total_cmp(&b.0));
+    let (axis, values): (Vec<f64>, Vec<f64>) = points.into_iter().unzip();
+    100.0 * tables::interpolate(&axis, &values, pad).unwrap() / vdd
 }
 
 /// The receiver bench's figures at the crossing that sets Vinl, against the
@@ -527,12 +530,7 @@ fn crossing_agrees_with_its_sweep(project: &Project, runner: &plivet::runner::Ru
 
     let result = runner.run(&project.context(cell, crossing).receiver_job().unwrap()).unwrap();
     let (rising, falling) = plivet::receiver::read_receiver(&result.dir, crossing.iovdd).unwrap();
-    let at = |sweep: &plivet::receiver::ReceiverSweep, pad: f64| {
-        let mut pairs: Vec<(f64, f64)> = sweep.pad.iter().copied().zip(sweep.p2c.iter().copied()).collect();
-        pairs.sort_by(|a, b| a.0.total_cmp(&b.0));
-        let (axis, values): (Vec<f64>, Vec<f64>) = pairs.into_iter().unzip();
-        100.0 * tables::interpolate(&axis, &values, pad).unwrap() / crossing.vdd
-    };
+    let at = |sweep: &plivet::receiver::ReceiverSweep, pad: f64| p2c_on_sweep(sweep, pad, crossing.vdd);
     let (sweep_low, sweep_high) = (at(&falling, model.vinl.unwrap()), at(&rising, model.vinh.unwrap()));
     println!("{} {}: p2c at Vinl {:.4}% (sweep {sweep_low:.4}%), at Vinh {:.4}% (sweep {sweep_high:.4}%)", cell.name, crossing.name, held.at_low[0].p2c_pct, held.at_high[0].p2c_pct);
     assert!((held.at_low[0].p2c_pct - sweep_low).abs() < 1.0 && (held.at_high[0].p2c_pct - sweep_high).abs() < 1.0, "{}", crossing.name);
