@@ -308,3 +308,11 @@ cores for 12 minutes, timing runs on 2 cores and release builds. The same code
 ran 6 min 32 s slower than 9663bdb on a quieter machine, past the plan's 55
 minutes, so a CI time taken with other work on the machine is an upper figure
 and not the budget's.
+
+The run on c3426dc (Vinl and Vinh over the 36 receiver crossings, the four
+crossing rows and the fault ``thresholds_over_the_columns_alone``), on a clean
+clone with an empty HOME pinned to cores 0 and 1 with nothing else running,
+took 2771 s (46 min 11 s) and ended with SIGNOFF PASS: crates 130 s, cold build
+885 s (72 receiver sweeps more, about 1.3 s each), peer venv 23 s, the tests
+about 360 s, spec rows 628 s (94 of 94) and fault rows 747 s (13 of 13). The
+four crossing rows run 144 benches of two held pad points each.
