@@ -315,4 +315,5 @@ clone with an empty HOME pinned to cores 0 and 1 with nothing else running,
 took 2771 s (46 min 11 s) and ended with SIGNOFF PASS: crates 130 s, cold build
 885 s (72 receiver sweeps more, about 1.3 s each), peer venv 23 s, the tests
 about 360 s, spec rows 628 s (94 of 94) and fault rows 747 s (13 of 13). The
-four crossing rows run 144 benches of two held pad points each.
+four crossing rows run their two benches 72 times, each holding the pad at two
+points.
