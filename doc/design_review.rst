@@ -594,7 +594,7 @@ while it was built, each by the run or test named.
        miss stands in ``signoff/pending`` with its figures (16.93 to 21.27);
        the macro-model holds the load within 3.74 (Out4mA at min).
      - the information lines of the transient benches;
-       ``own:table_model:out4ma_100_ohm_to_vcc``
+       ``own:table_model:out4ma_loads_to_vcc``
    * - H2
      - One C_comp can't serve a fast edge.
      - medium

@@ -110,14 +110,18 @@ the cache.
 C_comp
 ------
 
+The kit's schematic netlist, ``sg13g2_io.spi``, holds the devices and no wiring
+or pad-metal capacitance, so C_comp and the waveforms leave out the layout's
+parasitics.
+
 C_comp is the charge into the pad from the start of the record to the end of
 the 1 ns ramp, less the DC current of the off sweep at each point, divided by
 the swing. The record ends with the ramp. Each pad diode's junction charge sits
 behind several kilohms of series resistance in the kit's cards, so charge keeps
 arriving after the ramp, and an edge of the same speed never sees it. The ramp
 lasts ``DRIVER_OFF_EDGE`` (``src/benches.rs``, 1 ns), which
-``c_comp_window_is_the_driver_off_edge`` holds. The driver-off playback is not
-built yet, and it must drive its edge from the same constant.
+``c_comp_window_is_the_driver_off_edge`` holds. The driver-off playback drives
+its source's edge from the same constant.
 
 The second simulation is the admittance of the pad with the driver off at Vcc/2
 and 100 MHz (``c_comp_agrees_with_the_admittance``, run of 2026-12-19, within

@@ -112,7 +112,8 @@ min); the plan's study found a fixture pair of Out4mA that passed the judged
 loads and missed 50 ohm to ground by 54.7, and the pairs chosen now (100 ohm to
 ground with 100 ohm to Vcc/2 rising, 50 ohm to ground with 100 ohm to Vcc/2
 falling) include a fixture to ground. The cells that miss show up to 28.49
-(TriOut16mA, edge, 50 ohm to ground, min) on the information loads.
+(TriOut16mA, edge, 50 ohm to ground, min) on the information loads. Into loads to Vcc (50 ohm and 100 ohm) the
+Out4mA table model fails its edge figure at every corner (signoff/pending).
 
 Fixtures
 --------

@@ -1,6 +1,6 @@
 # plivet
 
-Plivet writes IBIS models for the IHP sg13g2 IO pads from its own ngspice runs of the kit's netlists, and plays each written model back against the transistor pad. The model file is `build/ibis/sg13g2_io.ibs`, with typ, min and max columns, for sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA, sg13g2_IOPadOut30mA, sg13g2_IOPadTriOut16mA, sg13g2_IOPadInOut30mA and sg13g2_IOPadIn. A model that misses a playback figure at any corner is left out of that file and named by the build; every model is also in `build/ibis/candidate/sg13g2_io.ibs`, which the sign-off plays back. Today the delivered file holds sg13g2_IOPadOut4mA and sg13g2_IOPadIn: the other four driver models miss the timing bounds on their gate-limited falling edges, and `signoff/pending` lists each with its figures (`doc/timing_misses.rst`).
+Plivet writes IBIS models for the IHP sg13g2 IO pads from its own ngspice runs of the kit's netlists, and plays each written model back against the transistor pad. The kit's netlist holds no wiring or pad-metal capacitance, so C_comp and the waveforms leave out the layout's parasitics. The model file is `build/ibis/sg13g2_io.ibs`, with typ, min and max columns, for sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA, sg13g2_IOPadOut30mA, sg13g2_IOPadTriOut16mA, sg13g2_IOPadInOut30mA and sg13g2_IOPadIn. A model that misses a playback figure at any corner is left out of that file and named by the build; every model is also in `build/ibis/candidate/sg13g2_io.ibs`, which the sign-off plays back. Today the delivered file holds sg13g2_IOPadOut4mA and sg13g2_IOPadIn: the other four driver models miss the timing bounds on their gate-limited falling edges, and `signoff/pending` lists each with its figures (`doc/timing_misses.rst`).
 
 Every cell also gets a macro-model whose gate nodes are simulated: a Verilog-A module per cell and corner in `build/macro/CELL_CORNER.va`, compiled by openvaf for ngspice and judged by the same playback (`doc/macro_model.rst`). The macro-models of the four driver cells that the table file leaves out, and of the In pad, pass every row at every corner; the Out4mA macro-model misses its edge figure at min and is listed. `build/ibis/sg13g2_io_ext.ibs` references the modules through [External Model], one [Model] per cell with the Verilog-A files beside it, and holds the cells whose macro-model passes every row at every corner: today Out16mA, Out30mA, TriOut16mA, InOut30mA and In (`doc/ext_file.rst`). `build/ibis/candidate/sg13g2_io_ext.ibs` holds every cell, and the sign-off plays it back as written.
 
