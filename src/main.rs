@@ -143,10 +143,7 @@ fn main() -> ExitCode {
             let run = || -> Result<String, String> {
                 let (cell, corner) = playback::find(&project, &cell, &corner)?;
                 let files = playback::ReferenceFiles::from_signoff(corner)?;
-                let work = match std::env::var_os("SIGNOFF_DIR") {
-                    Some(dir) if !dir.is_empty() => PathBuf::from(dir),
-                    _ => project.playback_folder(cell, corner),
-                };
+                let work = work_folder(&project, cell, corner);
                 let parts = playback::Parts::parse(&part)?;
                 let runner = project.runner()?;
                 match form.as_str() {
@@ -175,10 +172,7 @@ fn main() -> ExitCode {
                 let cell = project.cells.iter().find(|found| found.name == cell).ok_or(format!("cell {cell} is not in cells.toml"))?;
                 let point = playback::thresholds::operating_point(&project.corners, |name| std::env::var(name).ok())?;
                 let files = playback::ReferenceFiles::from_signoff(&point)?;
-                let work = match std::env::var_os("SIGNOFF_DIR") {
-                    Some(dir) if !dir.is_empty() => PathBuf::from(dir),
-                    _ => project.playback_folder(cell, &point),
-                };
+                let work = work_folder(&project, cell, &point);
                 let runner = project.runner()?;
                 playback::thresholds::run(&project, &runner, cell, &point, &ibis, &files, &work)?.text()
             };
@@ -226,6 +220,14 @@ fn main() -> ExitCode {
             }
         }
         Command::Check { .. } | Command::Dump { .. } => unreachable!("handled before the project is opened"),
+    }
+}
+
+/// signoff's run folder, or the cell's playback folder outside signoff.
+fn work_folder(project: &Project, cell: &plivet::kit::Cell, corner: &plivet::kit::Corner) -> PathBuf {
+    match std::env::var_os("SIGNOFF_DIR") {
+        Some(dir) if !dir.is_empty() => PathBuf::from(dir),
+        _ => project.playback_folder(cell, corner),
     }
 }
 
